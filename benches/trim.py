@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# trim.py    trim testbench: measure, trim, verify and hold
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from oletagsupply import trim  # noqa: E402
+
+DECK = """trim testbench
+.include {header}
+.include {netlist}
+.include {root}/cells/ldo.spice
+.include {root}/cells/tag_supply.spice
+
+.param vrail=3.3 iload=10u b0=0 b1=0 b2=0 b3=1
+
+* rail, reference and tie-offs
+Vrail  supply 0    {{vrail}}
+Rrail  supply vrect 2
+Vref   refsrc 0    {vref}
+Rref   refsrc vref 10k
+Vt0    t0 0 {{b0*vrail}}
+Vt1    t1 0 {{b1*vrail}}
+Vt2    t2 0 {{b2*vrail}}
+Vt3    t3 0 {{b3*vrail}}
+Rt0    t0 trim0 10k
+Rt1    t1 trim1 10k
+Rt2    t2 trim2 10k
+Rt3    t3 trim3 10k
+Ren    vrect en 10k
+Rrfp   rfp 0 25
+Rrfn   rfn 0 25
+Iload  vout 0 {{iload}}
+
+X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
+
+.control
+{steps}
+.endc
+.end
+"""
+
+STEP = """option temp={temp}
+alterparam vrail={rail}
+alterparam iload={load}
+alterparam b0={b0}
+alterparam b1={b1}
+alterparam b2={b2}
+alterparam b3={b3}
+reset
+op
+let vo = v(vout)
+echo "trim_point code={code} temp={temp} rail={rail} load={load} vout=$&vo"
+"""
+
+
+def deck(points):
+    steps = []
+    for code, temp, rail, load in points:
+        bits = {f"b{bit}": (code >> bit) & 1 for bit in range(4)}
+        steps.append(STEP.format(code=code, temp=temp, rail=rail, load=load, **bits))
+    return DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       root=ROOT, vref=os.environ.get("SIGNOFF_VREF", "0.6"), steps="".join(steps))
+
+
+def simulate(name, points):
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    path = folder / f"{name}.sp"
+    path.write_text(deck(points))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise trim.MeasurementError(f"ngspice failed on {name}, exit {result.returncode}")
+    return trim.parse_points(result.stdout, points)
+
+
+def main():
+    temp, rail, load = trim.MEASURE_POINT
+    measure = (trim.MEASURE_CODE, temp, rail, load)
+
+    untrimmed = simulate("measure", [measure])[0]
+    code = trim.choose_code(untrimmed)
+
+    repeat, checked = simulate("verify", [measure, (code, temp, rail, load)])
+    if abs(repeat - untrimmed) > 50e-6:
+        raise trim.MeasurementError(f"mismatch draw changed between runs: {untrimmed} V, then {repeat} V")
+    better = trim.choose_code(checked, code)
+    if better != code:
+        code = better
+        checked = simulate("correct", [(code, temp, rail, load)])[0]
+
+    holds = simulate("hold", [(code, *point) for point in trim.hold_points()])
+
+    print(f"untrimmed_v = {untrimmed:.6f}")
+    print(f"code = {code}")
+    print(f"trimmed_v = {checked:.6f}")
+    print(f"worst_error_mv = {trim.worst_error_mv(holds):.3f}")
+    print(f"in_window = {int(trim.in_window(holds))}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (trim.MeasurementError, KeyError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

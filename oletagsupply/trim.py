@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# trim.py    trim code search and hold check
+# ----------------------------------------------------------------------------
+
+import re
+
+from oletagsupply import divider
+
+TARGET_V = 1.2
+WINDOW = 0.015
+MEASURE_CODE = 8
+MEASURE_POINT = (27.0, 3.3, 10e-6)
+
+HOLD_TEMPS = (-20.0, 27.0, 70.0)
+HOLD_RAILS = (2.0, 3.3, 5.0)
+HOLD_LOADS = (1e-6, 10e-6, 100e-6)
+
+POINT = re.compile(
+    r"^trim_point code=(?P<code>\d+) temp=(?P<temp>\S+) rail=(?P<rail>\S+) "
+    r"load=(?P<load>\S+) vout=(?P<vout>\S+)\s*$")
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def hold_points():
+    return [(temp, rail, load) for temp in HOLD_TEMPS for rail in HOLD_RAILS for load in HOLD_LOADS]
+
+
+def predict(vout_measured, code_measured, code):
+    """VOUT at another code, scaled by the tap ratio."""
+    return vout_measured * divider.tap(code_measured) / divider.tap(code)
+
+
+def choose_code(vout_measured, code_measured=MEASURE_CODE, target=TARGET_V):
+    """Code whose predicted VOUT lies nearest the target."""
+    if not 0.5 < vout_measured < 2.0:
+        raise MeasurementError(f"implausible VOUT {vout_measured} V at code {code_measured}")
+    return min(divider.CODES, key=lambda code: abs(predict(vout_measured, code_measured, code) - target))
+
+
+def error_mv(vout, target=TARGET_V):
+    return (vout - target) * 1e3
+
+
+def worst_error_mv(vouts, target=TARGET_V):
+    """Signed error of the point farthest from the target."""
+    if not vouts:
+        raise MeasurementError("no VOUT to judge")
+    return error_mv(max(vouts, key=lambda vout: abs(vout - target)), target)
+
+
+def in_window(vouts, target=TARGET_V, window=WINDOW):
+    return all(abs(vout - target) <= window * target for vout in vouts)
+
+
+def parse_points(text, expected):
+    """Operating points printed by the deck, checked against the ones asked for."""
+    points = []
+    for line in text.splitlines():
+        if line.startswith("trim_point"):
+            match = POINT.match(line)
+            if not match:
+                raise MeasurementError(f"unreadable line: {line!r}")
+            try:
+                vout = float(match["vout"])
+                point = (int(match["code"]), float(match["temp"]), float(match["rail"]), float(match["load"]))
+            except ValueError as error:
+                raise MeasurementError(f"unreadable line: {line!r}") from error
+            points.append((point, vout))
+    asked = [(code, temp, rail, load) for code, temp, rail, load in expected]
+    got = [point for point, _ in points]
+    if len(got) != len(asked) or any(
+            g[0] != a[0] or abs(g[1] - a[1]) > 1e-9 or abs(g[2] - a[2]) > 1e-9 or abs(g[3] - a[3]) > 1e-15
+            for g, a in zip(got, asked)):
+        raise MeasurementError(f"expected {len(asked)} operating points, read {len(got)} that differ")
+    return [vout for _, vout in points]

@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------------
+# waveform.py    reading and measuring ngspice transient data
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+
+
+class WaveformError(RuntimeError):
+    pass
+
+
+def load(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise WaveformError(f"{path} is empty")
+    header = lines[0].split()
+    wanted = ["time", *names]
+    missing = [name for name in wanted if name not in header]
+    if missing:
+        raise WaveformError(f"{path} lacks {', '.join(missing)}")
+    index = [header.index(name) for name in wanted]
+    columns = {name: [] for name in wanted}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise WaveformError(f"{path}:{number} has {len(fields)} fields, not {len(header)}")
+        try:
+            values = [float(fields[i]) for i in index]
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number} is not numeric") from error
+        if not all(math.isfinite(value) for value in values):
+            raise WaveformError(f"{path}:{number} is not finite")
+        for name, value in zip(wanted, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 2:
+        raise WaveformError(f"{path} holds fewer than two points")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise WaveformError(f"{path} has time running backwards")
+    return columns
+
+
+def crossings(time, values, level, edge):
+    """Times at which values pass level, rising or falling, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge}")
+    found = []
+    for i in range(1, len(time)):
+        before, after = values[i - 1] - level, values[i] - level
+        if edge == "rise" and before < 0 <= after or edge == "fall" and before >= 0 > after:
+            share = before / (before - after)
+            found.append(time[i - 1] + share * (time[i] - time[i - 1]))
+    return found
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise WaveformError(f"{when} s lies outside the run")
+    for i in range(1, len(time)):
+        if time[i] >= when:
+            share = (when - time[i - 1]) / (time[i] - time[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    return values[-1]
+
+
+def mean(time, values, start, stop):
+    """Time-weighted mean from start to stop, trapezoidal."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"window {start} to {stop} s lies outside the run")
+    points = [(start, value_at(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, value_at(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)

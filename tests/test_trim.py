@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------------
+# test_trim.py    trim code search and hold judgement
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from oletagsupply import divider, trim
+
+
+def test_code_eight_kept_on_target():
+    assert trim.choose_code(1.200) == 8
+
+
+def test_high_output_takes_a_lower_code():
+    # 1.25 V at code 8 needs a tap of 104.2 units, so code 4 (1.2019 V)
+    assert trim.choose_code(1.250) == 4
+    assert trim.predict(1.250, 8, 4) == pytest.approx(1.25 * 100 / 104)
+
+
+def test_low_output_takes_a_higher_code():
+    # 1.15 V at code 8 needs a tap of 95.8 units, so code 12 (1.1979 V)
+    assert trim.choose_code(1.150) == 12
+
+
+def test_code_clamps_at_the_ends():
+    assert trim.choose_code(1.40) == 0
+    assert trim.choose_code(1.00) == 15
+
+
+def test_implausible_output_is_refused():
+    with pytest.raises(trim.MeasurementError):
+        trim.choose_code(0.0)
+    with pytest.raises(trim.MeasurementError):
+        trim.choose_code(2.4)
+
+
+def test_tap_table_runs_upward_with_code():
+    vouts = [divider.ideal_vout(code) for code in divider.CODES]
+    assert vouts == sorted(vouts)
+    assert divider.ideal_vout(8) == pytest.approx(1.2)
+    assert divider.tap(0) == 108 and divider.tap(15) == 93
+    with pytest.raises(ValueError):
+        divider.tap(16)
+
+
+def test_worst_error_either_order():
+    assert trim.worst_error_mv([1.190, 1.215]) == pytest.approx(15.0)
+    assert trim.worst_error_mv([1.215, 1.190]) == pytest.approx(15.0)
+    assert trim.worst_error_mv([1.205, 1.180]) == pytest.approx(-20.0)
+    assert trim.worst_error_mv([1.180, 1.205]) == pytest.approx(-20.0)
+
+
+def test_window_edges():
+    assert trim.in_window([1.2, 1.2175, 1.1825])
+    assert not trim.in_window([1.2, 1.2185])
+    assert not trim.in_window([1.1815, 1.2])
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(trim.MeasurementError):
+        trim.worst_error_mv([])
+
+
+POINTS = [(8, 27.0, 3.3, 1e-05), (5, -20.0, 2.0, 1e-06)]
+GOOD = """Doing analysis at TEMP = 27.000000
+trim_point code=8 temp=27.0 rail=3.3 load=1e-05 vout=1.201234
+trim_point code=5 temp=-20.0 rail=2.0 load=1e-06 vout=1.19
+"""
+
+
+def test_points_read_in_order():
+    assert trim.parse_points(GOOD, POINTS) == [1.201234, 1.19]
+
+
+def test_missing_point_fails():
+    with pytest.raises(trim.MeasurementError):
+        trim.parse_points(GOOD.splitlines()[1], POINTS)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(trim.MeasurementError):
+        trim.parse_points(GOOD.replace("1.19", "nan(ind)x"), POINTS)
+
+
+def test_other_point_fails():
+    with pytest.raises(trim.MeasurementError):
+        trim.parse_points(GOOD.replace("rail=2.0", "rail=5.0"), POINTS)
+
+
+def test_empty_output_fails():
+    with pytest.raises(trim.MeasurementError):
+        trim.parse_points("", POINTS)

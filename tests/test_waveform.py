@@ -1,0 +1,123 @@
+# ----------------------------------------------------------------------------
+# test_waveform.py    transient measurements and chain figures
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import math
+import pathlib
+
+import pytest
+
+from oletagsupply import waveform
+
+BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
+
+
+def post(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def ramp():
+    time = [i * 1e-9 for i in range(11)]
+    return time, [t * 1e8 for t in time]   # 0 to 1 V in 10 ns
+
+
+def test_crossing_of_a_ramp():
+    time, values = ramp()
+    assert waveform.crossings(time, values, 0.35, "rise") == pytest.approx([3.5e-9])
+    assert waveform.crossings(time, values, 0.35, "fall") == []
+
+
+def test_edges_are_told_apart():
+    time = [0, 1, 2, 3, 4]
+    values = [0, 1, 0, 1, 0]
+    assert waveform.crossings(time, values, 0.5, "rise") == pytest.approx([0.5, 2.5])
+    assert waveform.crossings(time, values, 0.5, "fall") == pytest.approx([1.5, 3.5])
+    with pytest.raises(ValueError):
+        waveform.crossings(time, values, 0.5, "both")
+
+
+def test_mean_of_a_ramp_and_a_sine():
+    time, values = ramp()
+    assert waveform.mean(time, values, 0, 10e-9) == pytest.approx(0.5)
+    assert waveform.mean(time, values, 5e-9, 10e-9) == pytest.approx(0.75)
+    steps = 2000
+    time = [i / steps for i in range(steps + 1)]
+    sine = [1.2 + 0.1 * math.sin(2 * math.pi * 4 * t) for t in time]
+    assert waveform.mean(time, sine, 0, 1) == pytest.approx(1.2, abs=1e-6)
+
+
+def test_window_outside_the_run_fails():
+    time, values = ramp()
+    with pytest.raises(waveform.WaveformError):
+        waveform.mean(time, values, -1e-9, 5e-9)
+
+
+def write(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+def test_load_reads_named_columns(tmp_path):
+    path = write(tmp_path, "time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    columns = waveform.load(path, ["v(b)"])
+    assert columns == {"time": [0, 1e-9], "v(b)": [2, 4]}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(a)\n0 1\n1e-9 2\n",
+    "time v(b)\n0 1\n1e-9 x\n",
+    "time v(b)\n0 1\n1e-9\n",
+    "time v(b)\n0 1\n",
+    "time v(b)\n1e-9 1\n0 2\n",
+    "time v(b)\n0 1\n1e-9 nan\n",
+])
+def test_load_refuses_bad_data(tmp_path, text):
+    with pytest.raises(waveform.WaveformError):
+        waveform.load(write(tmp_path, text), ["v(b)"])
+
+
+def test_load_refuses_missing_file(tmp_path):
+    with pytest.raises(waveform.WaveformError):
+        waveform.load(tmp_path / "none.txt", ["v(b)"])
+
+
+def chain_columns(reset):
+    time = [i * 0.1e-6 for i in range(len(reset))]
+    vout = [1.0 + 0.01 * i for i in range(len(reset))]
+    return {"time": time, "v(vout)": vout, "v(reset_n)": reset, "v(vrect)": [2.0 + 0.1 * i for i in range(len(reset))]}
+
+
+def test_chain_release_at_the_last_rise():
+    reset = [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2]
+    result = post("chain_post").figures(chain_columns(reset))
+    assert result["release_us"] == pytest.approx(0.55)
+    assert result["reset_falls"] == 1
+    assert result["vout_at_release_v"] == pytest.approx(1.055)
+    assert result["vrect_max_v"] == pytest.approx(3.1)
+    assert result["vout_v"] == pytest.approx(1.085)
+
+
+def test_chain_clean_release():
+    reset = [0, 0, 0, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2]
+    result = post("chain_post").figures(chain_columns(reset))
+    assert result["release_us"] == pytest.approx(0.25)
+    assert result["reset_falls"] == 0
+
+
+def test_chain_without_release_prints_no_output_figure():
+    result = post("chain_post").figures(chain_columns([0] * 10))
+    assert "vout_v" not in result and "release_us" not in result
+
+
+def test_gap_hold_and_loss():
+    gap = post("gap_post")
+    base = {"time": [0, 1, 2, 3], "v(vrect)": [2.5, 2.3, 2.2, 2.6]}
+    assert gap.figures({**base, "v(reset_n)": [1.2, 1.19, 1.18, 1.2]})["held"] == 1
+    assert gap.figures({**base, "v(reset_n)": [1.2, 0.1, 1.18, 1.2]})["held"] == 0
+    assert gap.figures({**base, "v(reset_n)": [0.0, 0.0, 0.0, 0.0]})["held"] == 0
