@@ -6,6 +6,8 @@ import importlib.util
 import pathlib
 import re
 
+import pytest
+
 from oletagsupply import divider
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -22,13 +24,26 @@ def test_committed_netlist_is_current():
     assert (ROOT / "cells" / "divider.spice").read_text() == generator().netlist()
 
 
-def test_string_has_every_unit_once():
+def test_string_covers_every_unit_once():
     text = generator().netlist()
-    units = re.findall(r"^XR(\d{3}) (\S+)\s+(\S+)\s+VSS sky130_fd_pr__res_xhigh_po", text, re.M)
-    assert [int(index) for index, _, _ in units] == list(range(divider.UNITS))
-    assert units[0][2] == "VSS" and units[-1][1] == "VOUT"
-    assert ("u101", "FB_PG") not in [(top, bottom) for _, top, bottom in units]
-    assert units[divider.POWER_GOOD_TAP][2] == "FB_PG"
+    pieces = re.findall(r"^XR(\d{3})(?:_(\d{3}))?\s+(\S+)\s+(\S+)\s+VSS sky130_fd_pr__res_xhigh_po", text, re.M)
+    spans = [(int(bottom), int(top) if top else int(bottom) + 1) for bottom, top, _, _ in pieces]
+    assert spans[0][0] == 0 and spans[-1][1] == divider.UNITS
+    assert all(upper[0] == lower[1] for lower, upper in zip(spans, spans[1:]))
+    assert pieces[0][3] == "VSS" and pieces[-1][2] == "VOUT"
+    nodes = {top_node for _, _, top_node, _ in pieces}
+    assert "FB_PG" in nodes and all(f"u{divider.tap(code):03d}" in nodes for code in divider.CODES)
+
+
+def test_every_tap_step_is_its_own_unit():
+    for position in range(divider.tap(15), divider.POWER_GOOD_TAP):
+        assert (position, position + 1) in divider.segments()
+
+
+def test_long_device_matches_its_units():
+    # one unit is 2.70 um; 93 in series measured 254.13 um in ngspice at tt
+    assert divider.length_um(1) == pytest.approx(divider.UNIT_LENGTH_UM)
+    assert divider.length_um(93) == pytest.approx(254.13, abs=0.02)
 
 
 def test_leaf_selectors_follow_the_code():

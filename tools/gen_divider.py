@@ -51,10 +51,17 @@ def netlist():
     lines += [RULE, "* Resistor string", RULE, "",
               f"* {divider.UNITS} units of {divider.UNIT_WIDTH_UM} x {divider.UNIT_LENGTH_UM} um, "
               "4 kOhm each, so 1.5 uA at 1.2 V.",
-              "* Each unit is its own instance, so each draws its own mismatch.", ""]
-    for position in range(divider.UNITS):
-        lines.append(f"XR{position:03d} {node(position + 1):<5} {node(position):<5} VSS "
-                     f"sky130_fd_pr__res_xhigh_po w={divider.UNIT_WIDTH_UM} l={divider.UNIT_LENGTH_UM}")
+              "* Units between the lowest tap and FB_PG are single devices, each with its own",
+              "* mismatch. The stretches below and above are one long device each, with the",
+              "* resistance and mismatch of their units in series, because every res_xhigh_po",
+              "* body is a behavioural element that costs simulation time.", ""]
+    for bottom, top in divider.segments():
+        units = top - bottom
+        name = f"XR{bottom:03d}" if units == 1 else f"XR{bottom:03d}_{top:03d}"
+        length = divider.length_um(units)
+        note = "one unit" if units == 1 else f"{units} units in series"
+        lines.append(f"{name:<11} {node(top):<5} {node(bottom):<5} VSS "
+                     f"sky130_fd_pr__res_xhigh_po w={divider.UNIT_WIDTH_UM} l={length:.2f}    $ {note}")
     lines.append("")
 
     lines += [RULE, "* Taps", RULE, ""]

@@ -1,0 +1,89 @@
+=====================================
+oletagsupply design review findings
+=====================================
+
+1. Scope
+========
+
+The plan of the supply chain was reviewed before design work by working
+concrete cases through it by hand. No circuit was simulated in the review.
+Each finding below was then built into the first transistor-level cut, and
+the last column names the testbench or run that exercises the case. A second
+reading of the plan added case SR-1.
+
+2. Findings
+===========
+
+The table lists every finding with its failing case, severity, fix and the
+testbench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 8 30 18
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Rail ramp of 1 us. Cc to VRECT holds PGATE at the rail and the 1 uA
+       tail alone needs about 10 us to pull it down, so VOUT settles far past
+       the 3 us start-up limit.
+     - high
+     - Start-up pull-down on PGATE, mirrored from NBIAS, on while power good
+       is low and EN is high, off without bias.
+     - ldo_start at 1 us and 1 ms ramps, chain
+   * - DR-2
+     - Field on at tt. VRECT passes the release threshold while VOUT is still
+       rising, so RESET_N follows VOUT up with no valid reset.
+     - high
+     - Power-good comparator on the fixed tap FB_PG. RESET_N rises only when
+       the brown-out and power-good outputs both agree.
+     - chain (vout_at_release_v), enable
+   * - DR-3
+     - Taps placed at 93 + k units make code 8 give 1.188 V and the code run
+       backwards.
+     - medium
+     - Tap of code k at 108 - k units, generated with the netlist from one
+       table (tools/gen_divider.py, oletagsupply/divider.py).
+     - codes (trim_rising, trim_code8_typical), tests/test_divider.py, trim
+   * - DR-4
+     - ss_cold, rail rising through release. A native-pair output only falls
+       to about 0.55 V, so a VOUT-supplied pfet never turns on.
+     - medium
+     - Restoring inverters on VRECT after each comparator and an output
+       stage sized for ss_cold.
+     - bor and chain at ss_cold
+   * - DR-5
+     - ff_hot at 1 uA. Low Rc and Cc raise the lead-lag zero close to the
+       crossover and leave about 45 degrees.
+     - medium
+     - Cc near 15 pF.
+     - loop at 2.0 and 5.0 V, 1 and 100 uA
+   * - DR-6
+     - The trimmed-output budget summed to 18.1 to 19.1 mV with half a step
+       and the unit mismatch of narrow units.
+     - medium
+     - Divider units of W = 1.41 um, worst-case sum 17 mV.
+     - trim (in_window, worst_error_mv)
+   * - DR-7
+     - The CPU budget used a 5 us chain and too few transistors.
+     - medium
+     - Chain timed at tt in the first cut and the budget recounted.
+     - chain CPU time in the README
+   * - DR-8
+     - A release near 5 us leaves a 6 us chain too short to see VOUT settle.
+     - low
+     - Chain of 8 us, vout_v as the mean of the last 0.5 us, printed only
+       after RESET_N has risen.
+     - chain (main_typical, main)
+   * - SR-1
+     - Field on from empty, ss_cold, 12 kOhm. The pull-down stops when power
+       good trips while Cc still holds about 0.3 V, PGATE relaxes to the rail,
+       VOUT falls and RESET_N chatters. A first-edge release time hides it.
+     - high
+     - During start-up the Rc-Cc node is also charged to the gate voltage of
+       a diode-connected pass replica. The chain measures release at the last
+       rising edge of RESET_N and counts every later fall.
+     - chain (chain_release, chain_reset_clean)
