@@ -19,7 +19,7 @@ X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
 
 .save v(vout) v(reset_n) v(vrect)
 .options interp
-.tran 0.25n 8u 0 25p uic
+.tran 0.25n 8u 0 50p uic
 
 .control
 set wr_singlescale

@@ -3,17 +3,19 @@ codes testbench: VOUT at every trim code, 10 uA load
 .include $ROOT/cells/ldo.spice
 .include $ROOT/cells/tag_supply.spice
 
-.param b0=0 b1=0 b2=0 b3=1
+* Code n is applied from 20 us + n x 10 us, each bit a square wave of the rail.
+.param window = 10u
+.param settle = 20u
 
 * rail, reference and tie-offs
-Vrail  supply 0 {vdd}
+Vrail  supply 0 pwl(0 0 2u {vdd})
 Rrail  supply vrect 2
 Vref   refsrc 0 {vref}
 Rref   refsrc vref 10k
-Vt0    t0 0 {b0*vdd}
-Vt1    t1 0 {b1*vdd}
-Vt2    t2 0 {b2*vdd}
-Vt3    t3 0 {b3*vdd}
+Vt0    t0 0 pulse(0 {vdd} {settle+1*window} 10n 10n {1*window} {2*window})
+Vt1    t1 0 pulse(0 {vdd} {settle+2*window} 10n 10n {2*window} {4*window})
+Vt2    t2 0 pulse(0 {vdd} {settle+4*window} 10n 10n {4*window} {8*window})
+Vt3    t3 0 pulse(0 {vdd} {settle+8*window} 10n 10n {8*window} {16*window})
 Rt0    t0 trim0 10k
 Rt1    t1 trim1 10k
 Rt2    t2 trim2 10k
@@ -25,25 +27,22 @@ Iload  vout 0 10u
 
 X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
 
+.save v(vout)
+.tran 20n 180u 0 200n
+
 .control
+run
 let previous = 0
 let rising = 1
 let step_min = 1
 let step_max = 0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit0 = $code % 2
-  let bit1 = floor($code / 2) % 2
-  let bit2 = floor($code / 4) % 2
-  let bit3 = floor($code / 8) % 2
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  reset
-  op
-  let vo = v(vout)
-  echo "code $code vout $&vo"
-  if $code > 0
+let code = 0
+while code < 16
+  let start = 20u + (code + 0.7) * 10u
+  let stop = 20u + (code + 1) * 10u
+  meas tran vo avg v(vout) from=$&start to=$&stop
+  echo "code $&code vout $&vo"
+  if code > 0
     let step = vo - previous
     if step <= 0
       let rising = 0
@@ -55,13 +54,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let step_max = step
     end
   end
-  if $code = 0
+  if code eq 0
     let vout_code0 = vo
   end
-  if $code = 8
+  if code eq 8
     let vout_code8 = vo
   end
   let previous = vo
+  let code = code + 1
 end
 let step_min_mv = step_min * 1000
 let step_max_mv = step_max * 1000

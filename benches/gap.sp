@@ -20,7 +20,7 @@ X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
 .ic v(vrect)=2.5 v(vout)=1.2
 .save v(vout) v(reset_n) v(vrect)
 .options interp
-.tran 0.25n 2u 0 25p
+.tran 0.25n 2u 0 50p
 
 .control
 set wr_singlescale

@@ -8,7 +8,7 @@
 * the rail and serves every RF testbench and corner.
 
 .subckt rf_drive RFP RFN delay=0
-.param lmatch = 40n
+.param lmatch = 48n
 .param rloss  = {2*3.14159265*915e6*lmatch/2/20}
 
 Vp   sp  0   sin(0  0.7 915e6 {delay})

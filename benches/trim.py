@@ -22,14 +22,14 @@ DECK = """trim testbench
 .param vrail=3.3 iload=10u b0=0 b1=0 b2=0 b3=1
 
 * rail, reference and tie-offs
-Vrail  supply 0    {{vrail}}
+Vrail  supply 0    pwl(0 0 2u {{vrail}})
 Rrail  supply vrect 2
 Vref   refsrc 0    {vref}
 Rref   refsrc vref 10k
-Vt0    t0 0 {{b0*vrail}}
-Vt1    t1 0 {{b1*vrail}}
-Vt2    t2 0 {{b2*vrail}}
-Vt3    t3 0 {{b3*vrail}}
+Bt0    t0 0 V={{b0}}*v(vrect)
+Bt1    t1 0 V={{b1}}*v(vrect)
+Bt2    t2 0 V={{b2}}*v(vrect)
+Bt3    t3 0 V={{b3}}*v(vrect)
 Rt0    t0 trim0 10k
 Rt1    t1 trim1 10k
 Rt2    t2 trim2 10k
@@ -41,23 +41,28 @@ Iload  vout 0 {{iload}}
 
 X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
 
+.save v(vout)
+
 .control
 {steps}
 .endc
 .end
 """
 
-STEP = """option temp={temp}
-alterparam vrail={rail}
+STEP = """alterparam vrail={rail}
 alterparam iload={load}
 alterparam b0={b0}
 alterparam b1={b1}
 alterparam b2={b2}
 alterparam b3={b3}
 reset
-op
-let vo = v(vout)
-echo "trim_point code={code} temp={temp} rail={rail} load={load} vout=$&vo"
+option temp={temp}
+unlet vo vearly
+tran 50n 50u 0 200n
+meas tran vo avg v(vout) from=45u to=50u
+meas tran vearly avg v(vout) from=40u to=45u
+let drift = abs(vo - vearly)
+echo "trim_point code={code} temp={temp} rail={rail} load={load} vout=$&vo drift=$&drift"
 """
 
 
@@ -85,24 +90,27 @@ def main():
     temp, rail, load = trim.MEASURE_POINT
     measure = (trim.MEASURE_CODE, temp, rail, load)
 
-    untrimmed = simulate("measure", [measure])[0]
+    untrimmed, _ = simulate("measure", [measure])[0]
     code = trim.choose_code(untrimmed)
 
-    repeat, checked = simulate("verify", [measure, (code, temp, rail, load)])
+    (repeat, _), (checked, _) = simulate("verify", [measure, (code, temp, rail, load)])
     if abs(repeat - untrimmed) > 50e-6:
         raise trim.MeasurementError(f"mismatch draw changed between runs: {untrimmed} V, then {repeat} V")
     better = trim.choose_code(checked, code)
     if better != code:
         code = better
-        checked = simulate("correct", [(code, temp, rail, load)])[0]
+        checked, _ = simulate("correct", [(code, temp, rail, load)])[0]
 
     holds = simulate("hold", [(code, *point) for point in trim.hold_points()])
+    vouts = [vout for vout, _ in holds]
+    drift = max(drift for _, drift in holds)
 
     print(f"untrimmed_v = {untrimmed:.6f}")
     print(f"code = {code}")
     print(f"trimmed_v = {checked:.6f}")
-    print(f"worst_error_mv = {trim.worst_error_mv(holds):.3f}")
-    print(f"in_window = {int(trim.in_window(holds))}")
+    print(f"worst_error_mv = {trim.worst_error_mv(vouts):.3f}")
+    print(f"settle_drift_mv = {drift * 1e3:.3f}")
+    print(f"in_window = {int(trim.in_window(vouts))}")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,6 @@ Xstore  VRECT VSS                                                 mim_200p
 Xbias   VRECT NBIAS VSS                                           bias
 Xldo    VRECT VOUT VREF TRIM3 TRIM2 TRIM1 TRIM0 EN PG NBIAS FB_PG VSS ldo
 Xout    VOUT VSS                                                  mim_200p
-Xbor    VRECT VOUT VREF FB_PG NBIAS PG RESET_N VSS                bor
+Xbor    VRECT VOUT VREF FB_PG NBIAS EN PG RESET_N VSS             bor
 
 .ends tag_supply

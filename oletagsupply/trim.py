@@ -2,6 +2,7 @@
 # trim.py    trim code search and hold check
 # ----------------------------------------------------------------------------
 
+import math
 import re
 
 from oletagsupply import divider
@@ -17,7 +18,7 @@ HOLD_LOADS = (1e-6, 10e-6, 100e-6)
 
 POINT = re.compile(
     r"^trim_point code=(?P<code>\d+) temp=(?P<temp>\S+) rail=(?P<rail>\S+) "
-    r"load=(?P<load>\S+) vout=(?P<vout>\S+)\s*$")
+    r"load=(?P<load>\S+) vout=(?P<vout>\S+) drift=(?P<drift>\S+)\s*$")
 
 
 class MeasurementError(RuntimeError):
@@ -56,7 +57,7 @@ def in_window(vouts, target=TARGET_V, window=WINDOW):
 
 
 def parse_points(text, expected):
-    """Operating points printed by the deck, checked against the ones asked for."""
+    """VOUT and its drift over the last two windows at each point asked for."""
     points = []
     for line in text.splitlines():
         if line.startswith("trim_point"):
@@ -65,10 +66,13 @@ def parse_points(text, expected):
                 raise MeasurementError(f"unreadable line: {line!r}")
             try:
                 vout = float(match["vout"])
+                drift = float(match["drift"])
                 point = (int(match["code"]), float(match["temp"]), float(match["rail"]), float(match["load"]))
             except ValueError as error:
                 raise MeasurementError(f"unreadable line: {line!r}") from error
-            points.append((point, vout))
+            if not (math.isfinite(vout) and math.isfinite(drift)):
+                raise MeasurementError(f"unreadable line: {line!r}")
+            points.append((point, (vout, drift)))
     asked = [(code, temp, rail, load) for code, temp, rail, load in expected]
     got = [point for point, _ in points]
     if len(got) != len(asked) or any(

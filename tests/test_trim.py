@@ -63,13 +63,13 @@ def test_worst_of_nothing_fails():
 
 POINTS = [(8, 27.0, 3.3, 1e-05), (5, -20.0, 2.0, 1e-06)]
 GOOD = """Doing analysis at TEMP = 27.000000
-trim_point code=8 temp=27.0 rail=3.3 load=1e-05 vout=1.201234
-trim_point code=5 temp=-20.0 rail=2.0 load=1e-06 vout=1.19
+trim_point code=8 temp=27.0 rail=3.3 load=1e-05 vout=1.201234 drift=1e-05
+trim_point code=5 temp=-20.0 rail=2.0 load=1e-06 vout=1.19 drift=0.0002
 """
 
 
 def test_points_read_in_order():
-    assert trim.parse_points(GOOD, POINTS) == [1.201234, 1.19]
+    assert trim.parse_points(GOOD, POINTS) == [(1.201234, 1e-05), (1.19, 0.0002)]
 
 
 def test_missing_point_fails():
@@ -79,7 +79,11 @@ def test_missing_point_fails():
 
 def test_garbled_value_fails():
     with pytest.raises(trim.MeasurementError):
-        trim.parse_points(GOOD.replace("1.19", "nan(ind)x"), POINTS)
+        trim.parse_points(GOOD.replace("vout=1.19 ", "vout=nan(ind)x "), POINTS)
+    with pytest.raises(trim.MeasurementError):
+        trim.parse_points(GOOD.replace("vout=1.19 ", "vout=nan "), POINTS)
+    with pytest.raises(trim.MeasurementError):
+        trim.parse_points(GOOD.replace(" drift=0.0002", ""), POINTS)
 
 
 def test_other_point_fails():

@@ -1,0 +1,59 @@
+* brown-out thresholds on a slow rail sweep
+* ----------------------------------------------------------------------------
+* bor.sp    brown-out thresholds on a slow rail sweep
+* ----------------------------------------------------------------------------
+
+.include $ROOT/cells/ldo.spice
+.include $ROOT/cells/tag_supply.spice
+
+* ----------------------------------------------------------------------------
+* Sources
+* ----------------------------------------------------------------------------
+
+* 3.3 mV/us through both thresholds, so the comparator delay costs under 2 mV.
+* The measurement windows below follow these corner times.
+VRAIL  rail   0     PWL(0 0 40u 1.9 280u 2.7 290u 2.7 560u 1.8)
+RRAIL  rail   vrect 2
+
+RRFP   rfp    0     25
+RRFN   rfn    0     25
+
+VREF0  vsrc   0     {vref}
+RREF   vsrc   vref  10k
+
+RT3    vrect  trim3 10k
+RT2    trim2  0     10k
+RT1    trim1  0     10k
+RT0    trim0  0     10k
+REN    vrect  en    10k
+
+* ----------------------------------------------------------------------------
+* Chain and load
+* ----------------------------------------------------------------------------
+
+X1     rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
+RLOAD  vout    0    12k
+CRST   reset_n 0    50f
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.save v(vrect) v(vout) v(reset_n)
+.tran 100n 560u 0 500n
+
+.control
+run
+
+* RESET_N crosses half of VOUT, never below 50 mV while VOUT is still low
+let half  = 0.5*v(vout)
+let floor = (half lt 0.05)*(0.05 - half)
+let edge  = v(reset_n) - half - floor
+
+meas tran release_v find v(vrect) when edge=0 rise=last to=290u
+meas tran assert_v  find v(vrect) when edge=0 fall=last from=290u
+let hysteresis = (release_v - assert_v)*1000
+echo "hysteresis_mv = $&hysteresis"
+.endc
+
+.end

@@ -1,0 +1,41 @@
+* ----------------------------------------------------------------------------
+* error_amp.spice    five-transistor native-pair error amplifier
+* ----------------------------------------------------------------------------
+
+.subckt error_amp VRECT VREF FB PGATE NBIAS VSS
+
+* ----------------------------------------------------------------------------
+* Core
+* ----------------------------------------------------------------------------
+
+* input pair, native so that the tail sits near 0.3 V and PGATE can fall to 0.55 V
+XM1   DIODE FB    TAIL  VSS   sky130_fd_pr__nfet_05v0_nvt  w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM2   PGATE VREF  TAIL  VSS   sky130_fd_pr__nfet_05v0_nvt  w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* mirror load, FB on the diode side so that PGATE rises with VOUT
+XM3   DIODE DIODE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM4   PGATE DIODE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* tail, twelve copies of the bias unit nfet, 3.0 uA
+XM5A  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5B  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5C  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5D  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5E  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5F  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5G  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5H  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5J  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5K  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5L  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5M  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+CWD   DIODE VSS 3f
+CWT   TAIL  VSS 3f
+CWO   PGATE VSS 5f
+
+.ends error_amp

@@ -1,0 +1,83 @@
+# Rectifier and limiter
+
+## 1. Circuit
+
+The rectifier turns the differential 915 MHz input (RFP, RFN) into the rail VRECT on the 200 pF storage capacitor. It has two cross-coupled differential stages. Each stage is a bridge of two nfets to the stage floor and two pfets to the stage top, driven through MIM pump capacitors from RFP and RFN. Stage 1 runs from VSS to the internal node MID, and stage 2 is stacked on it from MID to VRECT, so the two stage voltages add.
+
+Threshold compensation follows the auxiliary arrangement of Design and Performance Analysis of a Low Power Small Area RFID Transponder for Wireless Communication Applications (chapter 4, Figures 4.3 to 4.5, Equations 4.5 to 4.11). The gate of each main pfet is not tied to the opposite input. It is driven from the opposite input through a capacitor C_aux, and a small auxiliary pfet, switched by the pfet's own drain node, returns the gate to the stage top once a cycle. C_aux therefore holds the gate a DC step below the stage top while the RF swings it. C_aux is deliberately close to the main gate capacitance (about 76 fF against 60 fF), so the gate swings by a little more than half the input. A larger C_aux drives the gate harder and lets the pfet conduct backwards before its drain has crossed the stage top, which cost as much as it gained (Section 4).
+
+A MIM capacitor across RFP and RFN sets the shunt capacitance of the L-match. Behind the 1.5 pF pump capacitors the stage inputs look almost resistive, so without it the series inductor had to be about 130 nH, and its own Q = 20 loss then took most of the power.
+
+The nfets sit in isolated p-wells over a deep n-well, with each p-well tied to its stage floor. The deep n-well is tied to VRECT. The schematic carries both p-well junctions and the deep n-well junction to the substrate with the PDK's parasitic diode models (pw2dn and ps2dn). The n-well junctions of the pfets to the substrate are not modelled.
+
+The limiter senses VRECT with two diode-connected nfet_g5v0d10v5 devices in series into a 1.4 MOhm res_xhigh_po resistor to VSS. The resistor voltage (SENSE) drives a 600/1 um shunt nfet from VRECT to VSS. The stack devices are long and narrow (0.7/20 um) so that at the knee, about 0.55 uA, they run near the zero-temperature-coefficient current density.
+
+## 2. Sizes
+
+The device sizes of both cells are listed below. Capacitances include the 0.15 um edge growth of the MIM model.
+
+| Cell | Device | Type | Size | Value |
+|---|---|---|---|---|
+| rectifier | XCIN | cap_mim_m3_1 | 15 x 15 um | 0.46 pF |
+| rectifier | XCP1A, XCP1B, XCP2A, XCP2B (pump) | cap_mim_m3_1 | 27 x 27 um | 1.47 pF |
+| rectifier | XMN1A, XMN1B, XMN2A, XMN2B | nfet_g5v0d10v5 | W/L = 20/0.5 um | |
+| rectifier | XMP1A, XMP1B, XMP2A, XMP2B (main) | pfet_g5v0d10v5 | W/L = 40/0.5 um | |
+| rectifier | XMX1A, XMX1B, XMX2A, XMX2B (auxiliary) | pfet_g5v0d10v5 | W/L = 2/0.5 um | |
+| rectifier | XCX1A, XCX1B, XCX2A, XCX2B (C_aux) | cap_mim_m3_1 | 6 x 6 um | 76 fF |
+| rectifier | XDW1, XDW2 (p-well to deep n-well) | diode_pw2dn | 150 um2, 50 um | |
+| rectifier | XDS (deep n-well to substrate) | diode_ps2dn | 450 um2, 90 um | |
+| limiter | XD1, XD2 (sense stack) | nfet_g5v0d10v5 | W/L = 0.7/20 um | |
+| limiter | XR (sense resistor) | res_xhigh_po | 0.35 x 250 um | 1.4 MOhm |
+| limiter | XSH1 to XSH4 (shunt) | nfet_g5v0d10v5 | W/L = 150/1 um each | |
+
+## 3. Operation at +7 dBm
+
+The RF testbenches drive the input from two antiphase 0.7 V peak sources behind 25 Ohm each (4.9 mW available) through a series inductor of L = 48 nH, split as 24 nH a leg with 6.90 Ohm each for Q = 20 at 915 MHz. L was chosen at tt with 10 kOhm on the rail as the value that gives the most power into the load with the limiter left out. Short runs of 150 ns with a 10 pF store in place of C_store gave 39.1, 44.6, 45.2, 45.1, 44.8 and 40.7% at 40, 45, 47, 49, 50 and 55 nH. Every RF testbench must use the same value.
+
+The rect testbench loads the rectifier, limiter and C_store with 10 kOhm, starts from a rail precharged to 4.36 V, and runs 330 ns (about 300 carrier cycles). The efficiency is the DC power in the load over the last 55 ns, divided by 4.9 mW, and the drift is the change of the mean rail between the last two 55 ns windows. The results below are from the schematic.
+
+| Corner | efficiency_pct | vrect_v (V) | vrect_drift_mv |
+|---|---|---|---|
+| tt | 38.37 | 4.336 | -0.5 |
+| ss_cold | 39.84 | 4.418 | +10.8 |
+| ff_hot | 34.06 | 4.085 | -19.3 |
+
+At tt and ss_cold the limiter sets the rail, because the rectifier alone would lift 10 kOhm to 4.71 V at tt. The precharge suits tt, so the rail is still moving at the other corners. A 2 us run of the same circuit at ff_hot (outside the testbench) dips to 4.06 V and settles at 4.16 V, which is 35.3%, so the testbench figure at ff_hot is slightly pessimistic. The slow part is the limiter's SENSE node (Section 5).
+
+## 4. Effect of threshold compensation
+
+The rect_uncompensated testbench is the rect testbench with the rectifier replaced by a testbench-only copy (rectifier_uncompensated) in which the main pfet gates are tied straight to the opposite input and the auxiliary pfets and C_aux are left out. Its deck is not a sign-off row. It was run with ngspice on a copy of the rect testbench's generated deck with the subcircuit exchanged. The table compares the two from the schematic.
+
+| Corner | Compensated efficiency (%) | Compensated rail (V) | Uncompensated efficiency (%) | Uncompensated rail (V) |
+|---|---|---|---|---|
+| tt | 38.37 | 4.336 | 36.84 | 4.249 |
+| ss_cold | 39.84 | 4.418 | 37.54 | 4.289 |
+| ff_hot | 34.06 | 4.085 | 33.62 | 4.059 |
+
+The uncompensated runs were still falling at the end (drift -10.6, -9.0 and -20.6 mV at tt, ss_cold and ff_hot). With the limiter in place the difference is small, because the limiter clamps the compensated rail. The rectifier's own gain shows with the limiter left out. The same testbench at tt, run for 1 us without the limiter, gives 45.3% at 4.712 V compensated and 38.9% at 4.367 V uncompensated.
+
+## 5. Limiter
+
+The limiter currents below come from DC sweeps of the limiter cell alone on a forced rail (schematic). The requirements are under 10 uA at 3.7 V at ff_hot and VRECT under 4.9 V while sinking 1 mA at ss_cold.
+
+| Corner | Current at 3.7 V (uA) | VRECT at 10 uA (V) | VRECT at 100 uA (V) | VRECT at 1 mA (V) | Current at 5.0 V (mA) |
+|---|---|---|---|---|---|
+| tt | 1.0 | 4.04 | 4.34 | 4.66 | 3.9 |
+| ss_cold | 0.27 | 4.31 | 4.54 | 4.80 | 2.9 |
+| ff_hot | 6.6 | 3.77 | 4.14 | 4.54 | 4.5 |
+
+The limit testbench runs the whole tag_supply with no load on VOUT at +7 dBm. The rail is precharged to 4.8 V and VOUT is held at 1.2 V while the operating point is found. vrect_max_v is the highest rail after the first 5 ns, and vrect_v is the mean of the last 50 ns of the 200 ns run. The results are from the schematic, with the other blocks as they stood at the time of the run.
+
+| Corner | vrect_max_v (V) | vrect_v (V) |
+|---|---|---|
+| tt | 4.748 | 4.162 |
+| ss_cold | 4.776 | 4.520 |
+| ff_hot | 4.719 | 3.847 |
+
+The end value is not settled. SENSE carries the shunt's gate capacitance of about 1.5 pF and is discharged only through 1.4 MOhm, so the shunt keeps conducting for about a microsecond after the rail falls, and the rail dips below its no-load level before it recovers. The rectifier, limiter and C_store alone, run for 2 us from a 4.6 V rail with no load, settle at 4.55 V at tt, 4.70 V at ss_cold (peaking at 4.81 V on the way) and 4.40 V at ff_hot.
+
+No device of either cell saw more than 4.78 V between any two terminals in a 200 ns run with no load from a 4.9 V precharge at ss_cold and ff_hot. The largest voltage was the rail itself, across the shunt and the deep n-well junction.
+
+## 6. Simulation time
+
+The rect testbench takes 14 s of CPU at tt. The limit testbench takes 200 to 220 s at each corner, most of it in the regulator and reset blocks of the chain.
