@@ -4,7 +4,6 @@
 * ----------------------------------------------------------------------------
 
 .include $ROOT/cells/ldo.spice
-.include $ROOT/cells/tag_supply.spice
 
 * ----------------------------------------------------------------------------
 * Sources
@@ -13,8 +12,6 @@
 VRAIL  rail   0     PWL(0 0 {ramp} {vdd})
 RRAIL  rail   vrect 2
 
-RRFP   rfp    0     25
-RRFN   rfn    0     25
 
 VREF0  vsrc   0     {vref}
 RREF   vsrc   vref  10k
@@ -29,7 +26,14 @@ REN    vrect  en    10k
 * Chain and load
 * ----------------------------------------------------------------------------
 
-X1     rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
+* chain without the rectifier, whose floating stage node stalls the solver
+* while the rail is forced with no field
+Xlimit vrect 0                                                  limiter
+Xstore vrect 0                                                  mim_200p
+Xbias  vrect nbias 0                                            bias
+Xldo   vrect vout vref trim3 trim2 trim1 trim0 en pg nbias fb_pg 0 ldo
+Xout   vout 0                                                   mim_200p
+Xbor   vrect vout vref fb_pg nbias en pg reset_n 0              bor
 RLOAD  vout   0     12k
 
 * ----------------------------------------------------------------------------
@@ -38,7 +42,7 @@ RLOAD  vout   0     12k
 
 * copy of the bias unit nfet on the inner NBIAS line
 VPROBE rail   probe 0
-XPROBE probe  x1.nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPROBE probe  nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
 * Run

@@ -4,7 +4,6 @@
 * ----------------------------------------------------------------------------
 
 .include $ROOT/cells/ldo.spice
-.include $ROOT/cells/tag_supply.spice
 
 * ----------------------------------------------------------------------------
 * Sources
@@ -15,8 +14,6 @@
 VRAIL  rail   0     PWL(0 0 40u 1.9 280u 2.7 290u 2.7 560u 1.8)
 RRAIL  rail   vrect 2
 
-RRFP   rfp    0     25
-RRFN   rfn    0     25
 
 VREF0  vsrc   0     {vref}
 RREF   vsrc   vref  10k
@@ -31,7 +28,14 @@ REN    vrect  en    10k
 * Chain and load
 * ----------------------------------------------------------------------------
 
-X1     rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
+* chain without the rectifier, whose floating stage node stalls the solver
+* while the rail is forced with no field
+Xlimit vrect 0                                                  limiter
+Xstore vrect 0                                                  mim_200p
+Xbias  vrect nbias 0                                            bias
+Xldo   vrect vout vref trim3 trim2 trim1 trim0 en pg nbias fb_pg 0 ldo
+Xout   vout 0                                                   mim_200p
+Xbor   vrect vout vref fb_pg nbias en pg reset_n 0              bor
 RLOAD  vout    0    12k
 CRST   reset_n 0    50f
 

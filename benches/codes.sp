@@ -1,7 +1,6 @@
 codes testbench: VOUT at every trim code, 10 uA load
 
 .include $ROOT/cells/ldo.spice
-.include $ROOT/cells/tag_supply.spice
 
 * Code n is applied from 20 us + n x 10 us, each bit a square wave of the rail.
 .param window = 10u
@@ -21,11 +20,16 @@ Rt1    t1 trim1 10k
 Rt2    t2 trim2 10k
 Rt3    t3 trim3 10k
 Ren    vrect en 10k
-Rrfp   rfp 0 25
-Rrfn   rfn 0 25
 Iload  vout 0 10u
 
-X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
+* chain without the rectifier, whose floating stage node stalls the solver
+* while the rail is forced with no field
+Xlimit vrect 0                                                  limiter
+Xstore vrect 0                                                  mim_200p
+Xbias  vrect nbias 0                                            bias
+Xldo   vrect vout vref trim3 trim2 trim1 trim0 en pg nbias fb_pg 0 ldo
+Xout   vout 0                                                   mim_200p
+Xbor   vrect vout vref fb_pg nbias en pg reset_n 0              bor
 
 .save v(vout)
 .tran 20n 180u 0 200n

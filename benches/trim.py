@@ -17,7 +17,6 @@ DECK = """trim testbench
 .include {header}
 .include {netlist}
 .include {root}/cells/ldo.spice
-.include {root}/cells/tag_supply.spice
 
 .param vrail=3.3 iload=10u b0=0 b1=0 b2=0 b3=1
 
@@ -35,11 +34,16 @@ Rt1    t1 trim1 10k
 Rt2    t2 trim2 10k
 Rt3    t3 trim3 10k
 Ren    vrect en 10k
-Rrfp   rfp 0 25
-Rrfn   rfn 0 25
 Iload  vout 0 {{iload}}
 
-X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
+* chain without the rectifier, whose floating stage node stalls the solver
+* while the rail is forced with no field
+Xlimit vrect 0                                                  limiter
+Xstore vrect 0                                                  mim_200p
+Xbias  vrect nbias 0                                            bias
+Xldo   vrect vout vref trim3 trim2 trim1 trim0 en pg nbias fb_pg 0 ldo
+Xout   vout 0                                                   mim_200p
+Xbor   vrect vout vref fb_pg nbias en pg reset_n 0              bor
 
 .save v(vout)
 

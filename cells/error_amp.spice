@@ -17,18 +17,22 @@ XM3   DIODE DIODE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.
 XM4   PGATE DIODE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * tail, twelve copies of the bias unit nfet, 3.0 uA
-XM5A  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5B  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5C  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5D  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5E  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5F  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5G  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5H  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5J  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5K  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5L  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM5M  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The tail gates take NBIAS through 1 MOhm, so they lag the bias by about
+* 0.45 us. NBIAS overshoots by up to 130 mV on a 1 us rail ramp, and a direct
+* copy would then sink 22 uA from PGATE while FB is still low.
+XRF   NBIAS NTAIL VSS         sky130_fd_pr__res_xhigh_po   w=0.69 l=345    $ 500 squares
+XM5A  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5B  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5C  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5D  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5E  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5F  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5G  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5H  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5J  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5K  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5L  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5M  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -36,6 +40,7 @@ XM5M  TAIL  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.
 
 CWD   DIODE VSS 3f
 CWT   TAIL  VSS 3f
+CWN   NTAIL VSS 3f
 CWO   PGATE VSS 5f
 
 .ends error_amp

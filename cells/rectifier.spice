@@ -62,9 +62,6 @@ XMX2B GB2 B2  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 * p-well to deep n-well junction
 XDW2  MID VRECT sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50
 
-* 10 MOhm bleed, 0.2 uA at 2.2 V, so that MID has a level without a field
-XRBL  MID VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=3170
-
 * deep n-well to substrate
 XDS   VSS VRECT sky130_fd_pr__model__parasitic__diode_ps2dn area=450 perim=90
 
