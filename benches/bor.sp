@@ -10,8 +10,11 @@
 * ----------------------------------------------------------------------------
 
 * 3.3 mV/us through both thresholds, so the comparator delay costs under 2 mV.
-* The measurement windows below follow these corner times.
-VRAIL  rail   0     PWL(0 0 40u 1.9 280u 2.7 290u 2.7 560u 1.8)
+* Between them the rail visits the corner's own rail (at least 2.7 V), so the
+* assertion is taken on the way down from it. The measurement windows below
+* follow these corner times.
+.param top = {max(vdd, 2.7)}
+VRAIL  rail   0     PWL(0 0 40u 1.9 280u 2.7 285u {top} 295u {top} 300u 2.7 570u 1.8)
 RRAIL  rail   vrect 2
 
 
@@ -44,20 +47,13 @@ CRST   reset_n 0    50f
 * ----------------------------------------------------------------------------
 
 .save v(vrect) v(vout) v(reset_n)
-.tran 100n 560u 0 500n
+.tran 100n 570u 0 500n
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
-
-* RESET_N crosses half of VOUT, never below 50 mV while VOUT is still low
-let half  = 0.5*v(vout)
-let floor = (half lt 0.05)*(0.05 - half)
-let edge  = v(reset_n) - half - floor
-
-meas tran release_v find v(vrect) when edge=0 rise=last to=290u
-meas tran assert_v  find v(vrect) when edge=0 fall=last from=290u
-let hysteresis = (release_v - assert_v)*1000
-echo "hysteresis_mv = $&hysteresis"
+wrdata bor.txt v(vrect) v(vout) v(reset_n)
 .endc
 
 .end

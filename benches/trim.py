@@ -95,6 +95,13 @@ def main():
     measure = (trim.MEASURE_CODE, temp, rail, load)
 
     untrimmed, _ = simulate("measure", [measure])[0]
+    if not trim.plausible(untrimmed):
+        # A regulator that starts into a wrong state cannot be trimmed, so the
+        # sample is out of the window with its untrimmed error.
+        print(f"untrimmed_v = {untrimmed:.6f}")
+        print(f"worst_error_mv = {trim.error_mv(untrimmed):.3f}")
+        print("in_window = 0")
+        return
     code = trim.choose_code(untrimmed)
 
     (repeat, _), (checked, _) = simulate("verify", [measure, (code, temp, rail, load)])

@@ -34,9 +34,14 @@ def predict(vout_measured, code_measured, code):
     return vout_measured * divider.tap(code_measured) / divider.tap(code)
 
 
+def plausible(vout):
+    """A VOUT that a trim code can still bring into the window."""
+    return 0.5 < vout < 2.0
+
+
 def choose_code(vout_measured, code_measured=MEASURE_CODE, target=TARGET_V):
     """Code whose predicted VOUT lies nearest the target."""
-    if not 0.5 < vout_measured < 2.0:
+    if not plausible(vout_measured):
         raise MeasurementError(f"implausible VOUT {vout_measured} V at code {code_measured}")
     return min(divider.CODES, key=lambda code: abs(predict(vout_measured, code_measured, code) - target))
 

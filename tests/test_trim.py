@@ -27,6 +27,11 @@ def test_code_clamps_at_the_ends():
     assert trim.choose_code(1.00) == 15
 
 
+def test_plausible_band():
+    assert trim.plausible(1.2) and trim.plausible(0.6) and trim.plausible(1.9)
+    assert not trim.plausible(3.95) and not trim.plausible(0.2) and not trim.plausible(-1.0)
+
+
 def test_implausible_output_is_refused():
     with pytest.raises(trim.MeasurementError):
         trim.choose_code(0.0)

@@ -121,3 +121,23 @@ def test_gap_hold_and_loss():
     assert gap.figures({**base, "v(reset_n)": [1.2, 1.19, 1.18, 1.2]})["held"] == 1
     assert gap.figures({**base, "v(reset_n)": [1.2, 0.1, 1.18, 1.2]})["held"] == 0
     assert gap.figures({**base, "v(reset_n)": [0.0, 0.0, 0.0, 0.0]})["held"] == 0
+
+
+def bor_columns(reset):
+    time = [i * 10e-6 for i in range(len(reset))]
+    vrect = [2.0 + 0.01 * i if i < 30 else 2.3 - 0.01 * (i - 30) for i in range(len(reset))]
+    return {"time": time, "v(vrect)": vrect, "v(vout)": [1.2] * len(reset), "v(reset_n)": reset}
+
+
+def test_bor_release_before_assert():
+    # rises at 95 us (2.095 V) and falls at 395 us (2.205 V); the glitch near 20 us lies
+    # before the rising window and is ignored
+    reset = [0, 0, 1.2, 0] + [0] * 6 + [1.2] * 30 + [0] * 10
+    result = post("bor_post").figures(bor_columns(reset))
+    assert result["release_v"] == pytest.approx(2.095)
+    assert result["assert_v"] == pytest.approx(2.205)
+    assert result["hysteresis_mv"] == pytest.approx(-110.0)
+
+
+def test_bor_without_release_prints_nothing():
+    assert post("bor_post").figures(bor_columns([0] * 50)) == {}
