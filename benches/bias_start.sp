@@ -51,7 +51,7 @@ XPROBE probe  nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=
 .param settle = 10u
 
 .save i(vprobe)
-.tran 10n {ramp+settle} 0 {min(ramp/100, 200n)}
+.tran 10n {ramp+settle} 0 {min(ramp/100, 200n)} uic
 
 .control
 run

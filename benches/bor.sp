@@ -47,7 +47,7 @@ CRST   reset_n 0    50f
 * ----------------------------------------------------------------------------
 
 .save v(vrect) v(vout) v(reset_n)
-.tran 100n 570u 0 500n
+.tran 100n 570u 0 500n uic
 
 .control
 set wr_singlescale

@@ -32,7 +32,7 @@ Xout   vout 0                                                   mim_200p
 Xbor   vrect vout vref fb_pg nbias en pg reset_n 0              bor
 
 .save v(vout)
-.tran 20n 180u 0 200n
+.tran 20n 180u 0 200n uic
 
 .control
 run

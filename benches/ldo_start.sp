@@ -43,7 +43,7 @@ RLOAD  vout   0      12k
 .param tstop  = {ramp+settle}
 .csparam ramp_s = {ramp}
 .save v(vout)
-.tran 10n {tstop} 0 {min(ramp/100, 20n)}
+.tran 10n {tstop} 0 {min(ramp/100, 20n)} uic
 
 .control
 run

@@ -62,7 +62,7 @@ alterparam b3={b3}
 reset
 option temp={temp}
 unlet vo vearly
-tran 50n 50u 0 200n
+tran 50n 50u 0 200n uic
 meas tran vo avg v(vout) from=45u to=50u
 meas tran vearly avg v(vout) from=40u to=45u
 let drift = abs(vo - vearly)

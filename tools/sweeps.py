@@ -79,7 +79,7 @@ def main():
     sweep = points(entry)
     vouts = bench.simulate("sweeps", sweep)
     rows = []
-    for (code, temp, rail, load), vout in zip(sweep, vouts):
+    for (code, temp, rail, load), (vout, _) in zip(sweep, vouts):
         error = trim.error_mv(vout)
         mark = "in" if trim.in_window([vout]) else "OUT"
         rows.append(f"| {code:>4} | {temp:>6g} | {rail:>5.2f} | {load * 1e6:>6g} | {vout:.5f} | {error:>+7.2f} | {mark:>6} |")
