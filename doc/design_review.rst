@@ -9,7 +9,8 @@ The plan of the supply chain was reviewed before design work by working
 concrete cases through it by hand. No circuit was simulated in the review.
 Each finding below was then built into the first transistor-level cut, and
 the last column names the testbench or run that exercises the case. A second
-reading of the plan added case SR-1.
+reading of the plan added case SR-1, which held for the plan and was designed
+out in the pass device.
 
 2. Findings
 ===========
@@ -40,7 +41,7 @@ testbench that covers it.
      - high
      - Power-good comparator on the fixed tap FB_PG. RESET_N rises only when
        the brown-out and power-good outputs both agree.
-     - chain (vout_at_release_v), enable
+     - chain (vout_at_release_v), enable (enable_reset, not met yet)
    * - DR-3
      - Taps placed at 93 + k units make code 8 give 1.188 V and the code run
        backwards.
@@ -87,3 +88,13 @@ testbench that covers it.
        a diode-connected pass replica. The chain measures release at the last
        rising edge of RESET_N and counts every later fall.
      - chain (chain_release, chain_reset_clean)
+
+3. Status of the covering runs
+==============================
+
+The covering rows of DR-1 (ldo_startup and ldo_startup_peak at ff_hot), DR-2
+(enable_reset) and the corner rows of bias start-up are not met yet, and stand
+in the list of open rows with their best figures. The chain rows that cover
+DR-2, DR-8 and SR-1 (main, chain_release, chain_reset_clean) are met at tt,
+ss_cold and ff_hot on the schematic, with release between 1.4 and 2.2 us and
+no fall of RESET_N after release.

@@ -20,7 +20,37 @@ The chain is built from the leaf cells below, connected by the parents `cells/ld
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives every row of the specification and the project's own rows as judged by `signoff run signoff/oletagsupply.toml` in `make test` (the run of 2026-12-22, on the schematic at tt, ss_cold and ff_hot). Worst is taken over the corners and the `at` points of the row. Rows that are not met stand in `signoff/pending` with what was tried.
+
+| Row | Testbench figure | Limit | Worst (corner) | Status |
+|---|---|---|---|---|
+| main_typical | chain.vout_v | 1.182 to 1.218 V | 1.2073 V (tt) | met |
+| main | chain.vout_v | 1.128 to 1.272 V | 1.2052 to 1.2095 V | met |
+| chain_release (own) | chain.release_us | at most 5 us | 2.19 us (ss_cold), 1.72 us at tt | met |
+| chain_reset_clean (own) | chain.reset_falls | 0 | 0 | met |
+| rail_limit | limit.vrect_max_v | at most 5.0 V | 4.776 V (ss_cold) | met |
+| rectifier_efficiency | rect.efficiency_pct | at least 25% | 34.06% (ff_hot), 38.37% at tt | met |
+| trimmed_output | trim.in_window | at least 0.95 | 0.3 (ss_cold), 0.6 at tt | open |
+| reset_release | bor.release_v | 2.15 to 2.45 V | 2.272 to 2.312 V in 59 of 60 samples | open |
+| reset_assert | bor.assert_v | at least 2.0 V | 2.095 V in 59 of 60 samples | open |
+| reset_hysteresis | bor.hysteresis_mv | at least 100 mV | 172.5 mV in 59 of 60 samples | open |
+| quiescent_current | iq.iq_ua | at most 8 uA | 7.26 uA (tt) | met |
+| supply_rejection | psrr.psrr_db | at least 40 dB | 62.8 dB (ff_hot) | met |
+| load_step_undershoot | step.undershoot_mv | at most 120 mV | 97.4 mV (ff_hot) | met |
+| ldo_phase_margin | loop.pm_deg | at least 45 deg | 50.6 deg (ss_cold, 5.0 V, 100 uA) | met |
+| bias_startup | bias_start.settle_us | at most 2 us | 2.41 us (ss_cold, 1 us ramp) | open |
+| ldo_startup | ldo_start.settle_us | at most 3 us | 3.08 us (ff_hot, 1 us ramp) | open |
+| ldo_startup_peak | ldo_start.vout_peak_v | at most 1.32 V | 1.416 V (ff_hot, 1 ms ramp) | open |
+| trim_rising (own) | codes.rising | 1 | 1 (tt) | met |
+| trim_code8_typical (own) | codes.vout_code8_v | 1.182 to 1.218 V | 1.2010 V (tt) | met |
+| enable_reset (own) | enable.reset_low_ok | 1 | 0 at every corner | open |
+| enable_recovery (own) | enable.recover_us | at most 20 us | 2.26 us (ff_hot) | met |
+| field_gap_hold (stretch) | gap.held | 1 | 1 at every corner | met |
+| reset_time | model.release_us | at most 5 us | model not built | open |
+| model_agreement | model.agreement_mv | at most 10 mV | model not built | open |
+| output_noise (stretch) | model.noise_uv | at most 150 uV | model not built | open |
+
+The chain testbench (8 us of field-on from empty capacitors at +7 dBm) took 17 minutes of CPU at tt in `signoff sim signoff/oletagsupply.toml chain --corner tt`, and about 24 minutes at each corner when the three corners ran together in the whole sign-off run. The whole run took 24 minutes on 8 cores and 118 minutes of CPU. The effect of threshold compensation on the rectifier is recorded in doc/rectifier.md, the trim-code, load and rail sweeps at tt in runs/sweeps_tt.md, and the design review findings with their covering testbenches in doc/design_review.rst.
 
 ## 3. Set-up
 
