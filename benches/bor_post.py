@@ -3,7 +3,6 @@
 # bor_post.py    reset release and assert levels of the rail sweep
 # ----------------------------------------------------------------------------
 
-import os
 import pathlib
 import sys
 
@@ -36,15 +35,7 @@ def figures(columns):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        columns = waveform.load(folder / "bor.txt", ["v(vrect)", "v(vout)", "v(reset_n)"])
-    except waveform.WaveformError as error:
-        print(f"bor_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures(columns).items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return waveform.report("bor.txt", ["v(vrect)", "v(vout)", "v(reset_n)"], figures)
 
 
 if __name__ == "__main__":

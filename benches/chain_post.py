@@ -3,7 +3,6 @@
 # chain_post.py    release, reset chatter and settled rail of the chain
 # ----------------------------------------------------------------------------
 
-import os
 import pathlib
 import sys
 
@@ -32,15 +31,7 @@ def figures(columns):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        columns = waveform.load(folder / "chain.txt", ["v(vout)", "v(reset_n)", "v(vrect)"])
-    except waveform.WaveformError as error:
-        print(f"chain_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures(columns).items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return waveform.report("chain.txt", ["v(vout)", "v(reset_n)", "v(vrect)"], figures)
 
 
 if __name__ == "__main__":

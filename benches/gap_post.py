@@ -3,7 +3,6 @@
 # gap_post.py    reset hold through a field gap
 # ----------------------------------------------------------------------------
 
-import os
 import pathlib
 import sys
 
@@ -22,15 +21,7 @@ def figures(columns):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        columns = waveform.load(folder / "gap.txt", ["v(reset_n)", "v(vrect)"])
-    except waveform.WaveformError as error:
-        print(f"gap_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures(columns).items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return waveform.report("gap.txt", ["v(reset_n)", "v(vrect)"], figures)
 
 
 if __name__ == "__main__":

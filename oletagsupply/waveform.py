@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import pathlib
+import sys
 
 
 class WaveformError(RuntimeError):
@@ -77,3 +79,16 @@ def mean(time, values, start, stop):
     points.append((stop, value_at(time, values, stop)))
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
+
+
+def report(filename, names, figures):
+    """Print the figures of a run's wrdata file as name = value lines."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        columns = load(folder / filename, names)
+    except WaveformError as error:
+        print(f"{filename}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures(columns).items():
+        print(f"{name} = {value:.6g}")
+    return 0

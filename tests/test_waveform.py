@@ -141,3 +141,11 @@ def test_bor_release_before_assert():
 
 def test_bor_without_release_prints_nothing():
     assert post("bor_post").figures(bor_columns([0] * 50)) == {}
+
+
+def test_report_prints_figures_and_fails_without_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write(tmp_path, "time v(b)\n0 1\n1e-9 3\n")
+    assert waveform.report("wave.txt", ["v(b)"], lambda columns: {"peak": max(columns["v(b)"])}) == 0
+    assert capsys.readouterr().out == "peak = 3\n"
+    assert waveform.report("none.txt", ["v(b)"], lambda columns: {}) == 1

@@ -50,6 +50,8 @@ The table below gives every row of the specification and the project's own rows 
 | model_agreement | model.agreement_mv | at most 10 mV | model not built | open |
 | output_noise (stretch) | model.noise_uv | at most 150 uV | model not built | open |
 
+At release VOUT still carries the start-up overshoot (vout_at_release_v is 1.292 V in the chain at tt, same run), and it settles to the figures above within the 8 us run.
+
 The chain testbench (8 us of field-on from empty capacitors at +7 dBm) took 17 minutes of CPU at tt in `signoff sim signoff/oletagsupply.toml chain --corner tt`, and about 24 minutes at each corner when the three corners ran together in the whole sign-off run. The whole run took 24 minutes on 8 cores and 118 minutes of CPU. The effect of threshold compensation on the rectifier is recorded in doc/rectifier.md, the trim-code, load and rail sweeps at tt in runs/sweeps_tt.md, and the design review findings with their covering testbenches in doc/design_review.rst.
 
 ## 3. Set-up
