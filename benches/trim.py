@@ -90,23 +90,30 @@ def simulate(name, points):
     return trim.parse_points(result.stdout, points)
 
 
+def untrimmable(untrimmed, vout):
+    # A regulator that starts into a wrong state cannot be trimmed, so the
+    # sample is out of the window with the error it showed.
+    print(f"untrimmed_v = {untrimmed:.6f}")
+    print(f"worst_error_mv = {trim.error_mv(vout):.3f}")
+    print("in_window = 0")
+
+
 def main():
     temp, rail, load = trim.MEASURE_POINT
     measure = (trim.MEASURE_CODE, temp, rail, load)
 
     untrimmed, _ = simulate("measure", [measure])[0]
     if not trim.plausible(untrimmed):
-        # A regulator that starts into a wrong state cannot be trimmed, so the
-        # sample is out of the window with its untrimmed error.
-        print(f"untrimmed_v = {untrimmed:.6f}")
-        print(f"worst_error_mv = {trim.error_mv(untrimmed):.3f}")
-        print("in_window = 0")
+        untrimmable(untrimmed, untrimmed)
         return
     code = trim.choose_code(untrimmed)
 
     (repeat, _), (checked, _) = simulate("verify", [measure, (code, temp, rail, load)])
     if abs(repeat - untrimmed) > 50e-6:
         raise trim.MeasurementError(f"mismatch draw changed between runs: {untrimmed} V, then {repeat} V")
+    if not trim.plausible(checked):
+        untrimmable(untrimmed, checked)
+        return
     better = trim.choose_code(checked, code)
     if better != code:
         code = better
