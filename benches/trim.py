@@ -11,17 +11,21 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from oletagsupply import trim  # noqa: E402
+from oletagsupply import trim, waveform  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
 
 DECK = """trim testbench
 .include {header}
 .include {netlist}
 .include {root}/cells/ldo.spice
-
-.param vrail=3.3 iload=10u b0=0 b1=0 b2=0 b3=1
+{nodesets}
+.param vrail=3.3 rload=120k b0=0 b1=0 b2=0 b3=1
 
 * rail, reference and tie-offs
-Vrail  supply 0    pwl(0 0 2u {{vrail}})
+Vrail  supply 0    {rail}
 Rrail  supply vrect 2
 Vref   refsrc 0    {vref}
 Rref   refsrc vref 10k
@@ -34,7 +38,10 @@ Rt1    t1 trim1 10k
 Rt2    t2 trim2 10k
 Rt3    t3 trim3 10k
 Ren    vrect en 10k
-Iload  vout 0 {{iload}}
+
+* The load is a resistor of 1.2 V over the current, so it draws nothing
+* while VOUT is at 0 V.
+Rload  vout 0 {{rload}}
 
 * chain without the rectifier, whose floating stage node stalls the solver
 * while the rail is forced with no field
@@ -45,54 +52,137 @@ Xldo   vrect vout vref trim3 trim2 trim1 trim0 en pg nbias fb_pg 0 ldo
 Xout   vout 0                                                   mim_200p
 Xbor   vrect vout vref fb_pg nbias en pg reset_n 0              bor
 
-.save v(vout)
-
 .control
+set filetype=ascii
 {steps}
 .endc
 .end
 """
 
-STEP = """alterparam vrail={rail}
-alterparam iload={load}
+# Start from zero with a 1 ns step, so that the regulator finds its own state.
+# At the end of the rail ramp a 200 ns step, and once even a 5 ns step, jumped
+# into a false state with NBIAS near 3.2 V. The state only seeds the operating
+# points below, so the start need not be settled.
+START = """alterparam vrail={rail}
+alterparam rload={rload}
 alterparam b0={b0}
 alterparam b1={b1}
 alterparam b2={b2}
 alterparam b3={b3}
 reset
 option temp={temp}
-unlet vo vearly
-tran 50n 50u 0 200n uic
-meas tran vo avg v(vout) from=45u to=50u
-meas tran vearly avg v(vout) from=40u to=45u
+unlet vo vearly nb
+tran 1n 6u 5.8u 1n uic
+meas tran vo avg v(vout) from=5.9u to=6u
+meas tran vearly avg v(vout) from=5.8u to=5.9u
+meas tran nb avg v(nbias) from=5.9u to=6u
 let drift = abs(vo - vearly)
-echo "trim_point code={code} temp={temp} rail={rail} load={load} vout=$&vo drift=$&drift"
+write {state}
+echo "start_point code={code} temp={temp} rail={rail} load={load} vout=$&vo drift=$&drift nbias=$&nb"
+"""
+
+# Operating point steered by the nodesets of a started regulator, then 2 us of
+# fine-step transient from it, which a false operating point cannot survive.
+HOLD = """alterparam vrail={rail}
+alterparam rload={rload}
+alterparam b0={b0}
+alterparam b1={b1}
+alterparam b2={b2}
+alterparam b3={b3}
+reset
+option temp={temp}
+unlet vo vstart nb
+tran 5n 2u 0 5n
+meas tran vstart find v(vout) at=0
+meas tran vo avg v(vout) from=1.5u to=2u
+meas tran nb avg v(nbias) from=1.5u to=2u
+let drift = abs(vo - vstart)
+echo "trim_point code={code} temp={temp} rail={rail} load={load} vout=$&vo drift=$&drift nbias=$&nb"
 """
 
 
-def deck(points):
-    steps = []
-    for code, temp, rail, load in points:
-        bits = {f"b{bit}": (code >> bit) & 1 for bit in range(4)}
-        steps.append(STEP.format(code=code, temp=temp, rail=rail, load=load, **bits))
+def deck(rail_source, nodesets, steps):
     return DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, vref=os.environ.get("SIGNOFF_VREF", "0.6"), steps="".join(steps))
+                       root=ROOT, vref=os.environ.get("SIGNOFF_VREF", "0.6"), rail=rail_source,
+                       nodesets=nodesets, steps="".join(steps))
 
 
-def simulate(name, points):
+def run(name, text):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(deck(points))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise trim.MeasurementError(f"ngspice failed on {name}, exit {result.returncode}")
-    return trim.parse_points(result.stdout, points)
+    return folder, result.stdout
 
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def bits(code):
+    return {f"b{bit}": (code >> bit) & 1 for bit in range(4)}
+
+
+def start(name, points):
+    """Regulator started from zero at each point, with the node voltages at its end."""
+    files = [f"{name}_{index}.raw" for index in range(len(points))]
+    steps = [START.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load,
+                          state=state, **bits(code))
+             for (code, temp, rail, load), state in zip(points, files)]
+    folder, text = run(name, deck("pwl(0 0 2u {vrail})", "", steps))
+    results = trim.parse_points(text, points)
+    wrong = [point for point, (_, _, nbias) in zip(points, results) if not nbias <= trim.NBIAS_MAX_V]
+    if wrong:
+        raise trim.MeasurementError(f"start at {wrong[0]} ends in a false state")
+    return [(vout, waveform.final_state(folder / state)) for (vout, _, _), state in zip(results, files)]
+
+
+def hold(name, points, state):
+    """VOUT, drift and NBIAS at each point, steered by one started state."""
+    steps = [HOLD.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load, **bits(code))
+             for code, temp, rail, load in points]
+    _, text = run(name, deck("{vrail}", trim.nodeset_lines(state), steps))
+    return trim.parse_points(text, points)
+
+
+def simulate(name, points, states):
+    """VOUT, drift and NBIAS at each point, from the started state of its rail.
+
+    A point that lands far from regulation is started again from zero at its
+    own temperature, load and code, and solved from that state. A point still
+    far from regulation counts only where that start ends near the same VOUT,
+    because the resistor model admits steady false states that a short
+    transient does not leave.
+    """
+    results = {}
+    for rail in sorted({point[2] for point in points}):
+        group = [point for point in points if point[2] == rail]
+        results.update(zip(group, hold(f"{name}_{rail:g}V", group, states[rail])))
+
+    suspects = trim.suspects(points, [results[point] for point in points])
+    for index, point in enumerate(suspects):
+        (started, state), = start(f"{name}_restart_{index}", [point])
+        result, = hold(f"{name}_resolve_{index}", [point], state)
+        if not (trim.suspects([point], [result]) == [] or abs(result[0] - started) <= trim.SUSPECT_V):
+            raise trim.MeasurementError(f"start and operating point disagree at {point}: {started} V, {result[0]} V")
+        results[point] = result
+
+    found = [results[point] for point in points]
+    wrong = trim.false_states(points, found)
+    if wrong:
+        raise trim.MeasurementError(f"no true steady state at {len(wrong)} points, first {wrong[0]}")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Trim and hold
+# ----------------------------------------------------------------------------
 
 def untrimmable(untrimmed, vout):
-    # A regulator that starts into a wrong state cannot be trimmed, so the
-    # sample is out of the window with the error it showed.
+    # A regulator that does not regulate cannot be trimmed, so the sample is
+    # out of the window with the error it showed.
     print(f"untrimmed_v = {untrimmed:.6f}")
     print(f"worst_error_mv = {trim.error_mv(vout):.3f}")
     print("in_window = 0")
@@ -102,13 +192,16 @@ def main():
     temp, rail, load = trim.MEASURE_POINT
     measure = (trim.MEASURE_CODE, temp, rail, load)
 
-    untrimmed, _ = simulate("measure", [measure])[0]
+    starts = [(trim.MEASURE_CODE, temp, hold_rail, load) for hold_rail in trim.HOLD_RAILS]
+    states = {point[2]: state for point, (_, state) in zip(starts, start("start", starts))}
+
+    (untrimmed, _, _), = simulate("measure", [measure], states)
     if not trim.plausible(untrimmed):
         untrimmable(untrimmed, untrimmed)
         return
     code = trim.choose_code(untrimmed)
 
-    (repeat, _), (checked, _) = simulate("verify", [measure, (code, temp, rail, load)])
+    (repeat, _, _), (checked, _, _) = simulate("verify", [measure, (code, temp, rail, load)], states)
     if abs(repeat - untrimmed) > 50e-6:
         raise trim.MeasurementError(f"mismatch draw changed between runs: {untrimmed} V, then {repeat} V")
     if not trim.plausible(checked):
@@ -117,11 +210,11 @@ def main():
     better = trim.choose_code(checked, code)
     if better != code:
         code = better
-        checked, _ = simulate("correct", [(code, temp, rail, load)])[0]
+        (checked, _, _), = simulate("correct", [(code, temp, rail, load)], states)
 
-    holds = simulate("hold", [(code, *point) for point in trim.hold_points()])
-    vouts = [vout for vout, _ in holds]
-    drift = max(drift for _, drift in holds)
+    holds = simulate("hold", [(code, *point) for point in trim.hold_points()], states)
+    vouts = [vout for vout, _, _ in holds]
+    drift = max(drift for _, drift, _ in holds)
 
     print(f"untrimmed_v = {untrimmed:.6f}")
     print(f"code = {code}")
@@ -134,6 +227,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (trim.MeasurementError, KeyError) as error:
+    except (trim.MeasurementError, waveform.WaveformError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

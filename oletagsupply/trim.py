@@ -16,9 +16,24 @@ HOLD_TEMPS = (-20.0, 27.0, 70.0)
 HOLD_RAILS = (2.0, 3.3, 5.0)
 HOLD_LOADS = (1e-6, 10e-6, 100e-6)
 
+# A hold point is an operating point followed by a short fine-step transient.
+# Over that transient VOUT must stay within this, or the point is no steady
+# state and gives no figure.
+STEADY_V = 1e-3
+
+# The bias unit nfet carries 0.25 uA near 0.8 V. NBIAS above this is a false
+# state of the solver, which no device can hold.
+NBIAS_MAX_V = 1.5
+
+# A point this far from the target is solved again from its own start
+SUSPECT_V = 0.1
+
+# Nodes that the testbench's sources set, left out of the nodesets
+FORCED = re.compile(r"supply|vrect|refsrc|vref|en|t[0-3]|trim[0-3]")
+
 POINT = re.compile(
-    r"^trim_point code=(?P<code>\d+) temp=(?P<temp>\S+) rail=(?P<rail>\S+) "
-    r"load=(?P<load>\S+) vout=(?P<vout>\S+) drift=(?P<drift>\S+)\s*$")
+    r"^(?:trim|start)_point code=(?P<code>\d+) temp=(?P<temp>\S+) rail=(?P<rail>\S+) "
+    r"load=(?P<load>\S+) vout=(?P<vout>\S+) drift=(?P<drift>\S+) nbias=(?P<nbias>\S+)\s*$")
 
 
 class MeasurementError(RuntimeError):
@@ -61,27 +76,55 @@ def in_window(vouts, target=TARGET_V, window=WINDOW):
     return all(abs(vout - target) <= window * target for vout in vouts)
 
 
+def nodeset_lines(state):
+    """Nodesets that steer an operating point to a state read from a run."""
+    lines = [f".nodeset v({node})={value:.6g}" for node, value in sorted(state.items())
+             if not FORCED.fullmatch(node)]
+    if not lines:
+        raise MeasurementError("no node left to set")
+    return "\n".join(lines) + "\n"
+
+
+def suspects(points, results, target=TARGET_V):
+    """Points far from regulation, or in a false state."""
+    wrong = false_states(points, results)
+    return [point for point, (vout, _, _) in zip(points, results)
+            if point in wrong or not abs(vout - target) <= SUSPECT_V]
+
+
+def false_states(points, results):
+    """Points that moved over their check transient or hold an impossible bias."""
+    return [point for point, (_, drift, nbias) in zip(points, results)
+            if not (drift <= STEADY_V and nbias <= NBIAS_MAX_V)]
+
+
+def number(text, line):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise MeasurementError(f"unreadable line: {line!r}") from error
+    if not math.isfinite(value):
+        raise MeasurementError(f"unreadable line: {line!r}")
+    return value
+
+
 def parse_points(text, expected):
-    """VOUT and its drift over the last two windows at each point asked for."""
+    """VOUT, its drift over the check transient and NBIAS at each point asked for."""
     points = []
     for line in text.splitlines():
-        if line.startswith("trim_point"):
+        if line.startswith(("trim_point", "start_point")):
             match = POINT.match(line)
             if not match:
                 raise MeasurementError(f"unreadable line: {line!r}")
             try:
-                vout = float(match["vout"])
-                drift = float(match["drift"])
                 point = (int(match["code"]), float(match["temp"]), float(match["rail"]), float(match["load"]))
             except ValueError as error:
                 raise MeasurementError(f"unreadable line: {line!r}") from error
-            if not (math.isfinite(vout) and math.isfinite(drift)):
-                raise MeasurementError(f"unreadable line: {line!r}")
-            points.append((point, (vout, drift)))
+            points.append((point, tuple(number(match[name], line) for name in ("vout", "drift", "nbias"))))
     asked = [(code, temp, rail, load) for code, temp, rail, load in expected]
     got = [point for point, _ in points]
     if len(got) != len(asked) or any(
             g[0] != a[0] or abs(g[1] - a[1]) > 1e-9 or abs(g[2] - a[2]) > 1e-9 or abs(g[3] - a[3]) > 1e-15
             for g, a in zip(got, asked)):
         raise MeasurementError(f"expected {len(asked)} operating points, read {len(got)} that differ")
-    return [vout for _, vout in points]
+    return [result for _, result in points]

@@ -92,3 +92,56 @@ def report(filename, names, figures):
     for name, value in figures(columns).items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def final_state(path):
+    """Node voltages at the last point of an ASCII raw file, by node name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    fields = {}
+    for number, line in enumerate(lines):
+        if line == "Variables:":
+            variables_at = number
+            break
+        key, _, value = line.partition(":")
+        fields[key] = value.strip()
+    else:
+        raise WaveformError(f"{path} has no variable list")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise WaveformError(f"{path} has no readable header") from error
+    if fields.get("Flags") != "real" or count < 2 or points < 1:
+        raise WaveformError(f"{path} is not a real-valued ASCII raw file with data")
+
+    names = []
+    for line in lines[variables_at + 1:variables_at + 1 + count]:
+        parts = line.split()
+        if len(parts) < 3:
+            raise WaveformError(f"{path} has a garbled variable line: {line!r}")
+        names.append(parts[1])
+    try:
+        values_at = lines.index("Values:", variables_at + count)
+    except ValueError as error:
+        raise WaveformError(f"{path} has no values") from error
+
+    numbers = [line.split()[-1] for line in lines[values_at + 1:] if line.strip()]
+    if len(numbers) != count * points:
+        raise WaveformError(f"{path} holds {len(numbers)} values, not {count} x {points}")
+    try:
+        last = [float(value) for value in numbers[-count:]]
+    except ValueError as error:
+        raise WaveformError(f"{path} has a value that is not numeric") from error
+    if not all(math.isfinite(value) for value in last):
+        raise WaveformError(f"{path} has a value that is not finite")
+
+    state = {}
+    for name, value in zip(names, last):
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            state[name[2:-1]] = value
+    if not state:
+        raise WaveformError(f"{path} holds no node voltage")
+    return state

@@ -68,13 +68,13 @@ def test_worst_of_nothing_fails():
 
 POINTS = [(8, 27.0, 3.3, 1e-05), (5, -20.0, 2.0, 1e-06)]
 GOOD = """Doing analysis at TEMP = 27.000000
-trim_point code=8 temp=27.0 rail=3.3 load=1e-05 vout=1.201234 drift=1e-05
-trim_point code=5 temp=-20.0 rail=2.0 load=1e-06 vout=1.19 drift=0.0002
+trim_point code=8 temp=27.0 rail=3.3 load=1e-05 vout=1.201234 drift=1e-05 nbias=0.78
+trim_point code=5 temp=-20.0 rail=2.0 load=1e-06 vout=1.19 drift=0.0002 nbias=0.81
 """
 
 
 def test_points_read_in_order():
-    assert trim.parse_points(GOOD, POINTS) == [(1.201234, 1e-05), (1.19, 0.0002)]
+    assert trim.parse_points(GOOD, POINTS) == [(1.201234, 1e-05, 0.78), (1.19, 0.0002, 0.81)]
 
 
 def test_missing_point_fails():
@@ -89,6 +89,8 @@ def test_garbled_value_fails():
         trim.parse_points(GOOD.replace("vout=1.19 ", "vout=nan "), POINTS)
     with pytest.raises(trim.MeasurementError):
         trim.parse_points(GOOD.replace(" drift=0.0002", ""), POINTS)
+    with pytest.raises(trim.MeasurementError):
+        trim.parse_points(GOOD.replace(" nbias=0.81", ""), POINTS)
 
 
 def test_other_point_fails():
@@ -99,3 +101,38 @@ def test_other_point_fails():
 def test_empty_output_fails():
     with pytest.raises(trim.MeasurementError):
         trim.parse_points("", POINTS)
+
+
+def test_start_points_read_like_hold_points():
+    text = "start_point code=8 temp=27.0 rail=5.0 load=1e-05 vout=0.57 drift=0.0139 nbias=3.18\n"
+    assert trim.parse_points(text, [(8, 27.0, 5.0, 1e-05)]) == [(0.57, 0.0139, 3.18)]
+
+
+def test_suspects_far_from_target_or_false():
+    points = [(8, 27.0, 2.0, 1e-04), (8, 27.0, 5.0, 1e-05), (7, 70.0, 3.3, 1e-04)]
+    regulating = (1.19, 0.0, 0.79)
+    assert trim.suspects(points, [regulating, (3.27, 0.0, 0.75), regulating]) == [points[1]]
+    assert trim.suspects(points, [(-0.12, 0.0, 0.79), regulating, regulating]) == [points[0]]
+    assert trim.suspects(points, [regulating, regulating, (1.2, 0.0, 3.2)]) == [points[2]]
+    assert trim.suspects(points, [(1.09, 0.0, 0.79), (1.31, 0.0, 0.79), regulating]) == points[:2]
+    assert trim.suspects(points, [regulating] * 3) == []
+
+
+def test_false_states_found_in_either_order():
+    points = [(8, 27.0, 3.3, 1e-05), (8, 27.0, 5.0, 1e-05)]
+    steady = (1.2, 0.0, 0.78)
+    drifting = (0.8, 0.0509, 0.78)
+    biased = (1.2, 0.0, 3.2)
+    assert trim.false_states(points, [steady, steady]) == []
+    assert trim.false_states(points, [steady, drifting]) == [points[1]]
+    assert trim.false_states(points, [drifting, steady]) == [points[0]]
+    assert trim.false_states(points, [biased, steady]) == [points[0]]
+    assert trim.false_states(points, [steady, (1.2, 0.0011, 0.78)]) == [points[1]]
+    assert trim.false_states(points, [steady, (1.2, 0.0009, 0.78)]) == []
+
+
+def test_nodesets_leave_out_forced_nodes():
+    lines = trim.nodeset_lines({"vout": 1.2, "vrect": 3.3, "trim3": 3.3, "xldo.xamp.tail": 0.31, "en": 3.3})
+    assert lines == ".nodeset v(vout)=1.2\n.nodeset v(xldo.xamp.tail)=0.31\n"
+    with pytest.raises(trim.MeasurementError):
+        trim.nodeset_lines({"vrect": 3.3})

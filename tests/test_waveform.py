@@ -149,3 +149,51 @@ def test_report_prints_figures_and_fails_without_data(tmp_path, monkeypatch, cap
     assert waveform.report("wave.txt", ["v(b)"], lambda columns: {"peak": max(columns["v(b)"])}) == 0
     assert capsys.readouterr().out == "peak = 3\n"
     assert waveform.report("none.txt", ["v(b)"], lambda columns: {}) == 1
+
+
+RAW = """Title: state
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vout)\tvoltage
+\t2\tv(m.xldo.xm1.msky130_fd_pr__nfet_05v0_nvt#body)\tvoltage
+\t3\tvrail#branch\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t1.000000000000000e+00
+\t5.000000000000000e-01
+\t-1.000000000000000e-06
+ 1\t1.000000000000000e-06
+\t1.200000000000000e+00
+\t6.000000000000000e-01
+\t-2.000000000000000e-06
+"""
+
+
+def test_final_state_takes_last_point_of_nodes(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    assert waveform.final_state(path) == {"vout": pytest.approx(1.2)}
+
+
+@pytest.mark.parametrize("change", [
+    ("No. Points: 2", "No. Points: 3"),
+    ("\t1.200000000000000e+00", "\t1.2x"),
+    ("\t1.200000000000000e+00", "\tnan"),
+    ("Values:", "Data:"),
+    ("Flags: real", "Flags: complex"),
+])
+def test_garbled_raw_fails(tmp_path, change):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW.replace(*change))
+    with pytest.raises(waveform.WaveformError):
+        waveform.final_state(path)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(waveform.WaveformError):
+        waveform.final_state(tmp_path / "absent.raw")

@@ -77,9 +77,11 @@ def main():
     import trim as bench  # noqa: E402
 
     sweep = points(entry)
-    vouts = bench.simulate("sweeps", sweep)
+    starts = [(trim.MEASURE_CODE, 27.0, rail, 10e-6) for rail in sorted({rail for _, _, rail, _ in sweep})]
+    states = {point[2]: state for point, (_, state) in zip(starts, bench.start("start", starts))}
+    vouts = bench.simulate("sweeps", sweep, states)
     rows = []
-    for (code, temp, rail, load), (vout, _) in zip(sweep, vouts):
+    for (code, temp, rail, load), (vout, _, _) in zip(sweep, vouts):
         error = trim.error_mv(vout)
         mark = "in" if trim.in_window([vout]) else "OUT"
         rows.append(f"| {code:>4} | {temp:>6g} | {rail:>5.2f} | {load * 1e6:>6g} | {vout:.5f} | {error:>+7.2f} | {mark:>6} |")
@@ -91,6 +93,8 @@ def main():
         "",
         f"Made by `make sweeps CORNER={args.corner}` (tools/sweeps.py) on {stamp}, schematic netlists.",
         "Untrimmed codes at 3.3 V and 10 uA, then load and rail at code 8. Points outside 1.2 V +- 1.5% are marked OUT.",
+        "Each point is an operating point steered by the state of a regulator started from zero at its rail,",
+        "checked by 2 us of fine-step transient, as in the trim testbench.",
         "",
         "| code | temp C | rail V | load uA | VOUT V | error mV | window |",
         "|---:|---:|---:|---:|---:|---:|---:|",
