@@ -46,8 +46,10 @@ CRST   reset_n 0    50f
 * Run
 * ----------------------------------------------------------------------------
 
+* A 500 ns step let ss_cold sample 7 jump into a false state in which the
+* regulator never starts, and 100 ns or less starts it, so 50 ns is used.
 .save v(vrect) v(vout) v(reset_n)
-.tran 100n 570u 0 500n uic
+.tran 50n 570u 0 50n uic
 
 .control
 set wr_singlescale

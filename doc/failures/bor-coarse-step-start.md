@@ -1,0 +1,3 @@
+# bor sample that never started its regulator
+
+At ss_cold sample 7 of the bor testbench VOUT stayed near 0 V for the whole rail sweep, so RESET_N never rose and the reset rows had no value. The deck used a 500 ns maximum step. The same sample with a 100 ns or 10 ns step starts its regulator at about 30 us, at 1.43 V of rail, and regulates at 1.201 V from 40 us on, so the stuck state was a false solution of the coarse step and not a start-up fault. The testbench now uses a 50 ns maximum step, and all 20 samples at ss_cold then release between 2.277 and 2.313 V and assert between 2.094 and 2.133 V (`signoff sim signoff/oletagsupply.toml bor --corner ss_cold --samples 20`, schematic). Each sample takes about 19 s of CPU instead of about 5 s.
