@@ -61,8 +61,7 @@ set filetype=ascii
 
 # Start from zero with a 1 ns step, so that the regulator finds its own state.
 # At the end of the rail ramp a 200 ns step, and once even a 5 ns step, jumped
-# into a false state with NBIAS near 3.2 V. The state only seeds the operating
-# points below, so the start need not be settled.
+# into a false state with NBIAS near 3.2 V.
 START = """alterparam vrail={rail}
 alterparam rload={rload}
 alterparam b0={b0}
@@ -72,14 +71,19 @@ alterparam b3={b3}
 reset
 option temp={temp}
 unlet vo vearly nb
-tran 1n 6u 5.8u 1n uic
-meas tran vo avg v(vout) from=5.9u to=6u
-meas tran vearly avg v(vout) from=5.8u to=5.9u
-meas tran nb avg v(nbias) from=5.9u to=6u
+tran 1n {stop}u {early}u 1n uic
+meas tran vo avg v(vout) from={late}u to={stop}u
+meas tran vearly avg v(vout) from={early}u to={late}u
+meas tran nb avg v(nbias) from={late}u to={stop}u
 let drift = abs(vo - vearly)
 write {state}
 echo "start_point code={code} temp={temp} rail={rail} load={load} vout=$&vo drift=$&drift nbias=$&nb"
 """
+
+# A seeding start only needs to reach the regulating state, a settling start
+# at 1 uA must also see the start-up overshoot decay.
+SEED_US = 6
+SETTLE_US = 30
 
 # Operating point steered by the nodesets of a started regulator, then 2 us of
 # fine-step transient from it, which a false operating point cannot survive.
@@ -125,18 +129,19 @@ def bits(code):
     return {f"b{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
-def start(name, points):
-    """Regulator started from zero at each point, with the node voltages at its end."""
+def start(name, points, stop=SEED_US):
+    """Regulator started from zero at each point, with its last results and node voltages."""
     files = [f"{name}_{index}.raw" for index in range(len(points))]
+    window = 0.5 if stop > SEED_US else 0.1
     steps = [START.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load,
-                          state=state, **bits(code))
+                          state=state, stop=stop, late=stop - window, early=stop - 2 * window, **bits(code))
              for (code, temp, rail, load), state in zip(points, files)]
     folder, text = run(name, deck("pwl(0 0 2u {vrail})", "", steps))
     results = trim.parse_points(text, points)
     wrong = [point for point, (_, _, nbias) in zip(points, results) if not nbias <= trim.NBIAS_MAX_V]
     if wrong:
         raise trim.MeasurementError(f"start at {wrong[0]} ends in a false state")
-    return [(vout, waveform.final_state(folder / state)) for (vout, _, _), state in zip(results, files)]
+    return [(result, waveform.final_state(folder / state)) for result, state in zip(results, files)]
 
 
 def hold(name, points, state):
@@ -150,11 +155,10 @@ def hold(name, points, state):
 def simulate(name, points, states):
     """VOUT, drift and NBIAS at each point, from the started state of its rail.
 
-    A point that lands far from regulation is started again from zero at its
-    own temperature, load and code, and solved from that state. A point still
-    far from regulation counts only where that start ends near the same VOUT,
-    because the resistor model admits steady false states that a short
-    transient does not leave.
+    The resistor model admits steady false states, which a short transient
+    does not leave. A point whose operating point lands far from regulation is
+    therefore taken from a start of its own, from zero at its own temperature,
+    load and code, run until VOUT has settled.
     """
     results = {}
     for rail in sorted({point[2] for point in points}):
@@ -162,12 +166,9 @@ def simulate(name, points, states):
         results.update(zip(group, hold(f"{name}_{rail:g}V", group, states[rail])))
 
     suspects = trim.suspects(points, [results[point] for point in points])
-    for index, point in enumerate(suspects):
-        (started, state), = start(f"{name}_restart_{index}", [point])
-        result, = hold(f"{name}_resolve_{index}", [point], state)
-        if not (trim.suspects([point], [result]) == [] or abs(result[0] - started) <= trim.SUSPECT_V):
-            raise trim.MeasurementError(f"start and operating point disagree at {point}: {started} V, {result[0]} V")
-        results[point] = result
+    if suspects:
+        started = start(f"{name}_settle", suspects, SETTLE_US)
+        results.update(zip(suspects, [result for result, _ in started]))
 
     found = [results[point] for point in points]
     wrong = trim.false_states(points, found)

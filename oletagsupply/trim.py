@@ -28,8 +28,11 @@ NBIAS_MAX_V = 1.5
 # A point this far from the target is solved again from its own start
 SUSPECT_V = 0.1
 
-# Nodes that the testbench's sources set, left out of the nodesets
-FORCED = re.compile(r"supply|vrect|refsrc|vref|en|t[0-3]|trim[0-3]")
+# Nodes left out of the nodesets: those that the testbench's sources set, and
+# those inside the poly resistors and the divider. Set at the taps of another
+# code, the divider's nodes drove the resistor model's voltage term out of
+# range, and the solver fell back to gmin stepping and a false state.
+UNSET = re.compile(r"supply|vrect|refsrc|vref|en|t[0-3]|trim[0-3]|.*\.t[12]|.*\.xdiv\..*")
 
 POINT = re.compile(
     r"^(?:trim|start)_point code=(?P<code>\d+) temp=(?P<temp>\S+) rail=(?P<rail>\S+) "
@@ -79,7 +82,7 @@ def in_window(vouts, target=TARGET_V, window=WINDOW):
 def nodeset_lines(state):
     """Nodesets that steer an operating point to a state read from a run."""
     lines = [f".nodeset v({node})={value:.6g}" for node, value in sorted(state.items())
-             if not FORCED.fullmatch(node)]
+             if not UNSET.fullmatch(node)]
     if not lines:
         raise MeasurementError("no node left to set")
     return "\n".join(lines) + "\n"

@@ -131,8 +131,10 @@ def test_false_states_found_in_either_order():
     assert trim.false_states(points, [steady, (1.2, 0.0009, 0.78)]) == []
 
 
-def test_nodesets_leave_out_forced_nodes():
-    lines = trim.nodeset_lines({"vout": 1.2, "vrect": 3.3, "trim3": 3.3, "xldo.xamp.tail": 0.31, "en": 3.3})
-    assert lines == ".nodeset v(vout)=1.2\n.nodeset v(xldo.xamp.tail)=0.31\n"
+def test_nodesets_leave_out_forced_and_resistor_nodes():
+    state = {"vout": 1.2, "vrect": 3.3, "trim3": 3.3, "xldo.xamp.tail": 0.31, "en": 3.3,
+             "xldo.xpass.xrc1.t1": 4.1, "xldo.xdiv.s0_0": 0.66, "xldo.fb": 0.6}
+    lines = trim.nodeset_lines(state)
+    assert lines == ".nodeset v(vout)=1.2\n.nodeset v(xldo.fb)=0.6\n.nodeset v(xldo.xamp.tail)=0.31\n"
     with pytest.raises(trim.MeasurementError):
         trim.nodeset_lines({"vrect": 3.3})
