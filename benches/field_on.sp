@@ -28,7 +28,7 @@ Rload  VRECT 0 47k
 * Run
 * ----------------------------------------------------------------------------
 
-.save v(VRECT) v(Xlimit.SENSE)
+.save v(VRECT) v(Xlimit.GATE)
 .options interp
 .tran 0.25n 4u 0 50p uic
 
@@ -36,7 +36,7 @@ Rload  VRECT 0 47k
 set wr_singlescale
 set wr_vecnames
 run
-wrdata field_on.txt v(VRECT) v(Xlimit.SENSE)
+wrdata field_on.txt v(VRECT) v(Xlimit.GATE)
 let vrect_max_v = maximum(v(VRECT))
 let last        = length(time) - 1
 let vrect_end_v = mean(v(VRECT)[last - 200, last])

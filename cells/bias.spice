@@ -29,7 +29,7 @@ XRD   DEGEN VSS   VSS         sky130_fd_pr__res_xhigh_po   w=0.69 l=70
 * ----------------------------------------------------------------------------
 
 * The loads hang on a third branch, not on the core. The error amplifier's
-* tail filter draws up to 0.1 uA from NBIAS while it charges, and on the core
+* tail filter draws up to 0.17 uA from NBIAS while it charges, and on the core
 * node that draw pulled the whole loop down for microseconds. Here it only
 * shifts the output diode, which recovers in about 0.3 us.
 XMP3  NBIAS PBIAS VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9  as=2.9  pd=20.58 ps=20.58

@@ -88,13 +88,30 @@ testbench that covers it.
        a diode-connected pass replica. The chain measures release at the last
        rising edge of RESET_N and counts every later fall.
      - chain (chain_release, chain_reset_clean)
+   * - RV-4
+     - The iq testbench ran without the rectifier, so its reverse leakage was
+       missing from the quiescent current.
+     - medium
+     - The rectifier is placed in iq with RFP and RFN resting on the source
+       resistors and matching inductor, and its leakage is printed apart.
+     - iq (quiescent_current, rectifier_leak_na)
+   * - RV-8
+     - Field on from empty at ss_cold. The shunt gate on SENSE, charged only
+       by the sense stack, lagged the rail, which passed 5.0 V for about
+       320 ns in the chain.
+     - high
+     - SENSE drives a small copy of the shunt, and a 1:10 pfet mirror and a
+       gate diode drive the shunt with the same DC gain.
+     - field_on and chain (field_on_rail_limit, chain_rail_limit), limit
+       (rail_limit)
 
 3. Status of the covering runs
 ==============================
 
-The covering rows of DR-1 (ldo_startup and ldo_startup_peak at ff_hot), DR-2
-(enable_reset) and the corner rows of bias start-up are not met yet, and stand
-in the list of open rows with their best figures. The chain rows that cover
-DR-2, DR-8 and SR-1 (main, chain_release, chain_reset_clean) are met at tt,
-ss_cold and ff_hot on the schematic, with release between 1.4 and 2.2 us and
-no fall of RESET_N after release.
+The covering rows of DR-1 (ldo_startup and ldo_startup_peak at ff_hot) and
+DR-2 (enable_reset) are not met yet, and stand in the list of open rows with
+their best figures. Bias start-up is met at every corner (bias_start,
+schematic). The chain rows that cover DR-2, DR-8 and SR-1 (main,
+chain_release, chain_reset_clean) are met at tt, ss_cold and ff_hot on the
+schematic, with release between 1.4 and 2.2 us and no fall of RESET_N after
+release.

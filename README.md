@@ -28,17 +28,19 @@ The table below gives every row of the specification and the project's own rows 
 | main | chain.vout_v | 1.128 to 1.272 V | 1.2052 to 1.2095 V | met |
 | chain_release (own) | chain.release_us | at most 5 us | 2.19 us (ss_cold), 1.72 us at tt | met |
 | chain_reset_clean (own) | chain.reset_falls | 0 | 0 | met |
-| rail_limit | limit.vrect_max_v | at most 5.0 V | 4.776 V (ss_cold) | met |
-| rectifier_efficiency | rect.efficiency_pct | at least 25% | 34.06% (ff_hot), 38.37% at tt | met |
+| rail_limit | limit.vrect_max_v | at most 5.0 V | 4.777 V (ss_cold) | met |
+| chain_rail_limit (own) | chain.vrect_max_v | at most 5.0 V | 4.739 V (ss_cold) | met |
+| field_on_rail_limit (own) | field_on.vrect_max_v | at most 5.0 V | 4.723 V (ss_cold), 4.559 V at tt | met |
+| rectifier_efficiency | rect.efficiency_pct | at least 25% | 35.86% (ff_hot), 38.93% at tt | met |
 | trimmed_output | trim.in_window | at least 0.95 | 0.3 (ss_cold), 0.6 at tt | open |
 | reset_release | bor.release_v | 2.15 to 2.45 V | 2.272 to 2.312 V in 59 of 60 samples | open |
 | reset_assert | bor.assert_v | at least 2.0 V | 2.095 V in 59 of 60 samples | open |
 | reset_hysteresis | bor.hysteresis_mv | at least 100 mV | 172.5 mV in 59 of 60 samples | open |
-| quiescent_current | iq.iq_ua | at most 8 uA | 7.26 uA (tt) | met |
+| quiescent_current | iq.iq_ua | at most 8 uA | 7.47 uA (tt), rectifier leakage 0.027 nA of it | met |
 | supply_rejection | psrr.psrr_db | at least 40 dB | 62.8 dB (ff_hot) | met |
 | load_step_undershoot | step.undershoot_mv | at most 120 mV | 97.4 mV (ff_hot) | met |
 | ldo_phase_margin | loop.pm_deg | at least 45 deg | 50.6 deg (ss_cold, 5.0 V, 100 uA) | met |
-| bias_startup | bias_start.settle_us | at most 2 us | 2.41 us (ss_cold, 1 us ramp) | open |
+| bias_startup | bias_start.settle_us | at most 2 us | 0.33 us (ss_cold, 1 us ramp) | met |
 | ldo_startup | ldo_start.settle_us | at most 3 us | 3.08 us (ff_hot, 1 us ramp) | open |
 | ldo_startup_peak | ldo_start.vout_peak_v | at most 1.32 V | 1.416 V (ff_hot, 1 ms ramp) | open |
 | trim_rising (own) | codes.rising | 1 | 1 (tt) | met |
@@ -49,6 +51,8 @@ The table below gives every row of the specification and the project's own rows 
 | reset_time | model.release_us | at most 5 us | model not built | open |
 | model_agreement | model.agreement_mv | at most 10 mV | model not built | open |
 | output_noise (stretch) | model.noise_uv | at most 150 uV | model not built | open |
+
+The rows rail_limit, chain_rail_limit, field_on_rail_limit, rectifier_efficiency, quiescent_current and bias_startup were taken again after the limiter's gate driver, the bias output branch and the rectifier in iq were added, with `signoff sim` of each testbench at its corners on the schematic (chain at ss_cold only, where the rail came nearest to 5.0 V). The same chain run gave a release of 2.15 us and VOUT of 1.2095 V at ss_cold.
 
 At release VOUT still carries the start-up overshoot (vout_at_release_v is 1.292 V in the chain at tt, same run), and it settles to the figures above within the 8 us run.
 

@@ -10,7 +10,7 @@ A MIM capacitor across RFP and RFN sets the shunt capacitance of the L-match. Be
 
 The nfets sit in isolated p-wells over a deep n-well, with each p-well tied to its stage floor. The deep n-well is tied to VRECT. The schematic carries both p-well junctions and the deep n-well junction to the substrate with the PDK's parasitic diode models (pw2dn and ps2dn). The n-well junctions of the pfets to the substrate are not modelled.
 
-The limiter senses VRECT with two diode-connected nfet_g5v0d10v5 devices in series into a 1.4 MOhm res_xhigh_po resistor to VSS. The resistor voltage (SENSE) drives a 600/1 um shunt nfet from VRECT to VSS. The stack devices are long and narrow (0.7/20 um) so that at the knee, about 0.55 uA, they run near the zero-temperature-coefficient current density.
+The limiter senses VRECT with two diode-connected nfet_g5v0d10v5 devices in series into a 1.4 MOhm res_xhigh_po resistor to VSS. The stack devices are long and narrow (0.7/20 um) so that at the knee, about 0.55 uA, they run near the zero-temperature-coefficient current density. The resistor voltage (SENSE) drives a 2/1 um copy of the shunt, a 1:10 pfet mirror returns ten times the copy current into a 20/1 um diode (GATE), and the 600/1 um shunt nfet from VRECT to VSS mirrors that diode. The current gain from SENSE to the shunt is 600, as if SENSE drove the shunt directly, but SENSE carries only the small copy and GATE is charged and discharged by the mirror and the diode, so the shunt follows the rail on the field-on edge.
 
 ## 2. Sizes
 
@@ -28,6 +28,9 @@ The device sizes of both cells are listed below. Capacitances include the 0.15 u
 | rectifier | XDS (deep n-well to substrate) | diode_ps2dn | 450 um2, 90 um | |
 | limiter | XD1, XD2 (sense stack) | nfet_g5v0d10v5 | W/L = 0.7/20 um | |
 | limiter | XR (sense resistor) | res_xhigh_po | 0.35 x 250 um | 1.4 MOhm |
+| limiter | XMF (shunt copy) | nfet_g5v0d10v5 | W/L = 2/1 um | |
+| limiter | XMPA, XMPB (mirror) | pfet_g5v0d10v5 | W/L = 2/2 and 20/2 um | |
+| limiter | XMG (gate diode) | nfet_g5v0d10v5 | W/L = 20/1 um | |
 | limiter | XSH1 to XSH4 (shunt) | nfet_g5v0d10v5 | W/L = 150/1 um each | |
 
 ## 3. Operation at +7 dBm
@@ -38,15 +41,15 @@ The rect testbench loads the rectifier, limiter and C_store with 10 kOhm, starts
 
 | Corner | efficiency_pct | vrect_v (V) | vrect_drift_mv |
 |---|---|---|---|
-| tt | 38.37 | 4.336 | -0.5 |
-| ss_cold | 39.84 | 4.418 | +10.8 |
-| ff_hot | 34.06 | 4.085 | -19.3 |
+| tt | 38.93 | 4.368 | +2.3 |
+| ss_cold | 39.93 | 4.423 | +11.6 |
+| ff_hot | 35.86 | 4.192 | -5.6 |
 
-At tt and ss_cold the limiter sets the rail, because the rectifier alone would lift 10 kOhm to 4.71 V at tt. The precharge suits tt, so the rail is still moving at the other corners. A 2 us run of the same circuit at ff_hot (outside the testbench) dips to 4.06 V and settles at 4.16 V, which is 35.3%, so the testbench figure at ff_hot is slightly pessimistic. The slow part is the limiter's SENSE node (Section 5).
+At tt and ss_cold the limiter sets the rail, because the rectifier alone would lift 10 kOhm to 4.71 V at tt. The precharge suits tt, so the rail is still moving a little at the other corners. The figures are from `signoff sim` runs of the rect testbench with the limiter of Section 1. With fast transistors and high resistors at 70 C, a crossing outside the sign-off corners, the same testbench gives 32.84% at 4.012 V.
 
 ## 4. Effect of threshold compensation
 
-The rect_uncompensated testbench is the rect testbench with the rectifier replaced by a testbench-only copy (rectifier_uncompensated) in which the main pfet gates are tied straight to the opposite input and the auxiliary pfets and C_aux are left out. Its deck is not a sign-off row. It was run with ngspice on a copy of the rect testbench's generated deck with the subcircuit exchanged. The table compares the two from the schematic.
+The rect_uncompensated testbench is the rect testbench with the rectifier replaced by a testbench-only copy (rectifier_uncompensated) in which the main pfet gates are tied straight to the opposite input and the auxiliary pfets and C_aux are left out. Its deck is not a sign-off row. It was run with ngspice on a copy of the rect testbench's generated deck with the subcircuit exchanged. The table compares the two from the schematic. Both were run with the earlier limiter, in which SENSE drove the shunt directly.
 
 | Corner | Compensated efficiency (%) | Compensated rail (V) | Uncompensated efficiency (%) | Uncompensated rail (V) |
 |---|---|---|---|---|
@@ -62,22 +65,24 @@ The limiter currents below come from DC sweeps of the limiter cell alone on a fo
 
 | Corner | Current at 3.7 V (uA) | VRECT at 10 uA (V) | VRECT at 100 uA (V) | VRECT at 1 mA (V) | Current at 5.0 V (mA) |
 |---|---|---|---|---|---|
-| tt | 1.0 | 4.04 | 4.34 | 4.66 | 3.9 |
-| ss_cold | 0.27 | 4.31 | 4.54 | 4.80 | 2.9 |
-| ff_hot | 6.6 | 3.77 | 4.14 | 4.54 | 4.5 |
+| tt | 0.83 | 4.09 | 4.37 | 4.68 | 3.8 |
+| ss_cold | 0.26 | 4.36 | 4.58 | 4.83 | 2.6 |
+| ff_hot | 6.5 | 3.77 | 4.13 | 4.50 | 5.5 |
 
-The limit testbench runs the whole tag_supply with no load on VOUT at +7 dBm. The rail is precharged to 4.8 V and VOUT is held at 1.2 V while the operating point is found. vrect_max_v is the highest rail after the first 5 ns, and vrect_v is the mean of the last 50 ns of the 200 ns run. The results are from the schematic, with the other blocks as they stood at the time of the run.
+The knee follows the resistor against the transistors. With slow transistors and low resistors at -20 C the 1 mA point lies at 5.00 V, and with fast transistors and high resistors at 70 C the current at 3.7 V is 15.9 uA (DC sweeps, schematic). Both crossings lie outside the sign-off corners, and the earlier limiter gave 4.97 V and 16.9 uA there.
 
-| Corner | vrect_max_v (V) | vrect_v (V) |
-|---|---|---|
-| tt | 4.748 | 4.162 |
-| ss_cold | 4.776 | 4.520 |
-| ff_hot | 4.719 | 3.847 |
+The limit testbench runs the whole tag_supply with no load on VOUT at +7 dBm. The rail is precharged to 4.8 V and VOUT is held at 1.2 V while the operating point is found. vrect_max_v is the highest rail after the first 5 ns, and vrect_v is the mean of the last 50 ns of the 200 ns run. The field_on testbench starts the rectifier, the limiter and C_store from empty at +7 dBm, with 47 kOhm on the rail in place of the regulator, and runs 4 us. vrect_max_v is the highest rail and vrect_end_v the mean of the last 50 ns. The table gives both from `signoff sim` runs on the schematic.
 
-The end value is not settled. SENSE carries the shunt's gate capacitance of about 1.5 pF and is discharged only through 1.4 MOhm, so the shunt keeps conducting for about a microsecond after the rail falls, and the rail dips below its no-load level before it recovers. The rectifier, limiter and C_store alone, run for 2 us from a 4.6 V rail with no load, settle at 4.55 V at tt, 4.70 V at ss_cold (peaking at 4.81 V on the way) and 4.40 V at ff_hot.
+| Corner | limit vrect_max_v (V) | limit vrect_v (V) | field_on vrect_max_v (V) | field_on vrect_end_v (V) |
+|---|---|---|---|---|
+| tt | 4.751 | 4.539 | 4.559 | 4.546 |
+| ss_cold | 4.777 | 4.694 | 4.723 | 4.688 |
+| ff_hot | 4.718 | 4.357 | 4.376 | 4.373 |
 
-No device of either cell saw more than 4.78 V between any two terminals in a 200 ns run with no load from a 4.9 V precharge at ss_cold and ff_hot. The largest voltage was the rail itself, across the shunt and the deep n-well junction.
+On field_on the rail rises at about 1.3 V/us as it nears the knee at ss_cold, and the shunt takes it over within 0.1 us. With the earlier limiter the same testbench peaked at 5.130 V at ss_cold, 5.009 V at tt and 4.783 V at ff_hot, because SENSE carried the 1.5 pF shunt gate. With slow transistors and low resistors at -20 C, field_on peaks at 4.909 V (outside the sign-off corners, schematic).
+
+Every node of the limiter lies between VSS and VRECT, so no device of the cell sees more than the rail. No device of the rectifier saw more than 4.78 V between any two terminals in a 200 ns run with no load from a 4.9 V precharge at ss_cold and ff_hot, with the earlier limiter.
 
 ## 6. Simulation time
 
-The rect testbench takes 14 s of CPU at tt. The limit testbench takes 200 to 220 s at each corner, most of it in the regulator and reset blocks of the chain.
+The rect testbench takes 14 s of CPU at tt. The limit testbench takes 200 to 220 s at each corner, most of it in the regulator and reset blocks of the chain. The field_on testbench takes 44 s at ss_cold.
