@@ -88,6 +88,26 @@ testbench that covers it.
        a diode-connected pass replica. The chain measures release at the last
        rising edge of RESET_N and counts every later fall.
      - chain (chain_release, chain_reset_clean)
+   * - RV-1
+     - Trim hold points read from a 50 us start with a 200 ns step. The
+       nominal sample at tt, code 8, 27 C, 5.0 V and 10 uA read -0.872 V with
+       NBIAS at 3.2 V, a false state that a 5 ns step does not enter, and
+       every miss of that run regulated with a fine step.
+     - high
+     - Each sample starts the regulator once a rail with a 1 ns step. Every
+       point is an operating point steered by that state and checked by 2 us
+       of fine-step transient. A point far from regulation is taken from a
+       settled start of its own, and a point that drifts or holds NBIAS above
+       1.5 V gives no figure. The bor sweep runs with a 50 ns step, which
+       starts ss_cold sample 7.
+     - trim (trimmed_output), bor (reset_release, reset_assert,
+       reset_hysteresis), make sweeps
+   * - RV-2
+     - The trim testbench's ideal current sink pulled VOUT to -1.2 V while the
+       regulator was off and forward-biased the divider's junctions.
+     - medium
+     - The load is a resistor of 1.2 V over the load current.
+     - trim
    * - RV-4
      - The iq testbench ran without the rectifier, so its reverse leakage was
        missing from the quiescent current.
