@@ -6,8 +6,12 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/oletagsupply.toml
 CORNER  ?= tt
+DRAWN   := signoff/divider.toml signoff/error_amp.toml
 
-.PHONY: all netlists chain test pytest signoff sweeps clean
+# The layout script needs the klayout module, which the EDA Python holds.
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+.PHONY: all netlists layout pictures chain test pytest signoff sweeps clean
 
 all: netlists
 
@@ -17,18 +21,28 @@ netlists: cells/divider.spice
 cells/divider.spice: tools/gen_divider.py oletagsupply/divider.py
 	$(PYTHON) tools/gen_divider.py
 
+# Layout of the regulator core, written to build/layout
+layout: netlists
+	$(LAYOUT_PYTHON) layout/core.py
+
+# Cell pictures for doc/layout.md
+pictures: layout
+	$(LAYOUT_PYTHON) tools/draw_cells.py
+
 # Main job
 chain: netlists
 	$(SIGNOFF) sim $(CONFIG) chain --corner $(CORNER)
 
 # Tests and sign-off
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	$(SIGNOFF) run $(CONFIG)
+signoff: netlists layout
+	status=0; \
+	for config in $(DRAWN) $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; \
+	exit $$status
 
 # Longer sweeps at one corner, recorded in runs/
 sweeps: netlists

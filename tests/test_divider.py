@@ -51,3 +51,31 @@ def test_leaf_selectors_follow_the_code():
     # the leaf selector that TRIM0 steers between codes 8 and 9
     leaves = re.findall(r"^XN0_4([01])\s+(u\d{3})\s+(TRIM0\S*)", text, re.M)
     assert leaves == [("0", "u100", "TRIM0_N"), ("1", "u099", "TRIM0")]
+
+
+def test_placement_draws_every_piece_once():
+    left, units, right = divider.placement()
+    assert sorted(left + units + right) == divider.segments()
+
+
+def test_strings_share_one_centroid():
+    # slots: outer left -2, inner left -1, tap units 0, inner right +1, outer right +2
+    left, units, right = divider.placement()
+    slots = {left[0]: -2, left[1]: -1, right[0]: 1, right[1]: 2}
+    lower = [slot for (bottom, top), slot in slots.items() if top <= min(divider.TAPS.values())]
+    upper = [slot for (bottom, top), slot in slots.items() if bottom >= divider.POWER_GOOD_TAP]
+    assert len(lower) == 2 and len(upper) == 2
+    assert sum(lower) == 0 and sum(upper) == 0
+    assert abs(lower[0]) != abs(upper[0])
+
+
+def test_halves_differ_by_at_most_one_unit():
+    left, _, right = divider.placement()
+    sizes = {piece: piece[1] - piece[0] for piece in left + right}
+    assert abs(sizes[left[1]] - sizes[right[0]]) <= 1
+    assert abs(sizes[left[0]] - sizes[right[1]]) <= 1
+
+
+def test_drawn_length_is_on_the_grid():
+    assert divider.drawn_length_um(47) == pytest.approx(128.41)
+    assert divider.drawn_length_um(1) == pytest.approx(2.70)

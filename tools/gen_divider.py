@@ -52,13 +52,14 @@ def netlist():
               f"* {divider.UNITS} units of {divider.UNIT_WIDTH_UM} x {divider.UNIT_LENGTH_UM} um, "
               "4 kOhm each, so 1.5 uA at 1.2 V.",
               "* Units between the lowest tap and FB_PG are single devices, each with its own",
-              "* mismatch. The stretches below and above are one long device each, with the",
+              "* mismatch. The stretches below and above are two long devices each, with the",
               "* resistance and mismatch of their units in series, because every res_xhigh_po",
-              "* body is a behavioural element that costs simulation time.", ""]
+              "* body is a behavioural element that costs simulation time. The layout places",
+              "* the same pieces common-centroid about the tap units.", ""]
     for bottom, top in divider.segments():
         units = top - bottom
         name = f"XR{bottom:03d}" if units == 1 else f"XR{bottom:03d}_{top:03d}"
-        length = divider.length_um(units)
+        length = divider.drawn_length_um(units)
         note = "one unit" if units == 1 else f"{units} units in series"
         lines.append(f"{name:<11} {node(top):<5} {node(bottom):<5} VSS "
                      f"sky130_fd_pr__res_xhigh_po w={divider.UNIT_WIDTH_UM} l={length:.2f}    $ {note}")
@@ -89,13 +90,13 @@ def netlist():
         lines.append("")
         inputs = outputs
 
-    lines += [RULE, "* Estimated wire loads", RULE, ""]
-    lines.append("Cw_fb     FB    VSS 10f")
-    lines.append("Cw_pg     FB_PG VSS 5f")
-    for bit in range(3):
-        for index in range(8 >> bit):
-            lines.append(f"Cw_s{bit}_{index:<3} s{bit}_{index:<4} VSS 3f")
-    lines += ["", ".ends divider", ""]
+    side = divider.FEEDFORWARD_SIDE_UM
+    lines += [RULE, "* Feed-forward", RULE, "",
+              "* The wiring of the drawn taps, about 15 fF each to quiet nets, delays FB",
+              "* against VOUT near the loop crossover at 100 uA. This capacitor carries",
+              "* VOUT to FB past that lag. Top plate on FB, the high-impedance side.",
+              f"XCFF       FB    VOUT  sky130_fd_pr__cap_mim_m3_1 w={side} l={side}    $ about 0.3 pF", ""]
+    lines += [".ends divider", ""]
     return "\n".join(lines)
 
 

@@ -1,0 +1,351 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# core.py    layout of the regulator core cells
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from oletagsupply import divider  # noqa: E402
+
+BUILD = ROOT / "build" / "layout"
+MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+# ----------------------------------------------------------------------------
+# Layers and rules (um)
+# ----------------------------------------------------------------------------
+
+BOUNDARY = (235, 4)
+NWELL    = (64, 20)
+HVI      = (75, 20)
+DIFF     = (65, 20)
+LI       = (67, 20)
+MCON     = (67, 44)
+MET1     = (68, 20)
+VIA1     = (68, 44)
+MET2     = (69, 20)
+MET2_PIN = (69, 16)
+VIA2     = (69, 44)
+MET3     = (70, 20)
+VIA3     = (70, 44)
+MET4     = (71, 20)
+
+STRAP    = 0.26     # met1 column, encloses via1 by 0.055
+TRACK    = 0.30     # met2 track
+PITCH    = 0.80     # track pitch
+GAP      = 1.20     # between devices of one kind
+MOS_GAP  = 1.50     # between an nfet and a pfet
+KIND_GAP = 3.50     # between a resistor and a transistor
+COLUMN   = 0.45     # gate or lower head column, right of the boundary
+
+# ----------------------------------------------------------------------------
+# Devices from the kit's Magic generators
+# ----------------------------------------------------------------------------
+
+MOS_OPTIONS = "topc 0 botc 1 full_metal 0"
+
+
+def mos(model, w, l, nf=1):
+    return ("mos", f"sky130_fd_pr__{model}", f"w {w} l {l} nf {nf} {MOS_OPTIONS}")
+
+
+def res(width, l):
+    return ("res", f"sky130_fd_pr__res_xhigh_po_{width}", f"l {l} full_metal 0")
+
+
+def mim(side):
+    return ("cap", "sky130_fd_pr__cap_mim_m3_1", f"w {side} l {side}")
+
+
+def generate(devices):
+    """Runs each generator once in Magic and returns the cells read back."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    script = ["proc device {name generator args} {",
+              "  load $name", "  box 0um 0um 0um 0um",
+              "  magic::gencell sky130::$generator ${name}_0 {*}$args",
+              "  gds write $name.gds", "}"]
+    # own prefix, because the kit's search path already holds cells such as pinv
+    for name, (_, generator, options) in devices.items():
+        script.append(f"device core_{name} {generator} {options}")
+    script.append("quit -noprompt")
+    (BUILD / "devices.tcl").write_text("\n".join(script) + "\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "devices.tcl"],
+                   cwd=BUILD, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+                   stdin=subprocess.DEVNULL)
+    return devices
+
+
+def boxes(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    found = []
+    if index is None:
+        return found
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        found.append(shapes.shape().bbox().transformed(shapes.trans()).to_dtype(layout.dbu))
+        shapes.next()
+    return found
+
+
+def terminals(layout, cell, kind):
+    """Metal of each terminal, in the device cell's own um."""
+    if kind == "cap":
+        # top plate, then the strip that the generator ties to the bottom plate
+        plate, strip = sorted(boxes(layout, cell, MET4), key=lambda box: box.left)
+        return {"top": [plate], "bottom": [strip]}
+    metal = boxes(layout, cell, MET1)
+    if kind == "res":
+        lower, upper = sorted(metal, key=lambda box: box.bottom)
+        return {"bottom": [lower], "top": [upper]}
+    channel = boxes(layout, cell, DIFF)[0]
+    gates = [box for box in metal if box.top < channel.bottom]
+    strips = sorted((box for box in metal if box.top >= channel.bottom), key=lambda box: box.left)
+    return {"g": gates, "s": strips[0::2], "d": strips[1::2]}
+
+
+# ----------------------------------------------------------------------------
+# Row with one channel above
+# ----------------------------------------------------------------------------
+
+class Row:
+    """Devices in one row, every terminal taken up to a met2 track of its net."""
+
+    def __init__(self, name, devices):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.devices = {}
+        for device, (kind, _, _) in devices.items():
+            self.layout.read(str(BUILD / f"core_{device}.gds"))
+            cell = self.layout.cell(f"core_{device}")
+            self.devices[device] = (kind, cell, boxes(self.layout, cell, BOUNDARY)[0],
+                                    terminals(self.layout, cell, kind))
+        self.x = 0.0
+        self.groups = []        # [kind, box]
+        self.straps = []        # (net, x, bottom)
+        self.metal = []         # (layer, box)
+
+    def draw(self, layer, left, bottom, right, top):
+        self.metal.append((layer, db.DBox(left, bottom, right, top)))
+
+    def place(self, device, nets):
+        kind, cell, boundary, pins = self.devices[device]
+        group = device[0]
+        if self.groups:
+            previous = self.groups[-1][0]
+            mos = previous in "np" and group in "np"
+            self.x += GAP if previous == group else MOS_GAP if mos else KIND_GAP
+        # tops in line, so that straps to the channel stay short
+        dx, dy = self.x - boundary.left, -boundary.top
+        instance = self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
+        if self.groups and self.groups[-1][0] == group:
+            self.groups[-1][1] += instance.dbbox()
+        else:
+            self.groups.append([group, instance.dbbox()])
+        right = self.x + boundary.width()
+        column = right + COLUMN
+
+        if kind == "cap":
+            for pin, net in nets.items():
+                box = pins[pin][0].moved(dx, dy)
+                self.stack(net, box.center().x, box, boundary.top + dy)
+            self.x = right
+            return
+
+        for pin, net in nets.items():
+            if pin == "b":
+                self.ring(net, self.x, dy + boundary.center().y)
+                continue
+            if pin in ("s", "d", "top"):
+                for box in pins[pin]:
+                    box = box.moved(dx, dy)
+                    self.straps.append((net, box.center().x, box.bottom))
+                continue
+
+            # gates and lower heads leave sideways into the gap
+            left = min(box.left for box in pins[pin]) + dx
+            bottom = min(box.bottom for box in pins[pin]) + dy
+            top = bottom + 0.23 if pin == "g" else bottom + 0.30
+            self.draw(MET1, left, bottom, column + STRAP / 2, top)
+            self.straps.append((net, column, bottom))
+        self.x = right
+
+    def stack(self, net, x, plate, edge):
+        """Via stack from met4 down to a met1 strap, above the capacitor.
+
+        The met3 landing must clear the bottom plate by 1.2 um and the MIM
+        layer by 1.34 um, so the met4 plate is carried up past the edge first.
+        """
+        y = edge + 1.6
+        self.draw(MET4, x - 0.25, plate.top - 0.5, x + 0.25, y + 0.25)
+        for layer in (MET3, MET2, MET1):
+            self.draw(layer, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        self.draw(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.draw(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.draw(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.straps.append((net, x, y - 0.25))
+
+    def ring(self, net, x, y):
+        """Contact on the left side of the device's guard ring."""
+        self.draw(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.draw(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+        self.straps.append((net, x, y - 0.145))
+
+    def finish(self, ports, quiet=()):
+        """Tracks, straps, vias and port pins.
+
+        Tracks of moving nets lie nearest the devices and quiet nets above
+        them, so that the straps of taps and feedback nodes stay short.
+        """
+        # one thick-oxide area over each run of transistors and one well over
+        # each run of pfets, to avoid the spacing rules between the devices' own
+        runs = []
+        for group, box in self.groups:
+            if group == "p":
+                self.draw(NWELL, box.left, box.bottom, box.right, box.top)
+            if group in "np" and runs and runs[-1][0]:
+                runs[-1][1] += box
+            else:
+                runs.append([group in "np", db.DBox(box)])
+        for mos, box in runs:
+            if mos:
+                self.draw(HVI, box.left, box.bottom, box.right, box.top)
+        floor = max(inst.dbbox().top for inst in self.top.each_inst()) + 2.5
+        nets = list(dict.fromkeys(net for net, _, _ in self.straps))
+        nets.sort(key=lambda net: net in quiet)
+        level = {net: floor + index * PITCH for index, net in enumerate(nets)}
+        for net in nets:
+            xs = [x for name, x, _ in self.straps if name == net]
+            y = level[net]
+            self.draw(MET2, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+            if net in ports:
+                self.draw(MET2_PIN, min(xs) - 0.3, y - TRACK / 2, min(xs) + 0.3, y + TRACK / 2)
+                pin = self.layout.layer(*MET2_PIN)
+                self.top.shapes(pin).insert(db.DText(net, db.DTrans(min(xs), y)))
+        for net, x, bottom in self.straps:
+            y = level[net]
+            self.draw(MET1, x - STRAP / 2, bottom, x + STRAP / 2, y + 0.16)
+            self.draw(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        for layer, box in self.metal:
+            self.top.shapes(self.layout.layer(*layer)).insert(box)
+        for layer in (MET1, MET2):
+            index = self.layout.layer(*layer)
+            merged = db.Region(self.top.shapes(index)).merged()
+            self.top.shapes(index).clear()
+            self.top.shapes(index).insert(merged)
+        self.layout.write(str(BUILD / f"{self.top.name}.gds"))
+
+
+# ----------------------------------------------------------------------------
+# Divider
+# ----------------------------------------------------------------------------
+
+def node(position):
+    if position == 0:
+        return "VSS"
+    if position == divider.UNITS:
+        return "VOUT"
+    if position == divider.POWER_GOOD_TAP:
+        return "FB_PG"
+    return f"u{position:03d}"
+
+
+def draw_divider():
+    left, units, right = divider.placement()
+    pieces = left + units + right
+    devices = {f"rd{top - bottom}": res("1p41", divider.drawn_length_um(top - bottom))
+               for bottom, top in pieces}
+    devices.update(ntg=mos("nfet_g5v0d10v5", 0.84, 0.5), ptg=mos("pfet_g5v0d10v5", 0.84, 0.5),
+                   ninv=mos("nfet_g5v0d10v5", 0.42, 0.5), pinv=mos("pfet_g5v0d10v5", 1.0, 0.5),
+                   cff=mim(divider.FEEDFORWARD_SIDE_UM))
+    row = Row("divider", generate(devices))
+
+    def piece(bottom, top):
+        row.place(f"rd{top - bottom}", {"top": node(top), "bottom": node(bottom), "b": "VSS"})
+
+    # selector tree, TRIM0 at the leaves, as muxes[level][index]
+    muxes = []
+    inputs = [node(divider.tap(code)) for code in divider.CODES]
+    for bit in range(4):
+        outputs = ["FB"] if bit == 3 else [f"s{bit}_{index}" for index in range(len(inputs) // 2)]
+        muxes.append([(inputs[2 * index], inputs[2 * index + 1], out, bit)
+                      for index, out in enumerate(outputs)])
+        inputs = outputs
+
+    def mux(level, index):
+        zero, one, out, bit = muxes[level][index]
+        for source, gate, complement in ((zero, f"TRIM{bit}_N", f"TRIM{bit}"),
+                                         (one, f"TRIM{bit}", f"TRIM{bit}_N")):
+            row.place("ntg", {"s": source, "g": gate, "d": out, "b": "VSS"})
+            row.place("ptg", {"s": source, "g": complement, "d": out, "b": "VRECT"})
+
+    # The lower levels flank the tap units, mirrored, so that taps and first
+    # selector nodes stay short. The lowest code's leaf sits next to FB_PG.
+    piece(*left[0])
+    piece(*left[1])
+    for level, index in ((2, 0), (1, 1), (1, 0), (0, 3), (0, 2), (0, 1), (0, 0)):
+        mux(level, index)
+    for bottom, top in units:
+        piece(bottom, top)
+    for level, index in ((0, 7), (0, 6), (0, 5), (0, 4), (1, 3), (1, 2), (2, 1)):
+        mux(level, index)
+    piece(*right[0])
+    piece(*right[1])
+
+    # last level, feed-forward and trim inverters
+    mux(3, 0)
+    row.place("cff", {"top": "FB", "bottom": "VOUT"})
+    for bit in range(4):
+        row.place("ninv", {"s": "VSS", "g": f"TRIM{bit}", "d": f"TRIM{bit}_N", "b": "VSS"})
+    for bit in range(4):
+        row.place("pinv", {"s": "VRECT", "g": f"TRIM{bit}", "d": f"TRIM{bit}_N", "b": "VRECT"})
+
+    trims = [f"TRIM{bit}" for bit in range(4)] + [f"TRIM{bit}_N" for bit in range(4)]
+    row.finish(["VOUT", "FB", "FB_PG", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "VRECT", "VSS"],
+               quiet=trims + ["VRECT", "VSS"])
+
+
+# ----------------------------------------------------------------------------
+# Error amplifier
+# ----------------------------------------------------------------------------
+
+def draw_error_amp():
+    devices = dict(npair=mos("nfet_05v0_nvt", 3, 2), pmirror=mos("pfet_g5v0d10v5", 3, 4),
+                   ntail=mos("nfet_g5v0d10v5", 5, 2, nf=12), rfilter=res("0p69", 69))
+    row = Row("error_amp", generate(devices))
+
+    # input pair A B B A between dummies
+    dummy = {"s": "VSS", "g": "VSS", "d": "VSS", "b": "VSS"}
+    fb = {"s": "TAIL", "g": "FB", "d": "DIODE", "b": "VSS"}
+    ref = {"s": "TAIL", "g": "VREF", "d": "PGATE", "b": "VSS"}
+    for nets in (dummy, fb, ref, ref, fb, dummy):
+        row.place("npair", nets)
+
+    # tail, twelve fingers
+    row.place("ntail", {"s": "VSS", "g": "NTAIL", "d": "TAIL", "b": "VSS"})
+
+    # mirror A B B A between dummies
+    dummy = {"s": "VRECT", "g": "VRECT", "d": "VRECT", "b": "VRECT"}
+    diode = {"s": "VRECT", "g": "DIODE", "d": "DIODE", "b": "VRECT"}
+    out = {"s": "VRECT", "g": "DIODE", "d": "PGATE", "b": "VRECT"}
+    for nets in (dummy, diode, out, out, diode, dummy):
+        row.place("pmirror", nets)
+
+    # tail filter, five pieces of 100 squares in series
+    chain = ["NBIAS", "RF1", "RF2", "RF3", "RF4", "NTAIL"]
+    for index in range(5):
+        row.place("rfilter", {"top": chain[index], "bottom": chain[index + 1], "b": "VSS"})
+
+    row.finish(["VRECT", "VREF", "FB", "PGATE", "NBIAS", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
+
+
+if __name__ == "__main__":
+    draw_divider()
+    draw_error_amp()
