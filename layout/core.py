@@ -318,7 +318,7 @@ def draw_divider():
 
 def draw_error_amp():
     devices = dict(npair=mos("nfet_05v0_nvt", 3, 2), pmirror=mos("pfet_g5v0d10v5", 3, 4),
-                   ntail=mos("nfet_g5v0d10v5", 5, 2, nf=12), rfilter=res("0p69", 69))
+                   ntail=mos("nfet_g5v0d10v5", 5, 2, nf=12), rfilter=res("0p69", 115))
     row = Row("error_amp", generate(devices))
 
     # input pair A B B A between dummies
@@ -338,9 +338,9 @@ def draw_error_amp():
     for nets in (dummy, diode, out, out, diode, dummy):
         row.place("pmirror", nets)
 
-    # tail filter, five pieces of 100 squares in series
-    chain = ["NBIAS", "RF1", "RF2", "RF3", "RF4", "NTAIL"]
-    for index in range(5):
+    # tail filter in three straight pieces, each a behavioural body in simulation
+    chain = ["NBIAS", "RF1", "RF2", "NTAIL"]
+    for index in range(3):
         row.place("rfilter", {"top": chain[index], "bottom": chain[index + 1], "b": "VSS"})
 
     row.finish(["VRECT", "VREF", "FB", "PGATE", "NBIAS", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
