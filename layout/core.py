@@ -36,6 +36,10 @@ VIA2     = (69, 44)
 MET3     = (70, 20)
 VIA3     = (70, 44)
 MET4     = (71, 20)
+VIA4     = (71, 44)
+MET5     = (72, 20)
+CAPM     = (89, 44)
+CAPM2    = (97, 44)
 
 STRAP    = 0.26     # met1 column, encloses via1 by 0.055
 TRACK    = 0.30     # met2 track
@@ -60,25 +64,27 @@ def res(width, l):
     return ("res", f"sky130_fd_pr__res_xhigh_po_{width}", f"l {l} full_metal 0")
 
 
-def mim(side):
-    return ("cap", "sky130_fd_pr__cap_mim_m3_1", f"w {side} l {side}")
+def mim(side, model="cap_mim_m3_1", kind="cap"):
+    return (kind, f"sky130_fd_pr__{model}", f"w {side} l {side}")
 
 
 def generate(devices):
-    """Runs each generator once in Magic and returns the cells read back."""
+    """Runs each generator in its own Magic and returns the devices.
+
+    One Magic for each device, because a Magic session can give a second
+    device of other sizes the generated cell name of the first and paint
+    both into it.
+    """
     BUILD.mkdir(parents=True, exist_ok=True)
-    script = ["proc device {name generator args} {",
-              "  load $name", "  box 0um 0um 0um 0um",
-              "  magic::gencell sky130::$generator ${name}_0 {*}$args",
-              "  gds write $name.gds", "}"]
-    # own prefix, because the kit's search path already holds cells such as pinv
     for name, (_, generator, options) in devices.items():
-        script.append(f"device core_{name} {generator} {options}")
-    script.append("quit -noprompt")
-    (BUILD / "devices.tcl").write_text("\n".join(script) + "\n")
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "devices.tcl"],
-                   cwd=BUILD, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
-                   stdin=subprocess.DEVNULL)
+        # own prefix, because the kit's search path already holds cells such as pinv
+        script = [f"load core_{name}", "box 0um 0um 0um 0um",
+                  f"magic::gencell sky130::{generator} core_{name}_0 {options}",
+                  f"gds write core_{name}.gds", "quit -noprompt"]
+        (BUILD / f"core_{name}.tcl").write_text("\n".join(script) + "\n")
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), f"core_{name}.tcl"],
+                       cwd=BUILD, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+                       stdin=subprocess.DEVNULL)
     return devices
 
 
@@ -96,6 +102,8 @@ def boxes(layout, cell, layer):
 
 def terminals(layout, cell, kind):
     """Metal of each terminal, in the device cell's own um."""
+    if kind == "stack":
+        return {}
     if kind == "cap":
         # top plate, then the strip that the generator ties to the bottom plate
         plate, strip = sorted(boxes(layout, cell, MET4), key=lambda box: box.left)
@@ -123,7 +131,16 @@ class Row:
         self.top = self.layout.create_cell(name)
         self.devices = {}
         for device, (kind, _, _) in devices.items():
-            self.layout.read(str(BUILD / f"core_{device}.gds"))
+            # Magic can give two generated cells of different sizes one name,
+            # so each is renamed after its device before the files are merged.
+            path = str(BUILD / f"core_{device}.gds")
+            source = db.Layout()
+            source.read(path)
+            for cell in source.each_cell():
+                if cell.name != f"core_{device}":
+                    cell.name = f"core_{device}_body"
+            source.write(path)
+            self.layout.read(path)
             cell = self.layout.cell(f"core_{device}")
             self.devices[device] = (kind, cell, boxes(self.layout, cell, BOUNDARY)[0],
                                     terminals(self.layout, cell, kind))
@@ -191,6 +208,66 @@ class Row:
         self.draw(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.draw(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         self.straps.append((net, x, y - 0.25))
+
+    def place_stacked(self, lower, upper, count, top, bottom):
+        """Square array of stacked MIM pairs, count units a side.
+
+        The lower cap_mim_m3_1 has its top plate on met4 (top net) and its
+        bottom plate on met3 (bottom net). The upper cap_mim_m3_2 is mirrored
+        so that its met4 bottom plate, on the top net, clears the lower
+        capacitor's met4 contact strip, and its met5 top plate is the bottom
+        net. Each column is taken up by one strap of either net.
+        """
+        low, high = self.devices[lower][1], self.devices[upper][1]
+        capm = boxes(self.layout, low, CAPM)[0]
+        plate3 = boxes(self.layout, low, MET3)[0]
+        strip4 = max(boxes(self.layout, low, MET4), key=lambda box: box.left)
+        # capm2 sits 0.3 um left of capm, to keep 1.34 um from the met4 strip
+        mirror = capm.left + boxes(self.layout, high, CAPM2)[0].right - 0.3
+        flip = lambda box: db.DBox(mirror - box.right, box.bottom, mirror - box.left, box.top)
+        plate4 = flip(boxes(self.layout, high, MET4)[0])
+        plate5, strip5 = sorted(map(flip, boxes(self.layout, high, MET5)), key=lambda box: -box.left)
+
+        left = min(plate4.left, strip5.left)
+        pitch_x = max(plate3.right, strip4.right) - left + 1.6
+        pitch_y = max(plate4.top, plate3.top) + 3.2
+        self.x += KIND_GAP
+        x0, y0 = self.x - left, -4.5 - (count - 1) * pitch_y - plate4.top
+        for column in range(count):
+            for row in range(count):
+                x, y = x0 + column * pitch_x, y0 + row * pitch_y
+                self.top.insert(db.DCellInstArray(low.cell_index(), db.DTrans(x, y)))
+                self.top.insert(db.DCellInstArray(high.cell_index(), db.DTrans(db.DTrans.M90, x + mirror, y)))
+                # met3 plates across and up, met4 and met5 plates up
+                if column + 1 < count:
+                    self.draw(MET3, x + plate3.right, y + 10, x + pitch_x, y + 14)
+                if row + 1 < count:
+                    self.draw(MET3, x + 10, y + plate3.top, x + 14, y + pitch_y)
+                    self.draw(MET4, x + 4, y + plate4.top - 1, x + 6, y + pitch_y + 1)
+                    self.draw(MET5, x + 20, y + plate5.top - 1, x + 24, y + pitch_y + 1)
+
+            # column straps above the top row
+            y = y0 + (count - 1) * pitch_y
+            edge = y + max(plate4.top, plate3.top)
+            level = edge + 2.5
+            self.draw(MET4, x + 4, y + plate4.top - 1, x + 6, level + 0.3)
+            self.draw(MET5, x + 20, y + plate5.top - 1, x + 24, level + 0.8)
+            self.draw(MET4, x + 21.3, level - 0.7, x + 22.7, level + 0.7)
+            self.draw(VIA4, x + 21.6, level - 0.4, x + 22.4, level + 0.4)
+            self.draw(MET3, x + 21.5, y + plate3.top - 1, x + 22.5, level + 0.4)
+            for net, centre in ((top, x + 5), (bottom, x + 22)):
+                if net == top:
+                    self.draw(MET3, centre - 0.3, level - 0.3, centre + 0.3, level + 0.3)
+                self.draw(VIA3, centre - 0.1, level - 0.1, centre + 0.1, level + 0.1)
+                self.draw(VIA2, centre - 0.1, level - 0.1, centre + 0.1, level + 0.1)
+                self.draw(MET2, centre - 0.3, level - 0.3, centre + 0.3, level + 0.3)
+                self.draw(VIA1, centre - 0.075, level - 0.075, centre + 0.075, level + 0.075)
+                self.draw(MET1, centre - 0.3, level - 0.3, centre + 0.3, level + 0.3)
+                self.straps.append((net, centre, level - 0.3))
+
+        box = db.DBox(self.x, y0, x0 + (count - 1) * pitch_x + pitch_x - 1.6 + left, 0)
+        self.groups.append(["c", box])
+        self.x = box.right
 
     def ring(self, net, x, y):
         """Contact on the left side of the device's guard ring."""
@@ -346,6 +423,62 @@ def draw_error_amp():
     row.finish(["VRECT", "VREF", "FB", "PGATE", "NBIAS", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
 
 
+# ----------------------------------------------------------------------------
+# Pass device, drawn from its schematic
+# ----------------------------------------------------------------------------
+
+FINGER_UM = 10      # widest finger; wider devices are split into equal fingers
+
+
+def schematic(cell):
+    """Instances of a cell's schematic as (name, nets, model, sizes)."""
+    instances = []
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        at = words.index(model)
+        sizes = dict(word.split("=") for word in words[at + 1:])
+        instances.append((words[0], words[1:at], model[len("sky130_fd_pr__"):], sizes))
+    return instances
+
+
+def draw_pass_device():
+    devices, placed, stacked = {}, [], []
+    for name, nets, model, sizes in schematic("pass_device"):
+        width, length = float(sizes["w"]), float(sizes["l"])
+        if model.startswith("cap_mim"):
+            stacked.append((model, nets, width))
+            continue
+        if model == "res_xhigh_po":
+            device = f"r{width:g}_{length:g}".replace(".", "p")
+            devices[device] = res(f"{width:g}".replace(".", "p").rjust(4, "0"), length)
+            placed.append((device, dict(zip(("top", "bottom", "b"), nets))))
+            continue
+        fingers = max(1, round(width / FINGER_UM + 0.49))
+        device = f"{model[0]}{model.split('_')[1]}_{width:g}_{length:g}".replace(".", "p")
+        devices[device] = mos(model, round(width / fingers, 3), length, nf=fingers)
+        placed.append((device, dict(zip(("d", "g", "s", "b"), nets))))
+
+    # The stacked Cc needs the cap_mim_m3_2 unit with VRECT on its top plate.
+    (_, (top, bottom), side), _ = sorted(stacked)
+    units = 3
+    unit = round(side / units, 2)
+    devices.update(cclow=mim(unit, "cap_mim_m3_1", "stack"), cchigh=mim(unit, "cap_mim_m3_2", "stack"))
+    row = Row("pass_device", generate(devices))
+
+    # nfets, then pfets, resistors and the compensation capacitor
+    order = {"n": 0, "p": 1, "r": 2}
+    for device, nets in sorted(placed, key=lambda item: order[item[0][0]]):
+        row.place(device, nets)
+    row.place_stacked("cclow", "cchigh", units, top, bottom)
+
+    row.finish(["VRECT", "PGATE", "VOUT", "EN", "PG", "NBIAS", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
+
+
+CELLS = {"divider": draw_divider, "error_amp": draw_error_amp, "pass_device": draw_pass_device}
+
 if __name__ == "__main__":
-    draw_divider()
-    draw_error_amp()
+    for name in sys.argv[1:] or CELLS:
+        CELLS[name]()

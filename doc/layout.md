@@ -2,16 +2,16 @@
 
 ## 1. Construction
 
-The divider and the error amplifier are drawn by one script, `layout/core.py`, which `make layout` runs with the EDA Python (it needs the klayout module). Every device comes from the PDK's own Magic generators, run once in batch for each size, so the devices carry the PDK's guard rings, implants and thick-oxide layers. The script then places the devices of a cell in one row and reads the metal of each terminal back from the generated cells. Every terminal is taken up by a met1 strap to a met2 track of its own net in a channel above the row, with one track for each net. Gates and the lower heads of resistors leave sideways into the gap beside their device, and each guard ring is contacted on its left side. The tops of all devices are in line, so that the straps stay short. Tracks of moving nets (taps, selector nodes, FB, PGATE) lie nearest the devices and quiet nets (supplies, trim pins, NBIAS) above them.
+The divider, the error amplifier and the pass device are drawn by one script, `layout/core.py`, which `make layout` runs with the EDA Python (it needs the klayout module) for the divider and the error amplifier. `make layout_pass_device` draws the pass device (Section 6). Every device comes from the PDK's own Magic generators, run in batch in a separate Magic for each size, so the devices carry the PDK's guard rings, implants and thick-oxide layers. The script then places the devices of a cell in one row and reads the metal of each terminal back from the generated cells. Every terminal is taken up by a met1 strap to a met2 track of its own net in a channel above the row, with one track for each net. Gates and the lower heads of resistors leave sideways into the gap beside their device, and each guard ring is contacted on its left side. The tops of all devices are in line, so that the straps stay short. Tracks of moving nets (taps, selector nodes, FB, PGATE) lie nearest the devices and quiet nets (supplies, trim pins, NBIAS) above them.
 
-The cells are written to `build/layout/divider.gds` and `build/layout/error_amp.gds`, which are never committed. Ports are labelled on met2 in the top cell. The table below gives the drawn cells as extracted by `signoff run signoff/divider.toml` and `signoff run signoff/error_amp.toml` (capacitance only).
+The cells are written to `build/layout/CELL.gds`, which is never committed. Ports are labelled on met2 in the top cell. The table below gives the drawn cells as extracted by `signoff run signoff/divider.toml` and `signoff run signoff/error_amp.toml` (capacitance only).
 
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---|---|---|
 | divider | 351.9 x 173.0 | 60,900 | 90 | 1,296 |
-| error_amp | 117.6 x 87.2 | 10,255 | 17 | 176 |
+| error_amp | 111.5 x 131.6 | 14,680 | 17 | 166 |
 
-Figure 1 and Figure 2 show the cells. They are drawn by `tools/draw_cells.py` (`make pictures`) from the built GDS with the PDK's KLayout layer colours, and the PNG files are committed with that script.
+Figures 1 to 3 show the cells. They are drawn by `tools/draw_cells.py` (`make pictures`) from the built GDS with the PDK's KLayout layer colours, and the PNG files are committed with that script.
 
 ![divider](img/divider.png)
 
@@ -31,7 +31,7 @@ The leaves and the first two levels of the selector tree are placed in two mirro
 
 ### 2.2 Error amplifier
 
-Each device of the input pair (XM1 on FB, XM2 on VREF, W/L 6/2 um) is drawn as two native units of 3/2 um, placed A B B A with a shorted native dummy at each end. The mirror (XM3, XM4, 6/4 um) is drawn the same way with pfet units of 3/4 um and dummies tied to VRECT. Both pairs are therefore interdigitated and common-centroid. The twelve tail nfets are one device of twelve fingers of 5/2 um. The 1 MOhm tail filter is drawn as five straight 0.69 x 69 um pieces in series, which LVS merges into the 345 um of the schematic.
+Each device of the input pair (XM1 on FB, XM2 on VREF, W/L 6/2 um) is drawn as two native units of 3/2 um, placed A B B A with a shorted native dummy at each end. The mirror (XM3, XM4, 6/4 um) is drawn the same way with pfet units of 3/4 um and dummies tied to VRECT. Both pairs are therefore interdigitated and common-centroid. The twelve tail nfets are one device of twelve fingers of 5/2 um. The 1 MOhm tail filter is drawn as three straight 0.69 x 115 um pieces in series, which LVS merges into the 345 um of the schematic. Three pieces keep the cell near the height of the divider's long pieces while adding only two behavioural bodies to every simulation.
 
 ## 3. Feed-forward capacitor
 
@@ -50,14 +50,16 @@ The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. T
 
 ## 5. Extracted core in the chain
 
-With the `layout` keys in the supply chain's configuration, every testbench simulates the capacitance-only extraction of both cells. The testbenches below were run one at a time with `signoff sim signoff/oletagsupply.toml BENCH --corner C`, on the extracted core and, for comparison, with `--schematic` (the schematic includes the feed-forward capacitor). The chain, gap, trim and bor testbenches were not run.
+With the `layout` keys in the supply chain's configuration, every testbench simulates the capacitance-only extraction of both cells. The testbenches below were run one at a time with `signoff sim signoff/oletagsupply.toml BENCH --corner C`, on the extracted core and, for comparison, with `--schematic` (the schematic includes the feed-forward capacitor). The chain, gap, trim, bor, enable, rect, limit and bias_start testbenches were not run on the extracted core. The ldo_startup and ldo_startup_peak rows stay missed at ff_hot, as on the schematic.
 
 | Testbench | Corner and point | Figure | Extracted | Schematic |
 |---|---|---|---|---|
 | codes | tt | vout_code8_v | 1.2009 V | 1.2010 V |
 | codes | tt | vout_code0_v to vout_code15_v | 1.1119 to 1.2913 V | 1.1120 to 1.2914 V |
-| ldo_start | tt, 1 us ramp | settle_us, vout_peak_v | 2.25 us, 1.2933 V | 2.35 us, 1.2271 V |
+| ldo_start | tt, 1 us ramp | settle_us, vout_peak_v | 2.24 us, 1.2940 V | 2.35 us, 1.2271 V |
 | ldo_start | tt, 1 ms ramp | settle_us, vout_peak_v | 0 us, 1.2175 V | 0 us, 1.2407 V |
+| ldo_start | ff_hot, 1 us ramp | settle_us, vout_peak_v | 3.11 us, 1.3523 V | 3.31 us, 1.2581 V |
+| ldo_start | ff_hot, 1 ms ramp | settle_us, vout_peak_v | 0 us, 1.3687 V | 0 us, 1.4159 V |
 | loop | tt, worst of four points | pm_deg | 61.4 deg (1 uA, 2.0 V) | 64.1 deg (1 uA, 2.0 V) |
 | loop | ss_cold, worst of four points | pm_deg | 65.6 deg (1 uA, 2.0 V) | not run |
 | loop | ff_hot, worst of four points | pm_deg | 57.3 deg (1 uA, 2.0 V) | not run |
@@ -65,4 +67,19 @@ With the `layout` keys in the supply chain's configuration, every testbench simu
 | psrr | tt, 2.0 V | psrr_db | 69.4 dB | 65.8 dB |
 | iq | tt, 3.3 V | iq_ua | 7.30 uA | 7.09 uA |
 
-The extracted runs took these CPU times on this machine: codes 5.2 s, ldo_start 93 s (both ramps), step 7.3 s, psrr 2.8 s, iq 4.6 s, loop 5 to 10 s a corner.
+The extracted runs took these CPU times on this machine: codes 8.3 s, ldo_start 99 s at tt and 108 s at ff_hot (both ramps), step 7.2 s, psrr 2.7 s, iq 4.8 s, loop 5 to 14 s a corner (four points).
+
+## 6. Pass device
+
+The same script draws the pass device from its schematic, so that a change of that netlist needs no edit of the script unless it brings a new kind of device. Every transistor and resistor of the schematic is placed in one row, nfets first, then pfets and resistors, and transistors wider than 10 um are split into equal fingers. The 30 pF Cc is a 3 x 3 array of stacked pairs of 28.83 um squares: a cap_mim_m3_1 with VRECT on its met3 plate and CC on its top plate, and above it a mirrored cap_mim_m3_2 with CC on its met4 plate and VRECT on its met5 plate. The met3 plates are joined across the array, the met4 and met5 plates within each column, and each column has one strap of either net to the channel. The cell is 295.6 x 122.9 um (36,336 um2), and Figure 3 shows it.
+
+![pass_device](img/pass_device.png)
+
+Figure 3. pass_device. Transistors and resistors on the left, stacked Cc on the right.
+
+The drawn pass device has zero DRC errors (KLayout deck and Magic's full rules). It matches its schematic in LVS only after two edits of that schematic, which were made in a scratch copy for this check:
+
+- The stacked cap_mim_m3_2 has its top plate on VRECT and its bottom plate on CC, so XCC2 must read `XCC2 VRECT CC sky130_fd_pr__cap_mim_m3_2 w=86.5 l=86.5`. The capacitance is the same.
+- The estimated wire loads (CWG, CWC, CWRA, CWRB, CWS, CWSN, CWL, CWLN) must be removed, because a drawn cell holds no ideal element.
+
+The extraction of that run gives 2,113 fF of wiring, of which 1,356 fF is on CC (mostly to VRECT, in parallel with Cc) and 49 fF on PGATE against the 20 fF estimated. The pass device is not yet in the supply chain's configuration, has no configuration of its own, and none of its testbenches has been run on its extraction.
