@@ -26,7 +26,6 @@ BOUNDARY = (235, 4)
 NWELL    = (64, 20)
 HVI      = (75, 20)
 DIFF     = (65, 20)
-LI       = (67, 20)
 MCON     = (67, 44)
 MET1     = (68, 20)
 VIA1     = (68, 44)
@@ -446,7 +445,7 @@ def schematic(cell):
 
 def draw_pass_device():
     devices, placed, stacked = {}, [], []
-    for name, nets, model, sizes in schematic("pass_device"):
+    for _, nets, model, sizes in schematic("pass_device"):
         width, length = float(sizes["w"]), float(sizes["l"])
         if model.startswith("cap_mim"):
             stacked.append((model, nets, width))

@@ -79,3 +79,14 @@ def test_halves_differ_by_at_most_one_unit():
 def test_drawn_length_is_on_the_grid():
     assert divider.drawn_length_um(47) == pytest.approx(128.41)
     assert divider.drawn_length_um(1) == pytest.approx(2.70)
+
+
+def test_feedforward_capacitor_spans_vout_to_fb():
+    text = generator().netlist()
+    side = divider.FEEDFORWARD_SIDE_UM
+    found = re.findall(r"^XCFF\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)", text, re.M)
+    assert found == [("FB", "VOUT", f"{side}", f"{side}")]
+
+
+def test_no_estimated_wire_loads_once_drawn():
+    assert not re.search(r"^C", generator().netlist(), re.M)
