@@ -6,8 +6,12 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/oletagsupply.toml
 CORNER  ?= tt
+DRAWN   := signoff/divider.toml signoff/error_amp.toml
 
-.PHONY: all netlists chain test pytest signoff sweeps clean
+# The layout script needs the klayout module, which the EDA Python holds.
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+.PHONY: all netlists layout layout_pass_device pictures chain test pytest signoff sweeps clean
 
 all: netlists
 
@@ -17,18 +21,32 @@ netlists: cells/divider.spice
 cells/divider.spice: tools/gen_divider.py oletagsupply/divider.py
 	$(PYTHON) tools/gen_divider.py
 
+# Layout of the regulator core, written to build/layout. The pass device is
+# drawn apart, because its schematic does not match a stacked Cc yet.
+layout: netlists
+	$(LAYOUT_PYTHON) layout/core.py divider error_amp
+
+layout_pass_device:
+	$(LAYOUT_PYTHON) layout/core.py pass_device
+
+# Cell pictures for doc/layout.md
+pictures: layout layout_pass_device
+	$(LAYOUT_PYTHON) tools/draw_cells.py
+
 # Main job
 chain: netlists
 	$(SIGNOFF) sim $(CONFIG) chain --corner $(CORNER)
 
 # Tests and sign-off
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	$(SIGNOFF) run $(CONFIG)
+signoff: netlists layout
+	status=0; \
+	for config in $(DRAWN) $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; \
+	exit $$status
 
 # Longer sweeps at one corner, recorded in runs/
 sweeps: netlists
