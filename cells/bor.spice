@@ -49,6 +49,12 @@ XMPT  PCS   NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5    l=2   ad=1.45 
 XMPA  PDA   FB_PG PCS   VSS   sky130_fd_pr__nfet_05v0_nvt  w=10   l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 XMPX  PDA   FB_PG PSW   VSS   sky130_fd_pr__nfet_05v0_nvt  w=15   l=4   ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMPSW PSW   PG    PCS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* While PG is low the tail gets about eight more bias units, so that POUT
+* slews in tens of ns and the regulator's start-up drive ends close to the
+* trip. Once PG is high the tail is back to one unit. The boost moves the
+* rising trip to about 1.15 V of VOUT on a rising edge.
+XMPBS PCS   PGB   PBT   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMPBT PBT   NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=40   l=2   ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPB  POUT  VREF  PCS   VSS   sky130_fd_pr__nfet_05v0_nvt  w=10.5 l=4   ad=3.05 as=3.05 pd=21.58 ps=21.58
 XMPPA PDA   PDA   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMPPB POUT  PDA   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
@@ -77,17 +83,34 @@ XMDRN NOBIASR BIASOK VSS VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1   ad=0.12 
 XMDRP NOBIASR BIASOK VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26  ps=2.26
 
 * ----------------------------------------------------------------------------
+* Release delay
+* ----------------------------------------------------------------------------
+
+* PGD follows PG after about 1 us at 3.3 V, so RESET_N rises only once the
+* regulator's tracking phase has settled VOUT. RTIM is held at the rail
+* while PG or EN is low and discharged by one bias unit into 0.22 pF, which
+* stops at VSS and draws nothing in regulation.
+XMRP1 RTIM  PG    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMRP2 RTIM  EN    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMRN1 RTIM  PG    RD1   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMRN2 RD1   EN    RD2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMRB  RD2   NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5    l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCRT  RTIM  VSS               sky130_fd_pr__cap_mim_m3_1   w=10.5 l=10.5    $ 0.22 pF
+XMRIP PGD   RTIM  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMRIN PGD   RTIM  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   ad=0.12 as=0.12 pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------------
 * Reset output
 * ----------------------------------------------------------------------------
 
-* NOTOK is high unless rail, power good, bias and enable all agree. EN is in
+* NOTOK is high unless rail, delayed power good, bias and enable all agree. EN is in
 * the gate because power good falls only near 1.03 V, well below the window.
 XMGN1 NOTOK RAILOK G1   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26  ps=2.26
-XMGN2 G1    PG     G2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26  ps=2.26
+XMGN2 G1    PGD    G2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26  ps=2.26
 XMGN3 G2    BIASOK G3   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26  ps=2.26
 XMGN4 G3    EN     VSS  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26  ps=2.26
 XMGP1 NOTOK RAILOK VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMGP2 NOTOK PG     VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMGP2 NOTOK PGD    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGP3 NOTOK BIASOK VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGP4 NOTOK EN     VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -107,6 +130,7 @@ CWPO  POUT   VSS 3f
 CWRB  RAILB  VSS 3f
 CWPG  PG     VSS 10f
 CWNO  NOTOK  VSS 3f
+CWRT  RTIM   VSS 3f
 CWRN  RESET_N VSS 5f
 
 .ends bor

@@ -35,17 +35,49 @@ XCC2  CC    VRECT             sky130_fd_pr__cap_mim_m3_2   w=86.5 l=86.5
 * Start-up control
 * ----------------------------------------------------------------------------
 
-* START = EN and not PG and not LOW, START_N its complement
+* ACT = EN and not LOW and not READY
 XMIP  EN_N  EN    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN  EN_N  EN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMOP1 NOR1  PG    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOP1 NOR1  READY VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOP2 NOR2  EN_N  NOR1  VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOP3 START LOW   NOR2  VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMON1 START PG    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMON2 START EN_N  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMON3 START LOW   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOP3 ACT   LOW   NOR2  VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMON1 ACT   READY VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMON2 ACT   EN_N  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMON3 ACT   LOW   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMAP  ACT_N ACT   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAN  ACT_N ACT   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGP  PG_N  PG    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGN  PG_N  PG    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* START = ACT and not PG, TRACK = ACT and PG
+XMSP1 STM   ACT_N VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP2 START PG    STM   VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN1 START ACT_N VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2 START PG    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSP  START_N START VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSN  START_N START VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMTP1 TRM   ACT_N VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTP2 TRACK PG_N  TRM   VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTN1 TRACK ACT_N VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTN2 TRACK PG_N  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Tracking timer
+* ----------------------------------------------------------------------------
+
+* TIMER is held at the rail until PG and EN are both high, then one bias
+* unit discharges 0.15 pF and READY rises at the inverter trip, about 0.8 us
+* after PG at 3.3 V. The discharge stops at VSS, so the timer draws nothing
+* in regulation.
+XMRP1 TIMER PG    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRP2 TIMER EN    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN1 TIMER PG    TD1   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRN2 TD1   EN    TD2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRB  TD2   NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCT   TIMER VSS               sky130_fd_pr__cap_mim_m3_1   w=8.7  l=8.7   $ 0.15 pF
+XMYP  READY TIMER VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMYN  READY TIMER VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Rail hold-off
@@ -65,7 +97,7 @@ XMLN  LOW_N LOW   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.121
 XMUV  PGATE LOW_N VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
-* Start-up pull-down and replicas
+* Start-up seed and replicas
 * ----------------------------------------------------------------------------
 
 * Seed current, about 2 uA, set by NBIAS less a native gate-source drop over
@@ -73,36 +105,55 @@ XMUV  PGATE LOW_N VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 * would raise a plain mirror copy sixfold, and here raises it by about 15%.
 XMB   SEEDD NBIAS SEEDR VSS   sky130_fd_pr__nfet_05v0_nvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRS   SEEDR VSS   VSS         sky130_fd_pr__res_xhigh_po   w=0.69 l=70
-XMBS  SEEDP START SEEDD VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBU  SEEDP START VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBS  SEEDP ACT   SEEDD VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBU  SEEDP ACT   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * The gain is taken in nfets, because the pfet current per micron rises
 * steeply below W = 20 um and a wide-to-narrow pfet ratio is not kept.
 XMG1  SEEDP SEEDP VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMG2  SINK  SEEDP VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK1  SINK  SINK  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKD  SINK  START_N VSS VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKD  SINK  ACT_N VSS VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* PGATE side, 12 uA into a 1/12.5 replica, about 0.15 mA in the pass transistor
-XMKA  REPA  SINK  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMRA  REPA  REPA  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PGATE side, 24 uA into a 1/7.1 replica, about 0.17 mA in the pass
+* transistor. Less current slows the start at 2.0 V and ss_cold past 3 us,
+* more lets VOUT run further past power good at 5.0 V. 24 uA rather than 12
+* keeps the level while Rc still carries the Cc node's pre-charge current.
+XMKA  REPA  SINK  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMRA  REPA  REPA  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* Cc side, 80 uA into a 1/1.25 replica, about 0.1 mA in the pass transistor,
-* the 12 kOhm load at 1.2 V. The 80 uA charges Cc within 0.4 us, before
-* power good can rise on a 5 V/us rail.
-XMKB  REPB  SINK  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMRB  REPB  REPB  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Cc side, 120 uA into a 1/0.83 replica, about 0.1 mA in the pass
+* transistor, the 12 kOhm load at 1.2 V. The 120 uA pre-charges Cc within
+* about 0.3 us.
+XMKB  REPB  SINK  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMRB  REPB  REPB  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* PGATE is held at the fast replica and the Cc node at the slow one. When PG
-* rises PGATE relaxes through Rc to a Cc node that already sits near the
-* full-load gate voltage, so the pass transistor never turns off on release.
-* XRH (200 kOhm) lets the amplifier move PGATE by 0.2 V either way during
-* start-up, so VOUT is already held near 1.2 V when PG is late.
-XMTN1 PGATE START HOLD  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTP1 PGATE START_N HOLD VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRH   HOLD  REPA  VSS         sky130_fd_pr__res_xhigh_po   w=0.69 l=63
-XMTN2 CC    START REPB  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTP2 CC    START_N REPB VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* While START is high PGATE is held at the fast replica and the Cc node at
+* the slow one, so the start-up current is set by the replicas alone. The
+* amplifier, which pulls PGATE down at full tail until FB reaches VREF, is
+* kept out of this phase.
+XMHN  PGATE START REPA  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHP  PGATE START_N REPA VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN  CC    START REPB  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCP  CC    START_N REPB VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ----------------------------------------------------------------------------
+* Tracking follower
+* ----------------------------------------------------------------------------
+
+* While TRACK is high a unity-gain follower drives the Cc node towards
+* PGATE. The amplifier then sees Cc divided by about the follower's gm
+* times Rc, so it settles VOUT within about 0.5 us, and the Cc node is left
+* at the gate voltage of the actual load when TRACK ends. A replica level
+* left on Cc would instead decay through Rc Cc (3.6 us).
+XMFT  FS    SINK  FT    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=12   l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 12 uA tail, Cc slews at 0.4 V/us
+XMFS  FT    TRACK VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMFA  FD    PGATE FS    VSS   sky130_fd_pr__nfet_05v0_nvt  w=8    l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58    $ native, PGATE sits near 0.7 V at 2.0 V and ss_cold
+XMFB  CC    CC    FS    VSS   sky130_fd_pr__nfet_05v0_nvt  w=8    l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMF1  FD    FD    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF2  CC    FD    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror off while TRACK is low
+XMFE  FD    TRACK VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -112,6 +163,9 @@ CWG   PGATE VSS 20f
 CWC   CC    VSS 10f
 CWRA  REPA  VSS 5f
 CWRB  REPB  VSS 5f
+CWT   TIMER VSS 3f
+CWTR  TRACK VSS 3f
+CWF   FD    VSS 3f
 CWS   START VSS 3f
 CWSN  START_N VSS 3f
 CWL   LOW   VSS 3f
