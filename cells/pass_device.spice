@@ -86,9 +86,10 @@ XMYN  READY TIMER VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 
 * LOW is high while the rail is below the amplifier's need, a mirror
 * source-gate voltage plus about 0.4 V. Below it the amplifier tail pulls
 * PGATE down with no mirror to oppose it, so XMUV holds the pass transistor
-* off and LOW keeps the start-up path idle. The sense pfet runs at the
-* current density of the amplifier mirror.
-XMUS  SENSE SENSE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* off and LOW keeps the start-up path idle. The sense pfet is half as wide
+* as XMUP, which raises the release enough for the power-good comparator
+* too, whose boosted tail needs more rail than the amplifier at ff_hot.
+XMUS  SENSE SENSE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUB  SENSE NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMUP  LOW   SENSE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMUN  LOW   SENSE VSS   VSS   sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -115,12 +116,12 @@ XMG2  SINK  SEEDP VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.
 XMK1  SINK  SINK  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKD  SINK  ACT_N VSS VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* PGATE side, 24 uA into a 1/7.1 replica, about 0.17 mA in the pass
+* PGATE side, 24 uA into a 1/7.7 replica, about 0.18 mA in the pass
 * transistor. Less current slows the start at 2.0 V and ss_cold past 3 us,
 * more lets VOUT run further past power good at 5.0 V. 24 uA rather than 12
 * keeps the level while Rc still carries the Cc node's pre-charge current.
 XMKA  REPA  SINK  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMRA  REPA  REPA  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMRA  REPA  REPA  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * Cc side, 120 uA into a 1/0.83 replica, about 0.1 mA in the pass
 * transistor, the 12 kOhm load at 1.2 V. The 120 uA pre-charges Cc within
