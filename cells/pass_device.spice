@@ -74,7 +74,7 @@ XMRP1 TIMER PG    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 XMRP2 TIMER EN    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN1 TIMER PG    TD1   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN2 TD1   EN    TD2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRB  TD2   NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMTB  TD2   NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCT   TIMER VSS               sky130_fd_pr__cap_mim_m3_1   w=8.7  l=8.7   $ 0.15 pF
 XMYP  READY TIMER VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMYN  READY TIMER VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
