@@ -51,8 +51,8 @@ XMPX  PDA   FB_PG PSW   VSS   sky130_fd_pr__nfet_05v0_nvt  w=15   l=4   ad=4.35 
 XMPSW PSW   PG    PCS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 * While PG is low the tail gets about eight more bias units, so that POUT
 * slews in tens of ns and the regulator's start-up drive ends close to the
-* trip. Once PG is high the tail is back to one unit. The boost moves the
-* rising trip to about 1.15 V of VOUT on a rising edge.
+* trip. Once PG is high the tail is back to one unit, so the falling trip
+* and the quiescent current are unchanged.
 XMPBS PCS   PGB   PBT   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMPBT PBT   NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=40   l=2   ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPB  POUT  VREF  PCS   VSS   sky130_fd_pr__nfet_05v0_nvt  w=10.5 l=4   ad=3.05 as=3.05 pd=21.58 ps=21.58

@@ -41,7 +41,8 @@ testbench that covers it.
      - high
      - Power-good comparator on the fixed tap FB_PG. RESET_N rises only when
        the brown-out and power-good outputs both agree.
-     - chain (vout_at_release_v), enable (enable_reset, not met yet)
+     - chain (vout_at_release_v, own row chain_release_window), enable
+       (enable_reset)
    * - DR-3
      - Taps placed at 93 + k units make code 8 give 1.188 V and the code run
        backwards.
@@ -92,9 +93,16 @@ testbench that covers it.
 3. Status of the covering runs
 ==============================
 
-The covering rows of DR-1 (ldo_startup and ldo_startup_peak at ff_hot), DR-2
-(enable_reset) and the corner rows of bias start-up are not met yet, and stand
-in the list of open rows with their best figures. The chain rows that cover
-DR-2, DR-8 and SR-1 (main, chain_release, chain_reset_clean) are met at tt,
-ss_cold and ff_hot on the schematic, with release between 1.4 and 2.2 us and
-no fall of RESET_N after release.
+After the first cut the start-up was changed. Power good now ends an
+open-loop phase held at pass replicas and starts a tracking phase of about
+0.8 us, in which a follower moves the Rc-Cc node to PGATE, and bor releases
+RESET_N about 1 us after power good. The covering rows of DR-1 (ldo_startup,
+ldo_startup_peak and the own rows at 2.0 and 5.0 V) and of DR-2
+(enable_reset) are then met at tt, ss_cold and ff_hot in single-testbench
+runs on the schematic (`signoff sim`), with a worst peak of 1.306 V at
+ss_cold on a 1 us ramp to 5.0 V and a worst settling of 2.88 us at ss_cold
+on a 1 us ramp to 2.0 V. The corner rows of bias start-up are not met yet
+and stand in the list of open rows with their best figures. The chain rows
+that cover DR-2, DR-8 and SR-1 (main, chain_release, chain_reset_clean) were
+met at tt, ss_cold and ff_hot on the schematic before the change, with
+release between 1.4 and 2.2 us and no fall of RESET_N after release.

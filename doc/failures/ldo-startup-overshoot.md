@@ -4,18 +4,19 @@ VOUT overshot on every start: 1.355 V at the end of a 2 us ramp to 5.0 V at tt w
 
 The start-up now has two phases, and reset waits for the second to finish. While power good is low, PGATE and the Cc node are held firmly at their replicas, with the amplifier kept out, so VOUT rises at the replica current alone (about 1 V/us at tt). The power-good comparator gets eight more bias units while PG is low, so it answers within tens of ns. When PG rises, a tracking phase of about 0.8 us starts. The amplifier drives PGATE through Rc, and a unity-gain follower drives the Cc node towards PGATE, which divides Cc by about 15 as the amplifier sees it. VOUT settles within 0.5 us, and the Cc node is left at the gate voltage of the actual load. bor releases RESET_N about 1 us after PG, so VOUT is inside the window at release.
 
-The table below gives ldo_start after the change (schematic, `signoff sim` at each corner, 12 kOhm).
+The table below gives ldo_start after the change (schematic, `signoff sim` at each corner, 12 kOhm). Settle is counted from the end of the ramp.
 
 | Corner | Ramp | Rail (V) | Peak (V) | Settle (us) |
 |---|---|---|---|---|
-| tt | 1 us | 3.3 | 1.258 | 1.18 |
-| tt | 1 us | 5.0 | 1.292 | 0.71 |
-| tt | 1 ms | 2.0, 3.3, 5.0 | 1.282 | 0 |
-| ss_cold | 1 us | 2.0 | 1.235 | 2.85 |
-| ss_cold | 1 us | 5.0 | 1.303 | 1.33 |
-| ss_cold | 1 ms | 2.0, 5.0 | 1.204 | 0 |
-| ff_hot | 1 us | 2.0 | 1.232 | 1.62 |
-| ff_hot | 1 us | 5.0 | 1.300 | 0.49 |
-| ff_hot | 1 ms | 2.0, 5.0 | 1.346 | 0 |
+| tt | 1 us | 2.0 | 1.233 | 2.30 |
+| tt | 1 us | 3.3 | 1.259 | 1.26 |
+| tt | 1 us | 5.0 | 1.299 | 0.78 |
+| tt | 1 ms | 2.0, 3.3, 5.0 | 1.213 | 0 |
+| ss_cold | 1 us | 2.0 | 1.234 | 2.88 |
+| ss_cold | 1 us | 5.0 | 1.306 | 1.32 |
+| ss_cold | 1 ms | 2.0, 5.0 | 1.226 | 0 |
+| ff_hot | 1 us | 2.0 | 1.232 | 1.73 |
+| ff_hot | 1 us | 5.0 | 1.305 | 0.55 |
+| ff_hot | 1 ms | 2.0, 5.0 | 1.213 | 0 |
 
-The 1 ms ramp at ff_hot still peaks above 1.32 V, and its cause is described under VOUT peaks at 1.40 V on a 1 ms rail ramp. The replica level is a compromise: a 0.15 mA replica gave 1.29 V at ff_hot and 5.0 V but settled in 3.09 us at ss_cold and 2.0 V, and 0.2 mA gave 2.58 us there but 1.31 V at ff_hot and 5.0 V.
+The replica current is a compromise between the two ends of the rail. A 0.15 mA replica gave 1.30 V at ff_hot and 5.0 V but settled in 3.09 us at ss_cold and 2.0 V, and 0.2 mA gave 2.58 us there but 1.31 V at ff_hot and 5.0 V, so about 0.18 mA is used. The boosted power-good tail needs more rail than before, and on the 1 ms ramp at ff_hot the start-up drive ran with PG stuck low at a 1.56 V rail, up to 1.346 V. The rail hold-off now releases later (sense pfet of W = 1 um instead of 2 um), which gives the 1 ms figures above and costs about 0.1 us at ss_cold on the 1 us ramp.
