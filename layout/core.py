@@ -157,7 +157,8 @@ class Row:
         if self.groups:
             previous = self.groups[-1][0]
             mos = previous in "np" and group in "np"
-            self.x += GAP if previous == group else MOS_GAP if mos else KIND_GAP
+            # capacitors keep the kind gap, for the MIM spacing to a neighbour's via3
+            self.x += GAP if previous == group != "c" else MOS_GAP if mos else KIND_GAP
         # tops in line, so that straps to the channel stay short
         dx, dy = self.x - boundary.left, -boundary.top
         instance = self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
@@ -340,7 +341,7 @@ def draw_divider():
                for bottom, top in pieces}
     devices.update(ntg=mos("nfet_g5v0d10v5", 0.84, 0.5), ptg=mos("pfet_g5v0d10v5", 0.84, 0.5),
                    ninv=mos("nfet_g5v0d10v5", 0.42, 0.5), pinv=mos("pfet_g5v0d10v5", 1.0, 0.5),
-                   cff=mim(divider.FEEDFORWARD_SIDE_UM))
+                   cff=mim(divider.FEEDFORWARD_SIDE_UM), cffpg=mim(divider.FEEDFORWARD_PG_SIDE_UM))
     row = Row("divider", generate(devices))
 
     def piece(bottom, top):
@@ -378,6 +379,7 @@ def draw_divider():
     # last level, feed-forward and trim inverters
     mux(3, 0)
     row.place("cff", {"top": "FB", "bottom": "VOUT"})
+    row.place("cffpg", {"top": "FB_PG", "bottom": "VOUT"})
     for bit in range(4):
         row.place("ninv", {"s": "VSS", "g": f"TRIM{bit}", "d": f"TRIM{bit}_N", "b": "VSS"})
     for bit in range(4):

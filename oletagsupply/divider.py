@@ -17,6 +17,11 @@ POWER_GOOD_TAP = 110
 # degrees of phase margin at 100 uA (extracted layout, loop testbench).
 FEEDFORWARD_SIDE_UM = 12
 
+# The same for FB_PG. Without it the tap lags VOUT by about 50 ns on a start
+# at 1.8 V/us, power good rises about 0.1 V late and VOUT overshot to 1.323 V
+# (extracted layout, ldo_start at tt, 1 us ramp to 5.0 V).
+FEEDFORWARD_PG_SIDE_UM = 12
+
 # Kit geometry of res_xhigh_po: the body is 0.0592 um shorter than drawn, and
 # the two heads of a unit add as much as 0.0921 um of body at this width.
 LENGTH_OFFSET_UM = 0.0592

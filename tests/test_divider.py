@@ -88,5 +88,12 @@ def test_feedforward_capacitor_spans_vout_to_fb():
     assert found == [("FB", "VOUT", f"{side}", f"{side}")]
 
 
+def test_feedforward_capacitor_spans_vout_to_power_good_tap():
+    text = generator().netlist()
+    side = divider.FEEDFORWARD_PG_SIDE_UM
+    found = re.findall(r"^XCFFPG\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)", text, re.M)
+    assert found == [("FB_PG", "VOUT", f"{side}", f"{side}")]
+
+
 def test_no_estimated_wire_loads_once_drawn():
     assert not re.search(r"^C", generator().netlist(), re.M)

@@ -91,11 +91,16 @@ def netlist():
         inputs = outputs
 
     side = divider.FEEDFORWARD_SIDE_UM
+    side_pg = divider.FEEDFORWARD_PG_SIDE_UM
     lines += [RULE, "* Feed-forward", RULE, "",
               "* The wiring of the drawn taps, about 15 fF each to quiet nets, delays FB",
               "* against VOUT near the loop crossover at 100 uA. This capacitor carries",
               "* VOUT to FB past that lag. Top plate on FB, the high-impedance side.",
-              f"XCFF       FB    VOUT  sky130_fd_pr__cap_mim_m3_1 w={side} l={side}    $ about 0.3 pF", ""]
+              f"XCFF       FB    VOUT  sky130_fd_pr__cap_mim_m3_1 w={side} l={side}    $ about 0.3 pF",
+              "",
+              "* FB_PG lags VOUT in the same way, which makes power good late on a fast",
+              "* start and lets VOUT overshoot.",
+              f"XCFFPG     FB_PG VOUT  sky130_fd_pr__cap_mim_m3_1 w={side_pg} l={side_pg}    $ about 0.3 pF", ""]
     lines += [".ends divider", ""]
     return "\n".join(lines)
 
