@@ -6,12 +6,12 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/oletagsupply.toml
 CORNER  ?= tt
-DRAWN   := signoff/divider.toml signoff/error_amp.toml
+DRAWN   := signoff/divider.toml signoff/error_amp.toml signoff/pass_device.toml
 
 # The layout script needs the klayout module, which the EDA Python holds.
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout layout_pass_device pictures chain test pytest signoff sweeps clean
+.PHONY: all netlists layout pictures chain test pytest signoff sweeps clean
 
 all: netlists
 
@@ -21,16 +21,12 @@ netlists: cells/divider.spice
 cells/divider.spice: tools/gen_divider.py oletagsupply/divider.py
 	$(PYTHON) tools/gen_divider.py
 
-# Layout of the regulator core, written to build/layout. The pass device is
-# drawn apart, because its schematic does not match a stacked Cc yet.
+# Layout of the regulator core, written to build/layout
 layout: netlists
-	$(LAYOUT_PYTHON) layout/core.py divider error_amp
-
-layout_pass_device:
-	$(LAYOUT_PYTHON) layout/core.py pass_device
+	$(LAYOUT_PYTHON) layout/core.py divider error_amp pass_device
 
 # Cell pictures for doc/layout.md
-pictures: layout layout_pass_device
+pictures: layout
 	$(LAYOUT_PYTHON) tools/draw_cells.py
 
 # Main job

@@ -29,7 +29,7 @@ XRC4  RC3   CC    VSS         sky130_fd_pr__res_xhigh_po   w=0.69 l=9.6
 
 * 30 pF, stacked pair
 XCC1  CC    VRECT             sky130_fd_pr__cap_mim_m3_1   w=86.5 l=86.5
-XCC2  CC    VRECT             sky130_fd_pr__cap_mim_m3_2   w=86.5 l=86.5
+XCC2  VRECT CC                sky130_fd_pr__cap_mim_m3_2   w=86.5 l=86.5
 
 * ----------------------------------------------------------------------------
 * Start-up control
@@ -155,21 +155,5 @@ XMF1  FD    FD    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.
 XMF2  CC    FD    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * mirror off while TRACK is low
 XMFE  FD    TRACK VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-CWG   PGATE VSS 20f
-CWC   CC    VSS 10f
-CWRA  REPA  VSS 5f
-CWRB  REPB  VSS 5f
-CWT   TIMER VSS 3f
-CWTR  TRACK VSS 3f
-CWF   FD    VSS 3f
-CWS   START VSS 3f
-CWSN  START_N VSS 3f
-CWL   LOW   VSS 3f
-CWLN  LOW_N VSS 3f
 
 .ends pass_device

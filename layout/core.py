@@ -444,11 +444,11 @@ def schematic(cell):
 
 
 def draw_pass_device():
-    devices, placed, stacked = {}, [], []
+    devices, placed, capacitors = {}, [], []
     for _, nets, model, sizes in schematic("pass_device"):
         width, length = float(sizes["w"]), float(sizes["l"])
         if model.startswith("cap_mim"):
-            stacked.append((model, nets, width))
+            capacitors.append((model, nets, width))
             continue
         if model == "res_xhigh_po":
             device = f"r{width:g}_{length:g}".replace(".", "p")
@@ -460,15 +460,24 @@ def draw_pass_device():
         devices[device] = mos(model, round(width / fingers, 3), length, nf=fingers)
         placed.append((device, dict(zip(("d", "g", "s", "b"), nets))))
 
-    # The stacked Cc needs the cap_mim_m3_2 unit with VRECT on its top plate.
-    (_, (top, bottom), side), _ = sorted(stacked)
+    # Cc is the cap_mim_m3_2 and the cap_mim_m3_1 of its size, the others single
+    upper = next(cap for cap in capacitors if cap[0] == "cap_mim_m3_2")
+    lower = next(cap for cap in capacitors if cap[0] == "cap_mim_m3_1" and cap[2] == upper[2])
+    (top, bottom), side = lower[1], lower[2]
     units = 3
     unit = round(side / units, 2)
     devices.update(cclow=mim(unit, "cap_mim_m3_1", "stack"), cchigh=mim(unit, "cap_mim_m3_2", "stack"))
+    for capacitor in capacitors:
+        model, nets, width = capacitor
+        if capacitor is lower or capacitor is upper:
+            continue
+        device = f"c{width:g}".replace(".", "p")
+        devices[device] = mim(width, model)
+        placed.append((device, dict(zip(("top", "bottom"), nets))))
     row = Row("pass_device", generate(devices))
 
-    # nfets, then pfets, resistors and the compensation capacitor
-    order = {"n": 0, "p": 1, "r": 2}
+    # nfets, then pfets, resistors, single capacitors and Cc
+    order = {"n": 0, "p": 1, "r": 2, "c": 3}
     for device, nets in sorted(placed, key=lambda item: order[item[0][0]]):
         row.place(device, nets)
     row.place_stacked("cclow", "cchigh", units, top, bottom)

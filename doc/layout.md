@@ -2,14 +2,15 @@
 
 ## 1. Construction
 
-The divider, the error amplifier and the pass device are drawn by one script, `layout/core.py`, which `make layout` runs with the EDA Python (it needs the klayout module) for the divider and the error amplifier. `make layout_pass_device` draws the pass device (Section 6). Every device comes from the PDK's own Magic generators, run in batch in a separate Magic for each size, so the devices carry the PDK's guard rings, implants and thick-oxide layers. The script then places the devices of a cell in one row and reads the metal of each terminal back from the generated cells. Every terminal is taken up by a met1 strap to a met2 track of its own net in a channel above the row, with one track for each net. Gates and the lower heads of resistors leave sideways into the gap beside their device, and each guard ring is contacted on its left side. The tops of all devices are in line, so that the straps stay short. Tracks of moving nets (taps, selector nodes, FB, PGATE) lie nearest the devices and quiet nets (supplies, trim pins, NBIAS) above them.
+The divider, the error amplifier and the pass device are drawn by one script, `layout/core.py`, which `make layout` runs with the EDA Python (it needs the klayout module) for all three cells. Every device comes from the PDK's own Magic generators, run in batch in a separate Magic for each size, so the devices carry the PDK's guard rings, implants and thick-oxide layers. The script then places the devices of a cell in one row and reads the metal of each terminal back from the generated cells. Every terminal is taken up by a met1 strap to a met2 track of its own net in a channel above the row, with one track for each net. Gates and the lower heads of resistors leave sideways into the gap beside their device, and each guard ring is contacted on its left side. The tops of all devices are in line, so that the straps stay short. Tracks of moving nets (taps, selector nodes, FB, PGATE) lie nearest the devices and quiet nets (supplies, trim pins, NBIAS) above them.
 
-The cells are written to `build/layout/CELL.gds`, which is never committed. Ports are labelled on met2 in the top cell. The table below gives the drawn cells as extracted by `signoff run signoff/divider.toml` and `signoff run signoff/error_amp.toml` (capacitance only).
+The cells are written to `build/layout/CELL.gds`, which is never committed. Ports are labelled on met2 in the top cell. The table below gives the drawn cells as extracted by `signoff run signoff/divider.toml`, `signoff run signoff/error_amp.toml` and `signoff run signoff/pass_device.toml` (capacitance only).
 
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---|---|---|
 | divider | 351.9 x 173.0 | 60,900 | 90 | 1,296 |
 | error_amp | 111.5 x 131.6 | 14,680 | 17 | 166 |
+| pass_device | 406.6 x 132.5 | 53,880 | 71 | 2,670 |
 
 Figures 1 to 3 show the cells. They are drawn by `tools/draw_cells.py` (`make pictures`) from the built GDS with the PDK's KLayout layer colours, and the PNG files are committed with that script.
 
@@ -39,18 +40,19 @@ The divider holds a 12 x 12 um cap_mim_m3_1 (about 0.3 pF) from VOUT to FB, with
 
 ## 4. Sign-off of the drawn cells
 
-Each cell has its own configuration of kind analog, with the three corners of the supply chain and one own row on its own testbench. Both runs below ended in SIGNOFF PASS (zero DRC errors in the KLayout deck and in Magic's full rules, LVS match, extraction, the row at every corner). Mismatch is not simulated there.
+Each cell has its own configuration of kind analog, with the three corners of the supply chain and one own row on its own testbench. The three runs below ended in SIGNOFF PASS (zero DRC errors in the KLayout deck and in Magic's full rules, LVS match, extraction, the row at every corner). Mismatch is not simulated there.
 
 | Cell | Row | Testbench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | divider | divider_code8_ratio | divider_ratio.ratio_code8 | 0.4975 to 0.5025 | 0.500093 | 0.500088 | 0.500108 |
 | error_amp | amp_offset | amp_offset.offset_mv | -5 to 5 mV | 0.528 | 0.437 | 1.115 |
+| pass_device | pass_dropout | pass_dropout.dropout_v | at most 0.4 V | 0.0478 | 0.0581 | 0.0421 |
 
-The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. The amp_offset testbench closes the amplifier around a pass pfet (W/L 50/0.5 um) with FB tied to VOUT at 10 uA and reads VOUT less VREF. The divider configuration also holds the planted layout fault: the layout script exchanges the taps of codes 8 and 11 at the leaves, and lvs on the divider fails.
+The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. The amp_offset testbench closes the amplifier around a pass pfet (W/L 50/0.5 um) with FB tied to VOUT at 10 uA and reads VOUT less VREF. The pass_dropout testbench runs the pass device at 2.0 V at every corner with its gate held at 0.55 V through 10 kOhm, EN high and PG rising at 1 us, and a 100 uA sink on VOUT that collapses below about 0.3 V. It reads VRECT less VOUT 7 us later, when the tracking timer has ended the start-up phase. The gate is held above the error amplifier's floor rather than at VSS. With FB only 5 mV below VREF the amplifier already pulls PGATE to 0.37 to 0.50 V at 2.0 V (error_amp schematic, all three corners), so in dropout the pass device has at least this drive. The limit leaves half of the 0.8 V between a 2.0 V rail and a 1.2 V output, so that in regulation PGATE stays clear of the amplifier's floor. The divider configuration also holds the planted layout fault: the layout script exchanges the taps of codes 8 and 11 at the leaves, and lvs on the divider fails.
 
 ## 5. Extracted core in the chain
 
-With the `layout` keys in the supply chain's configuration, every testbench simulates the capacitance-only extraction of both cells. The testbenches below were run one at a time with `signoff sim signoff/oletagsupply.toml BENCH --corner C`, on the extracted core and, for comparison, with `--schematic` (the schematic includes the feed-forward capacitor). The chain, gap, trim, bor, enable, rect, limit and bias_start testbenches were not run on the extracted core. The ldo_startup and ldo_startup_peak rows stay missed at ff_hot, as on the schematic.
+With the `layout` keys in the supply chain's configuration, every testbench simulates the capacitance-only extraction of the drawn cells. The testbenches below were run before the pass device was drawn, with the pass device on its schematic and its estimated wire loads in both columns. They were run one at a time with `signoff sim signoff/oletagsupply.toml BENCH --corner C`, on the extracted core and, for comparison, with `--schematic` (the schematic includes the feed-forward capacitor). The chain, gap, trim, bor, enable, rect, limit and bias_start testbenches were not run on the extracted core. The ldo_startup and ldo_startup_peak rows stay missed at ff_hot, as on the schematic.
 
 | Testbench | Corner and point | Figure | Extracted | Schematic |
 |---|---|---|---|---|
@@ -71,15 +73,36 @@ The extracted runs took these CPU times on this machine: codes 8.3 s, ldo_start 
 
 ## 6. Pass device
 
-The same script draws the pass device from its schematic, so that a change of that netlist needs no edit of the script unless it brings a new kind of device. Every transistor and resistor of the schematic is placed in one row, nfets first, then pfets and resistors, and transistors wider than 10 um are split into equal fingers. The 30 pF Cc is a 3 x 3 array of stacked pairs of 28.83 um squares: a cap_mim_m3_1 with VRECT on its met3 plate and CC on its top plate, and above it a mirrored cap_mim_m3_2 with CC on its met4 plate and VRECT on its met5 plate. The met3 plates are joined across the array, the met4 and met5 plates within each column, and each column has one strap of either net to the channel. The cell is 295.6 x 122.9 um (36,336 um2), and Figure 3 shows it.
+The same script draws the pass device from its schematic, so that a change of that netlist needs no edit of the script unless it brings a new kind of device. Every transistor and resistor of the schematic is placed in one row, nfets first, then pfets and resistors, and transistors wider than 10 um are split into equal fingers. A single MIM capacitor (the 8.7 um cap_mim_m3_1 XCT of the tracking timer) follows the resistors and is taken up to the channel as the divider's feed-forward capacitor is. The 30 pF Cc is the cap_mim_m3_2 of the schematic and the cap_mim_m3_1 of the same size, drawn as a 3 x 3 array of stacked pairs of 28.83 um squares: a cap_mim_m3_1 with VRECT on its met3 plate and CC on its top plate, and above it a mirrored cap_mim_m3_2 with CC on its met4 plate and VRECT on its met5 plate. The met3 plates are joined across the array, the met4 and met5 plates within each column, and each column has one strap of either net to the channel. The cell is 406.6 x 132.5 um (53,880 um2), and Figure 3 shows it.
 
 ![pass_device](img/pass_device.png)
 
-Figure 3. pass_device. Transistors and resistors on the left, stacked Cc on the right.
+Figure 3. pass_device. Transistors and resistors on the left, the timer capacitor and the stacked Cc on the right.
 
-The drawn pass device has zero DRC errors (KLayout deck and Magic's full rules). It matches its schematic in LVS only after two edits of that schematic, which were made in a scratch copy for this check:
+The schematic lists XCC2 with VRECT on its top plate, as drawn, and holds no estimated wire loads, because the extraction now gives the wiring. `signoff run signoff/pass_device.toml` gives zero DRC errors (KLayout deck and Magic's full rules) and an LVS match of 71 devices and 7 ports. The extraction gives 2,670 fF of wiring. The nets that carry most of it are listed below, with the estimates that the schematic held before.
 
-- The stacked cap_mim_m3_2 has its top plate on VRECT and its bottom plate on CC, so XCC2 must read `XCC2 VRECT CC sky130_fd_pr__cap_mim_m3_2 w=86.5 l=86.5`. The capacitance is the same.
-- The estimated wire loads (CWG, CWC, CWRA, CWRB, CWS, CWSN, CWL, CWLN) must be removed, because a drawn cell holds no ideal element.
+| Net | Extracted (fF) | Former estimate (fF) | Remark |
+|---|---|---|---|
+| CC | 1,380 | 10 | 1,293 fF to VRECT, in parallel with Cc (4% of it) |
+| REPB | 92 | 5 | |
+| PGATE | 74 | 20 | 23 fF to VRECT, 13 fF to VSS |
+| TIMER | 58 | 3 | adds 39% to the 0.15 pF of XCT, so the tracking phase lasts longer |
+| TRACK | 53 | 3 | 15 fF to TIMER |
+| REPA | 51 | 5 | |
 
-The extraction of that run gives 2,113 fF of wiring, of which 1,356 fF is on CC (mostly to VRECT, in parallel with Cc) and 49 fF on PGATE against the 20 fF estimated. The pass device is not yet in the supply chain's configuration, has no configuration of its own, and none of its testbenches has been run on its extraction.
+With its `layout` key in the supply chain's configuration, every testbench now simulates the extraction of all three drawn cells. The runs below were made at tt with `signoff sim signoff/oletagsupply.toml ldo_start --corner tt -j 2 --out build/h_pass_ldo`, the same with `--schematic`, and `signoff sim signoff/oletagsupply.toml loop --corner tt` with and without `--schematic`. The schematic column has no wire load on the pass device at all. The loop testbench was also run on the extracted core at ss_cold and ff_hot.
+
+| Testbench | Corner and point | Figure | Extracted | Schematic |
+|---|---|---|---|---|
+| ldo_start | tt, 1 us ramp to 3.3 V | settle_us, vout_peak_v | 1.83 us, 1.2937 V | 1.02 us, 1.2134 V |
+| ldo_start | tt, 1 us ramp to 2.0 V | settle_us, vout_peak_v | 2.34 us, 1.2451 V | 2.19 us, 1.2075 V |
+| ldo_start | tt, 1 us ramp to 5.0 V | settle_us, vout_peak_v | 1.34 us, 1.3382 V | 0.48 us, 1.2182 V |
+| ldo_start | tt, 1 ms ramp to 3.3 V | settle_us, vout_peak_v | 0 us, 1.2214 V | 0 us, 1.2050 V |
+| ldo_start | tt, 1 ms ramp to 2.0 V | settle_us, vout_peak_v | 0 us, 1.2205 V | 0 us, 1.2046 V |
+| ldo_start | tt, 1 ms ramp to 5.0 V | settle_us, vout_peak_v | 0 us, 1.2216 V | 0 us, 1.2052 V |
+| loop | tt, worst of four points | pm_deg | 62.0 deg (1 uA, 2.0 V) | 64.1 deg (1 uA, 2.0 V) |
+| loop | tt, 100 uA, 2.0 V | pm_deg | 75.7 deg | 92.6 deg |
+| loop | ss_cold, worst of four points | pm_deg | 66.1 deg (1 uA, 2.0 V) | not run |
+| loop | ff_hot, worst of four points | pm_deg | 58.0 deg (1 uA, 2.0 V) | not run |
+
+On the extracted core the 1 us ramp to 5.0 V peaks at 1.3382 V and misses the project's own row ldo_start_peak_rails (at most 1.32 V). The locked rows ldo_startup and ldo_startup_peak are met at tt. Most of the rise comes from the divider and error amplifier extraction, as the design failure note on the extracted start-up peak shows. ldo_start took 5.7 minutes of CPU for its six points on the extracted core and 4.8 minutes on the schematic, and loop took 7 s. ldo_start at ss_cold and ff_hot and the chain, step, psrr, iq and codes testbenches have not been run with the drawn pass device.
