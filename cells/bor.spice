@@ -61,11 +61,18 @@ XMPPB POUT  PDA   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   ad=0.58 
 
 XMPI1N PGB  POUT  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMPI1P PGB  POUT  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1   ad=0.24 as=0.24 pd=2.26  ps=2.26
-* PG is held low without bias, where the open tail would leave POUT high
+* PG is held low without bias, where the open tail would leave POUT high.
+* It is also held low while EN is low, so that every rise of EN runs the
+* start phase from the replicas and the whole release delay, even when VOUT
+* has only drifted a little below the window.
+XMEIN ENB   EN    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMEIP ENB   EN    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26  ps=2.26
 XMPN1 PG    PGB   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMPN2 PG    NOBIASR VSS VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
-XMPP1 PGM   PGB   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1   ad=0.24 as=0.24 pd=2.26  ps=2.26
-XMPP2 PG    NOBIASR PGM VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1   ad=0.24 as=0.24 pd=2.26  ps=2.26
+XMPN3 PG    ENB   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMPP1 PGM   PGB   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=1   ad=0.37 as=0.37 pd=3.10  ps=3.10
+XMPP2 PGN   NOBIASR PGM VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=1   ad=0.37 as=0.37 pd=3.10  ps=3.10
+XMPP3 PG    ENB   PGN   VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1.26 l=1   ad=0.37 as=0.37 pd=3.10  ps=3.10
 
 * ----------------------------------------------------------------------------
 * Bias detector

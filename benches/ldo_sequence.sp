@@ -22,8 +22,8 @@ ldo_sequence: regulator start, EN, rail dip and load step sequences
 .param tdipw = 1u
 .param tedge = 0.2u
 .param vend  = {vdd}
-.param tstop = 15u
-.param tmax  = 10n
+.param tstop = 8u
+.param tmax  = 2n
 
 * ----------------------------------------------------------------------------
 * Sources

@@ -8,11 +8,11 @@ The cases below were worked through at the corners where they are hardest and ch
 
 ## 2. Runs
 
-The start-up and reset sequences were run with the testbench `tests/cases/ldo_sequence.sp`. It contains every block of tag_supply except the rectifier, the rail forced through 2 ohm, EN pulled up to the rail through 10 kOhm and pulled low for a set time, a resistive load and an optional load step with 1 us edges. The loop and step figures at the trim code extremes were taken from local copies of the loop and step testbenches with the trim pins set to code 0 or 15, and the limiter loop from a local copy of the limiter broken at the gate of the 2/1 copy. Those copies were not kept. The table below lists the runs that the figures of Sections 3 and 4 name. Runs A to H use the schematics of every cell. Runs J and K use the capacitance-only extraction of divider and error_amp (`make layout` first), with the other cells as schematics.
+The start-up and reset sequences were run with the testbench `benches/ldo_sequence.sp`. It contains every block of tag_supply except the rectifier, the rail forced through 2 ohm, EN pulled up to the rail through 10 kOhm and pulled low for a set time, a resistive load and an optional load step with 1 us edges. The loop and step figures at the trim code extremes were taken from local copies of the loop and step testbenches with the trim pins set to code 0 or 15, and the limiter loop from a local copy of the limiter broken at the gate of the 2/1 copy. Those copies were not kept. The table below lists the runs that the figures of Sections 3 and 4 name. Runs A to H use the schematics of every cell. Runs J and K use the capacitance-only extraction of divider and error_amp (`make layout` first), with the other cells as schematics.
 
 | Run | Command | Corners | Cases |
 |---|---|---|---|
-| A | `signoff sim tests/cases/sequences.toml ldo_sequence --schematic --at iload=1u,100u` | tt, ff_hot, ss_cold | 1 us ramp to the corner rail |
+| A | `signoff sim signoff/oletagsupply.toml ldo_sequence --schematic --at iload=1u,100u` | tt, ff_hot, ss_cold | 1 us ramp to the corner rail |
 | B | run A with `--at iload=1u --at ten=6u --at toff=8u --at tstop=25u` | tt, ff_hot | EN low for 8 us in regulation |
 | C | run A with `--at iload=100u --at ten=2.2u,3.0u --at toff=0.3u --at tstop=12u` | tt | EN low for 0.3 us in tracking and in the release delay |
 | D | run A with `--at iload=100u --at istep=-99u,99u --at tstep=1.25u --at tstop=12u` | ff_hot | load falling to 1 uA, or rising by 99 uA, from PG on |

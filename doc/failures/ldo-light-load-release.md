@@ -1,7 +1,18 @@
 # RESET_N rises during the start-up overshoot at light load
 
-At 1 uA the regulator overshoots after the tracking phase, and RESET_N rises while VOUT is still above the window (schematic, `signoff sim tests/cases/sequences.toml ldo_sequence --schematic --at iload=1u`). At tt and 3.3 V on a 1 us ramp VOUT peaks at 1.2602 V and is 1.2524 V at release, and at ff_hot and 5.0 V it peaks at 1.2778 V and is 1.2679 V at release, back in the window only at 11.6 us. A load falling from 100 to 1 uA just after power good gives 1.2368 V at release at ff_hot.
+At 1 uA the regulator overshoots after the tracking phase, and RESET_N rises while VOUT is still above the window. On the schematic (`signoff sim signoff/oletagsupply.toml ldo_sequence --schematic --at iload=1u`) at tt and 3.3 V on a 1 us ramp VOUT peaked at 1.2602 V and was 1.2524 V at release, and at ff_hot and 5.0 V it peaked at 1.2778 V and was 1.2679 V at release, back in the window only at 11.6 us. A load falling from 100 to 1 uA just after power good gave 1.2368 V at release at ff_hot.
 
-When power good rises, the pass transistor still carries the replica current of about 0.18 mA, while the load and the divider take 2.5 uA. Tracking ends about 0.9 us later, and by then the follower (0.4 V/us on Cc) has moved the Cc node only part of the 0.5 V that PGATE needs at light load. The amplifier moves the rest through Rc at about 0.1 V/us, and the surplus charge on the 200 pF output drains at only 11 to 14 mV/us. The release delay is a fixed time after power good and does not look at VOUT.
+When power good rises, the pass transistor still carries the replica current of about 0.18 mA, while the load and the divider take 2.5 uA. At 1 uA VOUT rises at 1.6 V/us in the open-loop phase, so the 50 to 70 ns that the power-good comparator and the turn-off of the pass transistor take are worth 0.1 V. The pass transistor can only source current, and the surplus charge on the 200 pF output drains through the load at 12 mV/us. The release delay is a fixed time after power good and does not look at VOUT.
 
-The suggested fix is an over-voltage comparator on a divider tap (trip near 1.218 V) in the reset gate, so that RESET_N rises only inside the window, together with a faster follower (about 48 uA tail) or a sink of about 100 uA on VOUT while TRACK is high. It is not applied yet.
+Five changes were tried. Figures are VOUT at release from ldo_sequence at 1 uA on a 1 us ramp (limit 1.182 to 1.218 V). The table below lists them.
+
+| Attempt | Change | View | tt, 3.3 V | ff_hot, 5.0 V |
+|---|---|---|---|---|
+| 1 | Follower tail 12 to 48 uA, so that the Cc node moves at up to 1.6 V/us | schematic | 1.2143 V | 1.2192 V |
+| 2 | As 1, follower pair 8 to 32 um wide | schematic | 1.2100 V (after EN low) | 1.2127 V |
+| 2 | The same | extracted core | 1.2939 V | not run |
+| 3 | As 2, FB_PG feed-forward capacitor 12 to 21 um (0.9 pF), so that power good leads VOUT on a fast start | extracted core | 1.2037 V | 1.1856 V |
+| 4 | As 2, power-good tail boost of 24 bias units instead of 8, feed-forward capacitor of 12 or 15 um | extracted core | 1.2965 V, 1.2561 V | 1.2182 V, 1.2014 V |
+| 5 | As 2, an overshoot clamp that sinks about 40 uA from VOUT while a 2/5 copy of the pass current is below 0.5 uA | extracted core | 1.1562 V | 1.2159 V |
+
+Attempt 2 is kept. On the schematic it met the window, but the drawn core lost the early power-good trip that the schematic's lightly loaded string gave (FB_PG at 0.57 of VOUT on a fast ramp, against 0.545 extracted). Attempt 3 met the window at every point but made FB lead too, so the amplifier turned the pass transistor off for 0.4 us after power good, VOUT rose to 1.2707 V after release at ff_hot and 5.0 V, and the locked ldo_startup row failed at ss_cold and 2.0 V (3.83 us against 3 us). Attempt 4 gained nothing at tt, and its run at tt and 5.0 V with the default 10 ns step entered a false state with PGATE at -1 V and VOUT at the rail, which a 1 ns step does not enter (1.2105 V). The clamp of attempt 5 answered too late for the peak (1.3182 V) and then pulled VOUT below the window. The case stays an own row that is not met (light_load_release, and enable_light_release for the same overshoot after EN), and the ldo_sequence testbench now runs with a 2 ns maximum step.
