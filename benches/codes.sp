@@ -20,7 +20,8 @@ Rt1    t1 trim1 10k
 Rt2    t2 trim2 10k
 Rt3    t3 trim3 10k
 Ren    vrect en 10k
-Iload  vout 0 10u
+* resistive load, which draws nothing while the regulator is off
+Rload  vout 0 120k
 
 * chain without the rectifier, whose floating stage node stalls the solver
 * while the rail is forced with no field
@@ -32,7 +33,7 @@ Xout   vout 0                                                   mim_200p
 Xbor   vrect vout vref fb_pg nbias en pg reset_n 0              bor
 
 .save v(vout)
-.tran 20n 180u 0 200n uic
+.tran 20n 180u 0 10n uic
 
 .control
 run

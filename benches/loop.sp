@@ -54,7 +54,9 @@ VINJ   vsense vout   dc 0 ac 1
 .nodeset v(vout)=1.2 v(vsense)=1.2 v(fb)=0.6 v(fb_pg)=0.66 v(nbias)=0.8
 + v(pgate)={vdd-1.0} v(xpass.cc)={vdd-1.0} v(pg_bor)={vdd} v(reset_n)=1.2
 + v(xpass.low)=0 v(xpass.low_n)={vdd} v(xpass.sense)={vdd-1.2} v(xpass.start)=0 v(xpass.start_n)={vdd}
-+ v(xdiv.u093)=0.558 v(xdiv.u100)=0.600 v(xdiv.u109)=0.654
++ v(xpass.act)=0 v(xpass.act_n)={vdd} v(xpass.track)=0 v(xpass.ready)={vdd} v(xpass.timer)=0
++ v(xpass.sink)=0 v(xpass.seedp)={vdd} v(xpass.repa)={vdd} v(xpass.repb)={vdd} v(xpass.fd)={vdd}
++ v(xdiv.u093)=0.558 v(xdiv.u100)=0.600
 
 .save v(vsense) v(vout) v(pgate) v(pg) v(vrect)
 

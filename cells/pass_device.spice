@@ -97,6 +97,11 @@ XMUS  SENSE SENSE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.
 XMUB  SENSE NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMUP  LOW   SENSE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMUN  LOW   SENSE VSS   VSS   sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Hysteresis. Once LOW has fallen a second native device doubles the pull-
+* down, so the bias overshoot after start-up cannot raise LOW again at a
+* 2.0 V rail and ss_cold.
+XMUH  LOW   SENSE LOWH  VSS   sky130_fd_pr__nfet_05v0_nvt  w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMUHS LOWH  LOW_N VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLP  LOW_N LOW   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLN  LOW_N LOW   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMUV  PGATE LOW_N VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -12,6 +12,13 @@ the last column names the testbench or run that exercises the case. A second
 reading of the plan added case SR-1, which held for the plan and was designed
 out in the pass device.
 
+The findings RV-n came from a review of the first cut on transistors, and
+RD-1 and RD-2 from the extraction of the drawn divider. The two-phase
+start-up of RV-3, the divider's feed-forward capacitor and the limiter's gate
+driver were then read against the specification alone, with cases worked in
+simulation at the worst corner, which gave ST-1 to ST-3. Their runs and the
+cases that held are kept in the review record of the two-phase start-up.
+
 2. Findings
 ===========
 
@@ -125,6 +132,81 @@ testbench that covers it.
        gate diode drive the shunt with the same DC gain.
      - field_on and chain (field_on_rail_limit, chain_rail_limit), limit
        (rail_limit)
+   * - RV-3
+     - Start-up overshoot. 1.355 V at the end of a 2 us ramp to 5.0 V at tt
+       with 10 uA, 1.416 V at ff_hot on the 1 ms ramp, 1.292 V at release in
+       the chain at tt and 1.29 V after EN rose with RESET_N already high
+       (schematic). The open-loop start-up drive ran until power good, VOUT
+       then rose at up to 3 V/us, and RESET_N followed power good.
+     - high
+     - Two-phase start. While power good is low PGATE and the Rc-Cc node are
+       held at pass replicas with the amplifier kept out. Power good starts
+       a tracking phase of about 0.8 us, in which a follower drives the Cc
+       node towards PGATE, and bor releases RESET_N about 1 us after power
+       good. A second feed-forward capacitor carries VOUT to FB_PG, because
+       the drawn string delayed power good (RD-2).
+     - ldo_start (ldo_startup, ldo_startup_peak, ldo_start_peak_rails,
+       ldo_start_settle_rails), chain (chain_release_window), enable
+       (enable_reset)
+   * - RV-6
+     - Every res_xhigh_po body is a behavioural element in simulation, so 200
+       drawn divider units would make the chain about 90 CPU minutes a
+       corner.
+     - medium
+     - The untapped stretches of the string are drawn as four long devices
+       placed symmetrically around the 17 tap units, and the amplifier's
+       tail filter as three pieces.
+     - chain CPU time in the README, divider (divider_code8_ratio)
+   * - RD-1
+     - Drawn divider at 100 uA. The wiring of the taps (15 to 30 fF each to
+       quiet nets, about 200 kOhm into the string) delayed FB against VOUT
+       near the loop crossover, and the extracted core lost about 25 degrees
+       of phase margin (35.9 degrees at tt, 31.8 degrees at ss_cold).
+     - high
+     - A 0.3 pF MIM capacitor from VOUT to FB in the divider. It was checked
+       at trim codes 0 and 15 in the loop and step testbenches: at least
+       56.9 degrees and at most 104.6 mV.
+     - loop (ldo_phase_margin), step (load_step_undershoot) on the
+       extracted core
+   * - RD-2
+     - Drawn divider on a start at 1.8 V/us. FB_PG followed VOUT at 0.512 of
+       it where the string gives 0.55, power good rose about 0.1 V late and
+       VOUT peaked at 1.3235 V at tt on a 1 us ramp to 5.0 V.
+     - high
+     - A 0.3 pF MIM capacitor from VOUT to FB_PG in the divider (1.2377 V
+       with divider and amplifier drawn).
+     - ldo_start (ldo_start_peak_rails) on the extracted core
+   * - ST-1
+     - Start at 1 uA. At power good the pass transistor still carries about
+       0.18 mA, the follower left the Cc node short of the light-load gate
+       voltage, and VOUT was 1.2524 V at release at tt and 1.2679 V at
+       ff_hot and 5.0 V (schematic), back in the window only after 6.5 and
+       11.6 us.
+     - high
+     - A follower of 48 uA with a wider pair met the window on the
+       schematic (1.2143 V at tt). On the extracted core power good is late
+       at 1.6 V/us and VOUT is 1.294 V at release at tt. Four further
+       attempts are recorded in the design failure note on the light-load
+       release, and the row is listed as not met.
+     - ldo_sequence (light_load_release, not met)
+   * - ST-2
+     - EN low for 8 us at 1 uA. VOUT drifted to 1.13 V, power good stayed
+       high, the start phase was skipped and tracking began from PGATE and
+       Cc at the rail. RESET_N rose with VOUT at 1.1106 V at tt.
+     - high
+     - Power good is held low while EN is low, and VOUT is discharged while
+       EN is low, so every rise of EN runs the whole start. The release then
+       carries the overshoot of ST-1.
+     - ldo_sequence (enable_light_release, not met), enable (enable_reset,
+       enable_recovery)
+   * - ST-3
+     - Load falling from 100 to 1 uA just after power good at ff_hot and
+       5.0 V. Tracking ended with the Cc node set for 100 uA and VOUT was
+       1.2368 V at release.
+     - medium
+     - The faster follower of ST-1. No own row, because a load change within
+       the start-up is outside the specification's cases.
+     - not covered by a row
 
 3. Status of the covering runs
 ==============================

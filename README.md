@@ -67,8 +67,8 @@ python3 -m pip install pytest
 make test
 ```
 
-`make chain` runs the whole chain at tt and prints its figures, and `make sweeps` runs the trim-code, load and rail sweeps at tt and writes them to `runs/`.
+`make layout` draws the divider, the error amplifier and the pass device into `build/layout/` with KLayout's Python module and the kit's Magic device generators (doc/layout.md). `make chain` runs the whole chain at tt and prints its figures, and `make sweeps` runs the trim-code, load and rail sweeps at tt and writes them to `runs/`.
 
 ## 4. Sign-off
 
-`signoff` is a tool that this project needs and does not contain. `make test` runs the Python tests and then `signoff run signoff/oletagsupply.toml`, which simulates every testbench at the three corners of the specification and judges each row. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only rows that are listed in `signoff/pending`, with their best figures and what was tried, and that list also holds every part of the specification that is not built yet.
+`signoff` is a tool that this project needs and does not contain. `make test` runs the Python tests, draws the core, signs off each drawn cell with its own configuration (`signoff/divider.toml`, `signoff/error_amp.toml`, `signoff/pass_device.toml`: DRC, LVS, capacitance extraction and one own row at the three corners) and then runs `signoff run signoff/oletagsupply.toml`, which simulates every testbench at the three corners of the specification on the extracted core and judges each row. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only rows that are listed in `signoff/pending`, with their best figures and what was tried, and that list also holds every part of the specification that is not built yet.

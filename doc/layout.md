@@ -36,7 +36,7 @@ Each device of the input pair (XM1 on FB, XM2 on VREF, W/L 6/2 um) is drawn as t
 
 ## 3. Feed-forward capacitor
 
-The divider holds a 12 x 12 um cap_mim_m3_1 (about 0.3 pF) from VOUT to FB, with its top plate on FB. Without it the wiring of the drawn taps (15 to 30 fF each to quiet nets, about 200 kOhm into the string) delays FB against VOUT near the loop crossover at 100 uA, and the extracted core lost about 25 degrees of phase margin. The case and the three layout attempts are kept in the design failure note on the divider tap wiring. The capacitor changes the loop of the regulator, so it belongs in the design review findings as a new case.
+The divider holds a 12 x 12 um cap_mim_m3_1 (about 0.3 pF) from VOUT to FB, with its top plate on FB. Without it the wiring of the drawn taps (15 to 30 fF each to quiet nets, about 200 kOhm into the string) delays FB against VOUT near the loop crossover at 100 uA, and the extracted core lost about 25 degrees of phase margin. The case and the three layout attempts are kept in the design failure note on the divider tap wiring. A second capacitor of the same size carries VOUT to FB_PG. Without it the drawn string made power good rise about 0.1 V late on a fast start (design failure note on the power-good tap). Both capacitors are placed at the right end of the row, 3.5 um apart, and are findings RD-1 and RD-2 of the design review.
 
 ## 4. Sign-off of the drawn cells
 
