@@ -63,8 +63,10 @@ VINJ   vsense vout   dc 0 ac 1
 .control
 * The solver lands on a false operating point at some corners, so the point
 * is checked and solved again with other settings until it is plausible.
+* The first attempt goes straight to gmin stepping, because a plain Newton
+* start can overflow a poly resistor body and print an error.
 set plausible = 0
-foreach setting sparse klu gmin=1e-12 noopiter gmin=1e-14 gminsteps=50
+foreach setting noopiter sparse klu gmin=1e-12 gmin=1e-14 gminsteps=50
   if $plausible = 0
     option $setting
     op

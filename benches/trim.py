@@ -87,6 +87,9 @@ SETTLE_US = 30
 
 # Operating point steered by the nodesets of a started regulator, then 2 us of
 # fine-step transient from it, which a false operating point cannot survive.
+# A transient that stops leaves its measures at the values set before it,
+# which mark the point far from regulation, so it is taken from a start of
+# its own.
 HOLD = """alterparam vrail={rail}
 alterparam rload={rload}
 alterparam b0={b0}
@@ -95,7 +98,9 @@ alterparam b2={b2}
 alterparam b3={b3}
 reset
 option temp={temp}
-unlet vo vstart nb
+let vo = 0
+let vstart = -1
+let nb = 0
 tran 5n 2u 0 5n
 meas tran vstart find v(vout) at=0
 meas tran vo avg v(vout) from=1.5u to=2u

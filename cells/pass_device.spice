@@ -156,12 +156,12 @@ XMCP  CC    START_N REPB VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as
 * times Rc, so it settles VOUT within about 0.5 us, and the Cc node is left
 * at the gate voltage of the actual load when TRACK ends. A replica level
 * left on Cc would instead decay through Rc Cc (3.6 us).
-XMFT  FS    SINK  FT    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=48   l=1   ad=13.92 as=13.92 pd=96.58 ps=96.58    $ 48 uA tail, Cc slews at up to 1.6 V/us
+XMFT  FS    SINK  FT    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=12   l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58    $ 12 uA tail, Cc slews at 0.4 V/us
 XMFS  FT    TRACK VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMFA  FD    PGATE FS    VSS   sky130_fd_pr__nfet_05v0_nvt  w=32   l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58    $ native, PGATE sits near 0.7 V at 2.0 V and ss_cold
-XMFB  CC    CC    FS    VSS   sky130_fd_pr__nfet_05v0_nvt  w=32   l=1   ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMF1  FD    FD    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMF2  CC    FD    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMFA  FD    PGATE FS    VSS   sky130_fd_pr__nfet_05v0_nvt  w=8    l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58    $ native, PGATE sits near 0.7 V at 2.0 V and ss_cold
+XMFB  CC    CC    FS    VSS   sky130_fd_pr__nfet_05v0_nvt  w=8    l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMF1  FD    FD    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF2  CC    FD    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * mirror off while TRACK is low
 XMFE  FD    TRACK VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

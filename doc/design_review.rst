@@ -183,9 +183,10 @@ testbench that covers it.
        ff_hot and 5.0 V (schematic), back in the window only after 6.5 and
        11.6 us.
      - high
-     - A follower of 48 uA with a wider pair met the window on the
-       schematic (1.2143 V at tt). On the extracted core power good is late
-       at 1.6 V/us and VOUT is 1.294 V at release at tt. Four further
+     - None that holds. A follower of 48 uA with a wider pair met the
+       window on the schematic (1.2143 V at tt), but on the extracted core
+       power good is late at 1.6 V/us, and the stronger follower released
+       the chain at ff_hot in a dip at 1.086 V, so it was taken out. The five
        attempts are recorded in the design failure note on the light-load
        release, and the row is listed as not met.
      - ldo_sequence (light_load_release, not met)
@@ -204,8 +205,8 @@ testbench that covers it.
        5.0 V. Tracking ended with the Cc node set for 100 uA and VOUT was
        1.2368 V at release.
      - medium
-     - The faster follower of ST-1. No own row, because a load change within
-       the start-up is outside the specification's cases.
+     - None, for the same reason as ST-1. No own row, because a load change
+       within the start-up is outside the specification's cases.
      - not covered by a row
 
 3. Status of the covering runs

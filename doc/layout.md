@@ -8,9 +8,9 @@ The cells are written to `build/layout/CELL.gds`, which is never committed. Port
 
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---|---|---|
-| divider | 351.9 x 173.0 | 60,900 | 90 | 1,296 |
+| divider | 367.8 x 173.0 | 63,651 | 91 | 1,358 |
 | error_amp | 111.5 x 131.6 | 14,680 | 17 | 166 |
-| pass_device | 406.6 x 132.5 | 53,880 | 71 | 2,670 |
+| pass_device | 438.7 x 133.3 | 58,497 | 74 | 2,805 |
 
 Figures 1 to 3 show the cells. They are drawn by `tools/draw_cells.py` (`make pictures`) from the built GDS with the PDK's KLayout layer colours, and the PNG files are committed with that script.
 
@@ -46,40 +46,25 @@ Each cell has its own configuration of kind analog, with the three corners of th
 |---|---|---|---|---|---|---|
 | divider | divider_code8_ratio | divider_ratio.ratio_code8 | 0.4975 to 0.5025 | 0.500093 | 0.500088 | 0.500108 |
 | error_amp | amp_offset | amp_offset.offset_mv | -5 to 5 mV | 0.528 | 0.437 | 1.115 |
-| pass_device | pass_dropout | pass_dropout.dropout_v | at most 0.4 V | 0.0478 | 0.0581 | 0.0421 |
+| pass_device | pass_dropout | pass_dropout.dropout_v | at most 0.4 V | 0.0477 | 0.0581 | 0.0421 |
 
 The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. The amp_offset testbench closes the amplifier around a pass pfet (W/L 50/0.5 um) with FB tied to VOUT at 10 uA and reads VOUT less VREF. The pass_dropout testbench runs the pass device at 2.0 V at every corner with its gate held at 0.55 V through 10 kOhm, EN high and PG rising at 1 us, and a 100 uA sink on VOUT that collapses below about 0.3 V. It reads VRECT less VOUT 7 us later, when the tracking timer has ended the start-up phase. The gate is held above the error amplifier's floor rather than at VSS. With FB only 5 mV below VREF the amplifier already pulls PGATE to 0.37 to 0.50 V at 2.0 V (error_amp schematic, all three corners), so in dropout the pass device has at least this drive. The limit leaves half of the 0.8 V between a 2.0 V rail and a 1.2 V output, so that in regulation PGATE stays clear of the amplifier's floor. The divider configuration also holds the planted layout fault: the layout script exchanges the taps of codes 8 and 11 at the leaves, and lvs on the divider fails.
 
 ## 5. Extracted core in the chain
 
-With the `layout` keys in the supply chain's configuration, every testbench simulates the capacitance-only extraction of the drawn cells. The testbenches below were run before the pass device was drawn, with the pass device on its schematic and its estimated wire loads in both columns. They were run one at a time with `signoff sim signoff/oletagsupply.toml BENCH --corner C`, on the extracted core and, for comparison, with `--schematic` (the schematic includes the feed-forward capacitor). The chain, gap, trim, bor, enable, rect, limit and bias_start testbenches were not run on the extracted core. The ldo_startup and ldo_startup_peak rows stay missed at ff_hot, as on the schematic.
+With the `layout` keys in the supply chain's configuration, every testbench that holds a drawn cell (all except rect and field_on) simulates the capacitance-only extraction of the divider, the error amplifier and the pass device. The README gives every row from the whole sign-off run on the extracted core. The table below compares some of those figures at tt with a run of the same testbenches on the schematics (`signoff sim signoff/oletagsupply.toml codes ldo_start loop step psrr iq --corner tt --schematic`).
 
-| Testbench | Corner and point | Figure | Extracted | Schematic |
-|---|---|---|---|---|
-| codes | tt | vout_code8_v | 1.2009 V | 1.2010 V |
-| codes | tt | vout_code0_v to vout_code15_v | 1.1119 to 1.2913 V | 1.1120 to 1.2914 V |
-| ldo_start | tt, 1 us ramp | settle_us, vout_peak_v | 2.24 us, 1.2940 V | 2.35 us, 1.2271 V |
-| ldo_start | tt, 1 ms ramp | settle_us, vout_peak_v | 0 us, 1.2175 V | 0 us, 1.2407 V |
-| ldo_start | ff_hot, 1 us ramp | settle_us, vout_peak_v | 3.11 us, 1.3523 V | 3.31 us, 1.2581 V |
-| ldo_start | ff_hot, 1 ms ramp | settle_us, vout_peak_v | 0 us, 1.3687 V | 0 us, 1.4159 V |
-| loop | tt, worst of four points | pm_deg | 61.4 deg (1 uA, 2.0 V) | 64.1 deg (1 uA, 2.0 V) |
-| loop | ss_cold, worst of four points | pm_deg | 65.6 deg (1 uA, 2.0 V) | not run |
-| loop | ff_hot, worst of four points | pm_deg | 57.3 deg (1 uA, 2.0 V) | not run |
-| step | tt, 2.0 V | undershoot_mv | 96.6 mV | 87.5 mV |
-| psrr | tt, 2.0 V | psrr_db | 69.4 dB | 65.8 dB |
-| iq | tt, 3.3 V | iq_ua | 7.30 uA | 7.09 uA |
-
-The extracted runs took these CPU times on this machine: codes 8.3 s, ldo_start 99 s at tt and 108 s at ff_hot (both ramps), step 7.2 s, psrr 2.7 s, iq 4.8 s, loop 5 to 14 s a corner (four points).
+@@COMPARE@@
 
 ## 6. Pass device
 
-The same script draws the pass device from its schematic, so that a change of that netlist needs no edit of the script unless it brings a new kind of device. Every transistor and resistor of the schematic is placed in one row, nfets first, then pfets and resistors, and transistors wider than 10 um are split into equal fingers. A single MIM capacitor (the 8.7 um cap_mim_m3_1 XCT of the tracking timer) follows the resistors and is taken up to the channel as the divider's feed-forward capacitor is. The 30 pF Cc is the cap_mim_m3_2 of the schematic and the cap_mim_m3_1 of the same size, drawn as a 3 x 3 array of stacked pairs of 28.83 um squares: a cap_mim_m3_1 with VRECT on its met3 plate and CC on its top plate, and above it a mirrored cap_mim_m3_2 with CC on its met4 plate and VRECT on its met5 plate. The met3 plates are joined across the array, the met4 and met5 plates within each column, and each column has one strap of either net to the channel. The cell is 406.6 x 132.5 um (53,880 um2), and Figure 3 shows it.
+The same script draws the pass device from its schematic, so that a change of that netlist needs no edit of the script unless it brings a new kind of device. Every transistor and resistor of the schematic is placed in one row, nfets first, then pfets and resistors, and transistors wider than 10 um are split into equal fingers. A single MIM capacitor (the 8.7 um cap_mim_m3_1 XCT of the tracking timer) follows the resistors and is taken up to the channel as the divider's feed-forward capacitor is. The 30 pF Cc is the cap_mim_m3_2 of the schematic and the cap_mim_m3_1 of the same size, drawn as a 3 x 3 array of stacked pairs of 28.83 um squares: a cap_mim_m3_1 with VRECT on its met3 plate and CC on its top plate, and above it a mirrored cap_mim_m3_2 with CC on its met4 plate and VRECT on its met5 plate. The met3 plates are joined across the array, the met4 and met5 plates within each column, and each column has one strap of either net to the channel. The cell is 438.7 x 133.3 um (58,497 um2), and Figure 3 shows it.
 
 ![pass_device](img/pass_device.png)
 
 Figure 3. pass_device. Transistors and resistors on the left, the timer capacitor and the stacked Cc on the right.
 
-The schematic lists XCC2 with VRECT on its top plate, as drawn, and holds no estimated wire loads, because the extraction now gives the wiring. `signoff run signoff/pass_device.toml` gives zero DRC errors (KLayout deck and Magic's full rules) and an LVS match of 71 devices and 7 ports. The extraction gives 2,670 fF of wiring. The nets that carry most of it are listed below, with the estimates that the schematic held before.
+The schematic lists XCC2 with VRECT on its top plate, as drawn, and holds no estimated wire loads, because the extraction now gives the wiring. `signoff run signoff/pass_device.toml` gives zero DRC errors (KLayout deck and Magic's full rules) and an LVS match of 74 devices and 7 ports. The extraction gives 2,805 fF of wiring. The nets that carried most of it in the first drawing (71 devices, 2,670 fF, before the faster follower, the output discharge and the hold-off hysteresis) are listed below, with the estimates that the schematic held before.
 
 | Net | Extracted (fF) | Former estimate (fF) | Remark |
 |---|---|---|---|
@@ -89,20 +74,3 @@ The schematic lists XCC2 with VRECT on its top plate, as drawn, and holds no est
 | TIMER | 58 | 3 | adds 39% to the 0.15 pF of XCT, so the tracking phase lasts longer |
 | TRACK | 53 | 3 | 15 fF to TIMER |
 | REPA | 51 | 5 | |
-
-With its `layout` key in the supply chain's configuration, every testbench now simulates the extraction of all three drawn cells. The runs below were made at tt with `signoff sim signoff/oletagsupply.toml ldo_start --corner tt -j 2 --out build/h_pass_ldo`, the same with `--schematic`, and `signoff sim signoff/oletagsupply.toml loop --corner tt` with and without `--schematic`. The schematic column has no wire load on the pass device at all. The loop testbench was also run on the extracted core at ss_cold and ff_hot.
-
-| Testbench | Corner and point | Figure | Extracted | Schematic |
-|---|---|---|---|---|
-| ldo_start | tt, 1 us ramp to 3.3 V | settle_us, vout_peak_v | 1.83 us, 1.2937 V | 1.02 us, 1.2134 V |
-| ldo_start | tt, 1 us ramp to 2.0 V | settle_us, vout_peak_v | 2.34 us, 1.2451 V | 2.19 us, 1.2075 V |
-| ldo_start | tt, 1 us ramp to 5.0 V | settle_us, vout_peak_v | 1.34 us, 1.3382 V | 0.48 us, 1.2182 V |
-| ldo_start | tt, 1 ms ramp to 3.3 V | settle_us, vout_peak_v | 0 us, 1.2214 V | 0 us, 1.2050 V |
-| ldo_start | tt, 1 ms ramp to 2.0 V | settle_us, vout_peak_v | 0 us, 1.2205 V | 0 us, 1.2046 V |
-| ldo_start | tt, 1 ms ramp to 5.0 V | settle_us, vout_peak_v | 0 us, 1.2216 V | 0 us, 1.2052 V |
-| loop | tt, worst of four points | pm_deg | 62.0 deg (1 uA, 2.0 V) | 64.1 deg (1 uA, 2.0 V) |
-| loop | tt, 100 uA, 2.0 V | pm_deg | 75.7 deg | 92.6 deg |
-| loop | ss_cold, worst of four points | pm_deg | 66.1 deg (1 uA, 2.0 V) | not run |
-| loop | ff_hot, worst of four points | pm_deg | 58.0 deg (1 uA, 2.0 V) | not run |
-
-On the extracted core the 1 us ramp to 5.0 V peaks at 1.3382 V and misses the project's own row ldo_start_peak_rails (at most 1.32 V). The locked rows ldo_startup and ldo_startup_peak are met at tt. Most of the rise comes from the divider and error amplifier extraction, as the design failure note on the extracted start-up peak shows. ldo_start took 5.7 minutes of CPU for its six points on the extracted core and 4.8 minutes on the schematic, and loop took 7 s. ldo_start at ss_cold and ff_hot and the chain, step, psrr, iq and codes testbenches have not been run with the drawn pass device.
