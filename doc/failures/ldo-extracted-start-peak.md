@@ -11,4 +11,4 @@ Two runs of the same points, each with part of the core on its schematic, show w
 | divider, error_amp | 1.2832 | 1.3197 |
 | divider, error_amp, pass_device | 1.2937 | 1.3382 |
 
-The wiring of the divider and the error amplifier causes most of the overshoot, and the pass device's own wiring adds 11 to 18 mV on top of it. The cause inside the divider is the late power-good trip described in the design failure note on the power-good tap, and the second feed-forward capacitor of that note is the fix. With it and the faster tracking follower, ldo_start on the three drawn cells peaks at 1.2624 V at tt on the 1 us ramp to 5.0 V (`signoff sim signoff/oletagsupply.toml ldo_start --corner tt`).
+The wiring of the divider and the error amplifier causes most of the overshoot, and the pass device's own wiring adds 11 to 18 mV on top of it. The cause inside the divider is the late power-good trip described in the design failure note on the power-good tap, and the second feed-forward capacitor of that note is the fix. With it and the hysteresis of the rail hold-off, ldo_start on the three drawn cells peaks at 1.2215 V at tt on the 1 us ramp to 5.0 V and at most 1.2436 V at any point of tt, ss_cold and ff_hot (`signoff sim signoff/oletagsupply.toml ldo_start --corner tt,ss_cold,ff_hot`).
