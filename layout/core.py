@@ -14,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from oletagsupply import divider  # noqa: E402
+from oletagsupply.divider import node  # noqa: E402
 
 BUILD = ROOT / "build" / "layout"
 MAGICRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -323,16 +324,6 @@ class Row:
 # ----------------------------------------------------------------------------
 # Divider
 # ----------------------------------------------------------------------------
-
-def node(position):
-    if position == 0:
-        return "VSS"
-    if position == divider.UNITS:
-        return "VOUT"
-    if position == divider.POWER_GOOD_TAP:
-        return "FB_PG"
-    return f"u{position:03d}"
-
 
 def draw_divider():
     left, units, right = divider.placement()

@@ -91,3 +91,14 @@ def length_um(units):
     """Drawn length of one device equal to units in series."""
     return (units * (UNIT_LENGTH_UM - LENGTH_OFFSET_UM) + LENGTH_OFFSET_UM
             + (units - 1) * HEADS_AS_LENGTH_UM)
+
+
+def node(position):
+    """Net name of a string position, shared by the netlist and the layout."""
+    if position == 0:
+        return "VSS"
+    if position == UNITS:
+        return "VOUT"
+    if position == POWER_GOOD_TAP:
+        return "FB_PG"
+    return f"u{position:03d}"

@@ -9,6 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from oletagsupply import divider  # noqa: E402
+from oletagsupply.divider import node  # noqa: E402
 
 RULE = "* " + "-" * 76
 
@@ -30,16 +31,6 @@ def selector(lines, name, out, zero, one, bit):
     lines.append(device(f"XN{name}1", one, true, out, "VSS", "nfet_g5v0d10v5", 0.84, 0.5, note))
     lines.append(device(f"XP{name}1", one, comp, out, "VRECT", "pfet_g5v0d10v5", 0.84, 0.5,
                         "completes the gate, off near 0.6 V"))
-
-
-def node(position):
-    if position == 0:
-        return "VSS"
-    if position == divider.UNITS:
-        return "VOUT"
-    if position == divider.POWER_GOOD_TAP:
-        return "FB_PG"
-    return f"u{position:03d}"
 
 
 def netlist():
