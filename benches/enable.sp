@@ -44,9 +44,11 @@ RLOAD  vout   0      12k
 
 * The rail rises from zero and the regulator starts on its own, because the
 * poly resistors and the hysteretic power-good state make a plain operating
-* point unreliable. The output is checked before EN falls.
+* point unreliable. The output is checked before EN falls. A 20 ns step let
+* one mismatch sample at ff with passives high miss its recovery, which a 2 ns
+* step does not.
 .save v(vout) v(reset_n)
-.tran 10n 50u 0 20n uic
+.tran 10n 50u 0 2n uic
 
 .control
 run
