@@ -56,4 +56,18 @@ iq is specified at typical only (quiescent_current runs at tt). At the fast and 
 
 Every code reads in rising order and every ldo_start point that ran holds ldo_startup (at most 3 us) and ldo_startup_peak (at most 1.32 V). The highest peak is 1.2938 V at ss with passives low on the 1 us ramp to 5.0 V.
 
-@@BOR@@
+## 3. Brown-out and enable
+
+bor and enable were run on 2026-12-23 on the same design with `signoff sim runs/crossings.toml bor enable --corner ss_cold_5v0,ff_hot_2v0,tt_5v0,ss_hot,ff_cold,ss_passives_low,ff_passives_high --samples 2 -j 2`, that is, with the first two of the fixed-seed mismatch samples at each crossing. The table below gives the release and assert thresholds and the hysteresis over both samples, and enable at 3.3 V without mismatch (reset_low_ok, recovery).
+
+| Corner | bor release (V) | bor assert (V) | bor hysteresis (mV) | enable at 3.3 V (ok, us) |
+|---|---|---|---|---|
+| ss_cold_5v0 | 2.275 to 2.319 | 2.093 to 2.139 | 179.7 to 181.2 | 1, 1.56 |
+| ff_hot_2v0 | 2.271 to 2.316 | 2.095 to 2.141 | 175.2 to 175.8 | 1, 1.22 |
+| tt_5v0 | 2.273 to 2.318 | 2.094 to 2.140 | 177.5 to 178.6 | 1, 1.42 |
+| ss_hot | 2.273 to 2.319 | 2.094 to 2.140 | 178.2 to 179.0 | 1, 1.65 |
+| ff_cold | 2.273 to 2.317 | 2.095 to 2.140 | 176.8 to 178.0 | 1, 1.15 |
+| ss_passives_low | 2.273 to 2.317 | 2.095 to 2.140 | 176.7 to 178.2 | 1, 1.17 |
+| ff_passives_high | 2.272 to 2.318 | 2.093 to 2.140 | 178.0 to 178.8 | 1, 1.61 |
+
+Every row held except one enable sample. With mismatch sample 1 at ff_passives_high (5.0 V) enable read reset_low_ok = 0 and a recovery of 20 us with its 20 ns maximum step, and 1 and 1.26 us when the same deck was rerun with a 2 ns step, so it was a false state of the testbench. The enable testbench now runs with a 2 ns step (design failure note on the codes testbench false state).
