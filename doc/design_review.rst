@@ -212,13 +212,17 @@ testbench that covers it.
 3. Status of the covering runs
 ==============================
 
-After the first cut the start-up was changed. Power good now ends an
-open-loop phase held at pass replicas and starts a tracking phase of about
-0.8 us, in which a follower moves the Rc-Cc node to PGATE, and bor releases
-RESET_N about 1 us after power good. The covering rows of DR-1 (ldo_startup,
-ldo_startup_peak and the own rows at 2.0 and 5.0 V) and of DR-2
-(enable_reset) were then met at tt, ss_cold and ff_hot in single-testbench
-runs on the schematic (`signoff sim`), with a worst peak of 1.306 V at
-ss_cold on a 1 us ramp to 5.0 V and a worst settling of 2.88 us at ss_cold
-on a 1 us ramp to 2.0 V. Bias start-up is met at every corner (bias_start,
-schematic).
+The covering rows were judged in the whole sign-off run on the extracted
+core that the README names. The rows of DR-1 and RV-3 (ldo_startup,
+ldo_startup_peak, ldo_start_peak_rails, ldo_start_settle_rails) are met at
+tt, ss_cold and ff_hot, with a worst settling of 2.42 us at ss_cold on the
+1 us ramp to 2.0 V and a highest peak of 1.244 V. The rows of DR-2 and SR-1
+(chain_release, chain_reset_clean, enable_reset) are met, and
+chain_release_window is met at tt (1.1896 V) and ss_cold (1.1978 V) but not
+at ff_hot (1.1277 V), where RESET_N rises in a dip after the start-up
+overshoot. The rows of ST-1 and ST-2 (light_load_release,
+enable_light_release) are not met. RD-1 holds the phase margin at 58.99
+degrees or more and the undershoot at 98.99 mV or less. The trim and bor rows
+of RV-1 hold at every sample that finished, and two trim samples at tt ran
+past the testbench's time limit. Every row that is not met stands in the list
+of open rows with its best figure.

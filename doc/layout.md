@@ -54,7 +54,19 @@ The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. T
 
 With the `layout` keys in the supply chain's configuration, every testbench that holds a drawn cell (all except rect and field_on) simulates the capacitance-only extraction of the divider, the error amplifier and the pass device. The README gives every row from the whole sign-off run on the extracted core. The table below compares some of those figures at tt with a run of the same testbenches on the schematics (`signoff sim signoff/oletagsupply.toml codes ldo_start loop step psrr iq --corner tt --schematic`).
 
-@@COMPARE@@
+| Testbench | Point and figure | Extracted (whole run) | Schematic |
+|---|---|---|---|
+| codes | code 8: vout_code8_v | 1.2010 V | 1.2010 V |
+| ldo_start | 1 us ramp to 3.3 V: settle_us, vout_peak_v | 1.21 us, 1.2436 V | 1.17 us, 1.2028 V |
+| ldo_start | 1 us ramp to 2.0 V: settle_us, vout_peak_v | 2.20 us, 1.2206 V | 2.29 us, 1.2064 V |
+| ldo_start | 1 us ramp to 5.0 V: settle_us, vout_peak_v | 0.54 us, 1.2215 V | 0.70 us, 1.2024 V |
+| loop | 1 uA, 2.0 V: pm_deg | 63.4 deg | 65.5 deg |
+| loop | 100 uA, 2.0 V: pm_deg | 81.9 deg | 91.6 deg |
+| step | 2.0 V: undershoot_mv | 93.3 mV | 83.8 mV |
+| psrr | 2.0 V: psrr_db | 69.9 dB | 66.4 dB |
+| iq | 3.3 V: iq_ua | 7.54 uA | 7.53 uA |
+
+The extraction lowers the phase margin at 100 uA most, through the tap wiring of RD-1 that the feed-forward capacitor only partly restores, and raises the start-up peak through the late power-good trip of RD-2. Every figure still holds its row.
 
 ## 6. Pass device
 
