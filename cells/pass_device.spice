@@ -18,7 +18,7 @@ XMPD  VOUT  PGATE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=0.5 ad=3.625
 XMEN  PGATE EN    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Output discharge while EN is low, so that a later rise of EN starts from an
-* empty output as at power-up. About 40 uA at a 2.0 V rail.
+* empty output as at power-up. Its current was not simulated on its own.
 XMDIS VOUT  EN_N  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
