@@ -59,10 +59,8 @@ set filetype=ascii
 .end
 """
 
-# Start from zero with a 1 ns step, so that the regulator finds its own state.
-# At the end of the rail ramp a 200 ns step, and once even a 5 ns step, jumped
-# into a false state with NBIAS near 3.2 V.
-START = """alterparam vrail={rail}
+# Rail, load, trim code and temperature of one point
+POINT_SETUP = """alterparam vrail={rail}
 alterparam rload={rload}
 alterparam b0={b0}
 alterparam b1={b1}
@@ -70,7 +68,12 @@ alterparam b2={b2}
 alterparam b3={b3}
 reset
 option temp={temp}
-unlet vo vearly nb
+"""
+
+# Start from zero with a 1 ns step, so that the regulator finds its own state.
+# At the end of the rail ramp a 200 ns step, and once even a 5 ns step, jumped
+# into a false state with NBIAS near 3.2 V.
+START = POINT_SETUP + """unlet vo vearly nb
 tran 1n {stop}u {early}u 1n uic
 meas tran vo avg v(vout) from={late}u to={stop}u
 meas tran vearly avg v(vout) from={early}u to={late}u
@@ -87,24 +90,23 @@ SETTLE_US = 30
 
 # Operating point steered by the nodesets of a started regulator, then 2 us of
 # fine-step transient from it, which a false operating point cannot survive.
-# A transient that stops leaves its measures at the values set before it,
-# which mark the point far from regulation, so it is taken from a start of
-# its own.
-HOLD = """alterparam vrail={rail}
-alterparam rload={rload}
-alterparam b0={b0}
-alterparam b1={b1}
-alterparam b2={b2}
-alterparam b3={b3}
-reset
-option temp={temp}
+# An operating point far from regulation skips the transient, because a
+# transient from it ran on for more than 20 minutes at 2.0 V and 100 uA. Its
+# measures keep the values set here, which mark it a suspect, and it is taken
+# from a start of its own. A transient that stops leaves them as well.
+HOLD = POINT_SETUP + """op
 let vo = 0
 let vstart = -1
 let nb = 0
-tran 5n 2u 0 5n
-meas tran vstart find v(vout) at=0
-meas tran vo avg v(vout) from=1.5u to=2u
-meas tran nb avg v(nbias) from=1.5u to=2u
+if abs(v(vout) - {target}) < {suspect}
+  tran 5n 2u 0 5n
+  let vo = 0
+  let vstart = -1
+  let nb = 0
+  meas tran vstart find v(vout) at=0
+  meas tran vo avg v(vout) from=1.5u to=2u
+  meas tran nb avg v(nbias) from=1.5u to=2u
+end
 let drift = abs(vo - vstart)
 echo "trim_point code={code} temp={temp} rail={rail} load={load} vout=$&vo drift=$&drift nbias=$&nb"
 """
@@ -151,7 +153,8 @@ def start(name, points, stop=SEED_US):
 
 def hold(name, points, state):
     """VOUT, drift and NBIAS at each point, steered by one started state."""
-    steps = [HOLD.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load, **bits(code))
+    steps = [HOLD.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load,
+                         target=trim.TARGET_V, suspect=trim.SUSPECT_V, **bits(code))
              for code, temp, rail, load in points]
     _, text = run(name, deck("{vrail}", trim.nodeset_lines(state), steps))
     return trim.parse_points(text, points)

@@ -30,7 +30,7 @@ The rectifier testbenches make their own rail from the field, so the rail of a c
 
 ## 2. Limiter, bias and regulator
 
-These testbenches were run on 2026-12-23 on the extracted core of commit 5762811 (follower at its first size, hold-off hysteresis) with `signoff sim runs/crossings.toml limit bias_start step psrr iq codes enable ldo_start --corner ss_cold_5v0,ff_hot_2v0,tt_5v0,ss_hot,ff_cold,ss_passives_low,ff_passives_high -j 5`, and loop with `signoff sim runs/crossings.toml loop --corner` and the same seven corners. That run was stopped before its last points to free the machine for the whole sign-off run, so enable was taken in the run of Section 3 and the ldo_start points named in the second table were not run. The first table gives the limiter, bias and small-signal figures.
+These testbenches were run on 2026-12-23 on the extracted core of commit 5762811 (follower at its first size, hold-off hysteresis) with `signoff sim runs/crossings.toml limit bias_start step psrr iq codes enable ldo_start --corner ss_cold_5v0,ff_hot_2v0,tt_5v0,ss_hot,ff_cold,ss_passives_low,ff_passives_high -j 5`, and loop with `signoff sim runs/crossings.toml loop --corner` and the same seven corners. That run was stopped before its last points to free the machine for the whole sign-off run, so enable was taken in the run of Section 3. The ldo_start points that it left out at ss_hot, ff_cold, ss_passives_low and ff_passives_high were run afterwards on the same design with `signoff sim runs/crossings.toml ldo_start --corner ss_hot,ff_cold,ss_passives_low,ff_passives_high --at ramp=1u,1m --at vdd=2.0,5.0 -j 2`, and the second table gives the worst of both runs at those corners. The first table gives the limiter, bias and small-signal figures.
 
 | Corner | limit VRECT max (V) | bias_start settle, 1 us ramp (us) | loop worst PM (deg) | step at 2.0 V (mV) | psrr at 2.0 V (dB) | iq at 3.3 V (uA) |
 |---|---|---|---|---|---|---|
@@ -49,12 +49,12 @@ iq is specified at typical only (quiescent_current runs at tt). At the fast and 
 | ss_cold_5v0 | 1.1120, 1.2009, 1.2913 | 13.72, 13.72, 13.71 | 2.42 (ramp 1u vdd 2.0) | 1.2307 (ramp 1u) | none |
 | ff_hot_2v0 | 1.1125, 1.2015, 1.2918 | 13.72, 13.74, 13.72 | 1.76 (ramp 1u) | 1.2419 (ramp 1m) | none |
 | tt_5v0 | 1.1125, 1.2016, 1.2920 | 13.74, 13.73, 13.72 | 2.20 (ramp 1u vdd 2.0) | 1.2215 (ramp 1u) | none |
-| ss_hot | 1.1123, 1.2013, 1.2915 | 13.70, 13.71, 13.70 | 2.44 (ramp 1u) | 1.2083 (ramp 1u) | ramp 1m vdd 2.0, ramp 1m vdd 5.0 |
-| ff_cold | 1.1123, 1.2013, 1.2917 | 13.74, 13.74, 13.74 | 1.77 (ramp 1u vdd 2.0) | 1.2654 (ramp 1u) | ramp 1m vdd 2.0, ramp 1m vdd 5.0 |
-| ss_passives_low | 1.1117, 1.2007, 1.2911 | 13.73, 13.73, 13.72 | 1.92 (ramp 1u) | 1.2938 (ramp 1u vdd 5.0) | ramp 1m vdd 2.0, ramp 1m vdd 5.0 |
-| ff_passives_high | 1.1133, 1.2022, 1.2925 | 13.72, 13.72, 13.72 | 0.54 (ramp 1u) | 1.2367 (ramp 1m) | ramp 1u vdd 2.0, ramp 1u vdd 5.0, ramp 1m vdd 2.0, ramp 1m vdd 5.0 |
+| ss_hot | 1.1123, 1.2013, 1.2915 | 13.70, 13.71, 13.70 | 2.44 (ramp 1u vdd 2.0) | 1.2083 (ramp 1u vdd 2.0) | none |
+| ff_cold | 1.1123, 1.2013, 1.2917 | 13.74, 13.74, 13.74 | 1.77 (ramp 1u vdd 2.0) | 1.2654 (ramp 1u vdd 5.0) | none |
+| ss_passives_low | 1.1117, 1.2007, 1.2911 | 13.73, 13.73, 13.72 | 1.92 (ramp 1u vdd 2.0) | 1.2938 (ramp 1u vdd 5.0) | none |
+| ff_passives_high | 1.1133, 1.2022, 1.2925 | 13.72, 13.72, 13.72 | 2.13 (ramp 1u vdd 2.0) | 1.2385 (ramp 1m vdd 2.0) | none |
 
-Every code reads in rising order and every ldo_start point that ran holds ldo_startup (at most 3 us) and ldo_startup_peak (at most 1.32 V). The highest peak is 1.2938 V at ss with passives low on the 1 us ramp to 5.0 V.
+Every code reads in rising order and every ldo_start point holds ldo_startup (at most 3 us) and ldo_startup_peak (at most 1.32 V). The highest peak is 1.2938 V at ss with passives low on the 1 us ramp to 5.0 V.
 
 ## 3. Brown-out and enable
 
