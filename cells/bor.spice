@@ -93,18 +93,21 @@ XMDRP NOBIASR BIASOK VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24
 * Release delay
 * ----------------------------------------------------------------------------
 
-* PGD follows PG after about 1 us at 3.3 V, so RESET_N rises only once the
-* regulator's tracking phase has settled VOUT. RTIM is held at the rail
-* while PG or EN is low and discharged by one bias unit into 0.22 pF, which
-* stops at VSS and draws nothing in regulation.
+* RESET_N must wait until the rail has stopped climbing after power good,
+* because a climbing rail lifts FB through the drawn divider and VOUT sags by
+* up to 70 mV. RTIM is held at the rail while PG or EN is low, then
+* discharged through XRRT, and the inverter trips near an nfet threshold. The
+* delay of RC ln(VRECT / Vtn), about 1.6 us at ff_hot and 2.3 us at ss_cold,
+* does not follow the rail after PG rises, and the higher resistor at ss_cold
+* is partly offset by its higher threshold. Nothing flows once RTIM is at VSS.
 XMRP1 RTIM  PG    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMRP2 RTIM  EN    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMRN1 RTIM  PG    RD1   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMRN2 RD1   EN    RD2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XMRB  RD2   NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5    l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRRT  RD2   VSS   VSS         sky130_fd_pr__res_xhigh_po   w=0.69 l=1700    $ 4.9 MOhm
 XCRT  RTIM  VSS               sky130_fd_pr__cap_mim_m3_1   w=10.5 l=10.5    $ 0.22 pF
-XMRIP PGD   RTIM  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XMRIN PGD   RTIM  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMRIP PGD   RTIM  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMRIN PGD   RTIM  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------
 * Reset output

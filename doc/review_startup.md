@@ -45,7 +45,7 @@ The cases below showed no fault. Each line gives the figure and the run.
 - EN low for 0.3 us during the release delay at 100 uA (run C): the delay restarts, and VOUT is 1.2012 V at release 1.34 us after EN rises.
 - Load rising from 100 to 199 uA just after PG at ff_hot (run D): VOUT 1.1876 V at release.
 - Rail falling from 2.2 to 1.5 V at 1 V/us during the start phase and rising to 3.3 V at 2.6 V/us, 100 uA (run G): the start phase runs again after the dip, and VOUT is 1.2005 V at release.
-- Rail still rising when PG rises, 100 uA (run E): PGD follows PG after 0.82 us (4 us ramp) and 0.84 us (8 us ramp) at tt, against 1.37 us on a steady 3.3 V rail, because RTIM starts from the rail level at the PG edge while the trip of its inverter keeps rising with the rail. VOUT is 1.1829 V and 1.1934 V at release, inside the window by only 0.9 mV in the first case. At ss_cold on the 8 us ramp the delay is 1.27 us and VOUT 1.1890 V. TIMER shortens the same way.
+- Rail still rising when PG rises, 100 uA (run E): PGD follows PG after 0.82 us (4 us ramp) and 0.84 us (8 us ramp) at tt, against 1.37 us on a steady 3.3 V rail, because RTIM starts from the rail level at the PG edge while the trip of its inverter keeps rising with the rail. VOUT is 1.1829 V and 1.1934 V at release, inside the window by only 0.9 mV in the first case. At ss_cold on the 8 us ramp the delay is 1.27 us and VOUT 1.1890 V. TIMER shortens the same way. The release delay now discharges RTIM through a resistor to an nfet threshold, so it no longer shortens while the rail rises (design failure note on the fast follower). Run E repeated with it gives a delay of 1.82 us (4 us ramp) and 1.55 us (8 us ramp) at tt with VOUT at 1.2089 V and 1.1999 V at release, and 1.95 us with VOUT at 1.1930 V at ss_cold. TIMER is unchanged.
 - Loop gain with the feed-forward capacitor (run J, extracted): the lowest phase margin is 56.9 degrees (ff_hot, 2.0 V, 1 uA, code 15) and the highest crossover 1.52 MHz (ff_hot, 5.0 V, 100 uA, code 0). Code 0 and code 15 differ by at most 3.9 degrees at any point. On the schematic at ff_hot, 2.0 V and code 15 the capacitor raises the margin from 57.4 to 59.4 degrees at 1 uA and from 71.3 to 94.3 degrees at 100 uA.
 - Load step of 1 to 50 uA at 2.0 V (run K, extracted): undershoot 91.0, 83.7 and 94.9 mV at code 0 and 100.3, 92.0 and 104.6 mV at code 15 (tt, ss_cold, ff_hot), against the limit of 120 mV. On the schematic at ff_hot and code 15 it is 96.9 mV with the capacitor and 101.6 mV without.
 - Field-on from empty, rectifier, limiter and storage into 47 kOhm (run H, field_on): peak 4.897 V and final 4.848 V at ss_passives_low with no ringing, 4.723 V at ss_cold.
