@@ -176,6 +176,19 @@ testbench that covers it.
      - A 0.3 pF MIM capacitor from VOUT to FB_PG in the divider (1.2377 V
        with divider and amplifier drawn).
      - ldo_start (ldo_start_peak_rails) on the extracted core
+   * - RD-3
+     - Drawn divider while the rail climbs after power good. The wiring of
+       the string and the selector couples to the VRECT and TRIM tracks, and
+       at up to 1.7 V/us FB sits 27 to 37 mV above VOUT/2, so VOUT sags by up
+       to 70 mV (1.127 V at ff_hot). On a rail ramped at 5 V/us with VOUT at
+       0 V the extracted divider gives FB at 0.121 V against 0.037 V on the
+       schematic and without those coupling capacitors (ff_hot).
+     - medium
+     - The release delay of bor no longer shrinks with the climbing rail
+       (RC discharge to an nfet threshold), so RESET_N rises after the sag.
+       The sag itself remains, and keeping the string and selector wiring
+       away from the VRECT and TRIM tracks was not tried.
+     - chain (chain_release_window) on the extracted core
    * - ST-1
      - Start at 1 uA. At power good the pass transistor still carries about
        0.18 mA, the follower left the Cc node short of the light-load gate
@@ -217,12 +230,14 @@ core that the README names. The rows of DR-1 and RV-3 (ldo_startup,
 ldo_startup_peak, ldo_start_peak_rails, ldo_start_settle_rails) are met at
 tt, ss_cold and ff_hot, with a worst settling of 2.42 us at ss_cold on the
 1 us ramp to 2.0 V and a highest peak of 1.244 V. The rows of DR-2 and SR-1
-(chain_release, chain_reset_clean, enable_reset) are met, and
-chain_release_window is met at tt (1.1896 V) and ss_cold (1.1978 V) but not
-at ff_hot (1.1277 V), where RESET_N rises in a dip after the start-up
-overshoot. The rows of ST-1 and ST-2 (light_load_release,
-enable_light_release) are not met. RD-1 holds the phase margin at 58.99
-degrees or more and the undershoot at 98.99 mV or less. The trim and bor rows
-of RV-1 hold at every sample that finished, and two trim samples at tt ran
-past the testbench's time limit. Every row that is not met stands in the list
+(chain_release, chain_reset_clean, enable_reset) are met. chain_release_window
+was missed at ff_hot (1.1277 V) in that run, and after the release delay of
+RD-3 it is met at every corner (1.2055 V at tt, 1.1975 V at ss_cold and
+1.1965 V at ff_hot, chain testbench run at each corner with `signoff sim`,
+extracted core), with chain_release at 4.242 us or less. The rows of ST-1 and
+ST-2 (light_load_release, enable_light_release) are not met. RD-1 holds the
+phase margin at 58.99 degrees or more and the undershoot at 98.99 mV or less.
+The trim and bor rows of RV-1 hold at every sample, tt with the hold points
+that check their operating point first (20 of 20, worst 8.21 mV, `signoff sim
+signoff/oletagsupply.toml trim --corner tt`). Every row that is not met stands in the list
 of open rows with its best figure.

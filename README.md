@@ -20,24 +20,24 @@ The chain is built from the leaf cells below, connected by the parents `cells/ld
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own rows as judged by the whole sign-off run `signoff run signoff/oletagsupply.toml -j 8` of 2026-12-23 on commit 5762811 (the design as it stands, before the enable testbench's step was cut to 2 ns), at tt, ss_cold and ff_hot. Worst is taken over the corners, samples and `at` points of the row. The view column says whether the testbench simulated the capacitance-only extraction of the drawn divider, error amplifier and pass device (extracted) or holds only cells that are not drawn (schematic). Rows that are not met stand in `signoff/pending` with what was tried.
+The table below gives every row of the specification and the project's own rows as judged by the whole sign-off run `signoff run signoff/oletagsupply.toml -j 8` of 2026-12-23 on commit 5762811 (the design as it stands, before the enable testbench's step was cut to 2 ns), at tt, ss_cold and ff_hot. Rows that the later changes of the design or of their testbench can reach were run again at the three corners on the extracted core, and their figures are marked: [A] `signoff sim signoff/oletagsupply.toml trim --corner tt` with hold points that check their operating point first (ss_cold and ff_hot from the whole run), [B] `signoff sim signoff/oletagsupply.toml chain --corner C` at each corner and `signoff sim signoff/oletagsupply.toml bor enable iq` with the release delay timed by an RC discharge, [C] `signoff sim signoff/oletagsupply.toml gap --corner C` at each corner with the gap testbench started from a checked regulating state, [D] `signoff sim signoff/oletagsupply.toml ldo_sequence` with that release delay. Worst is taken over the corners, samples and `at` points of the row. The view column says whether the testbench simulated the capacitance-only extraction of the drawn divider, error amplifier and pass device (extracted) or holds only cells that are not drawn (schematic). Rows that are not met stand in `signoff/pending` with what was tried.
 
 | Row | Testbench figure | Limit | Worst (where) | View | Status |
 |---|---|---|---|---|---|
-| main_typical | chain.vout_v | 1.182 to 1.218 V | 1.203 (tt) | extracted | met |
-| main | chain.vout_v | 1.128 to 1.272 V | 1.201 (ff_hot) to 1.203 (tt) | extracted | met |
+| main_typical | chain.vout_v | 1.182 to 1.218 V | 1.2031 (tt) [B] | extracted | met |
+| main | chain.vout_v | 1.128 to 1.272 V | 1.2005 (ff_hot) to 1.2031 (tt) [B] | extracted | met |
 | rail_limit | limit.vrect_max_v | at most 5.0 V | 4.777 (ss_cold) | extracted | met |
-| trimmed_output | trim.in_window | at least 0.95 | ff_hot 20 of 20, ss_cold 20 of 20, tt 18 of 18 that finished (worst 8.21 mV); tt samples 10 and 12 ran past the testbench's limit | extracted | open |
+| trimmed_output | trim.in_window | at least 0.95 | 1: ff_hot 20 of 20 (worst 8.19 mV), ss_cold 20 of 20 (7.41 mV), tt 20 of 20 (8.21 mV) [A] | extracted | met |
 | reset_time | model.release_us | at most 5 us | model not built | model | open |
 | rectifier_efficiency | rect.efficiency_pct | at least 25 % | 35.86 (ff_hot) | schematic | met |
-| reset_release | bor.release_v | 2.15 to 2.45 V | 2.257 (ff_hot sample 10) to 2.324 (ss_cold sample 20) | extracted | met |
-| reset_assert | bor.assert_v | at least 2.0 V | 2.084 (ss_cold sample 10) | extracted | met |
-| reset_hysteresis | bor.hysteresis_mv | at least 100 mV | 171.9 (ff_hot sample 10) | extracted | met |
-| quiescent_current | iq.iq_ua | at most 8 uA | 7.539 (tt vdd=3.3) | extracted | met |
+| reset_release | bor.release_v | 2.15 to 2.45 V | 2.272 (ff_hot sample 10) to 2.333 (ss_cold sample 20) [B] | extracted | met |
+| reset_assert | bor.assert_v | at least 2.0 V | 2.096 (ss_cold sample 19) [B] | extracted | met |
+| reset_hysteresis | bor.hysteresis_mv | at least 100 mV | 173.3 (ff_hot sample 9) [B] | extracted | met |
+| quiescent_current | iq.iq_ua | at most 8 uA | 7.539 (tt vdd=3.3) [B] | extracted | met |
 | supply_rejection | psrr.psrr_db | at least 40 dB | 69.85 (tt vdd=2.0) | extracted | met |
 | load_step_undershoot | step.undershoot_mv | at most 120 mV | 98.99 (ff_hot vdd=2.0) | extracted | met |
 | output_noise (stretch) | model.noise_uv | at most 150 uV | model not built | model | open |
-| field_gap_hold (stretch) | gap.held | at least 1 | 1 at tt and ss_cold; the ff_hot run stopped on an ngspice overflow in a poly resistor body | extracted | open |
+| field_gap_hold (stretch) | gap.held | at least 1 | 1 at tt, ss_cold and ff_hot (RESET_N at least 1.063 V, ss_cold) [C] | extracted | met |
 | ldo_phase_margin | loop.pm_deg | at least 45 deg | 58.99 (ff_hot iload=1u vdd=2.0) | extracted | met |
 | bias_startup | bias_start.settle_us | at most 2 us | 0.3808 (ss_cold ramp=1u) | extracted | met |
 | ldo_startup | ldo_start.settle_us | at most 3 us | 2.42 (ss_cold ramp=1u) | extracted | met |
@@ -46,21 +46,21 @@ The table below gives every row of the specification and the project's own rows 
 | trim_rising (own) | codes.rising | at least 1 | 1 (tt) | extracted | met |
 | trim_step_temp (own) | codes.step_max_mv | at most 16 mV | 13.74 (ff_hot temp=-20) | extracted | met |
 | trim_code8_typical (own) | codes.vout_code8_v | 1.182 to 1.218 V | 1.201 (tt) | extracted | met |
-| chain_release (own) | chain.release_us | at most 5 us | 3.41 (ss_cold) | extracted | met |
-| chain_reset_clean (own) | chain.reset_falls | at most 0 | 0 (tt) | extracted | met |
-| chain_rail_limit (own) | chain.vrect_max_v | at most 5.0 V | 4.687 (ss_cold) | extracted | met |
+| chain_release (own) | chain.release_us | at most 5 us | 4.242 (ss_cold) [B] | extracted | met |
+| chain_reset_clean (own) | chain.reset_falls | at most 0 | 0 (every corner) [B] | extracted | met |
+| chain_rail_limit (own) | chain.vrect_max_v | at most 5.0 V | 4.687 (ss_cold) [B] | extracted | met |
 | field_on_rail_limit (own) | field_on.vrect_max_v | at most 5.0 V | 4.723 (ss_cold) | schematic | met |
 | ldo_start_peak_rails (own) | ldo_start.vout_peak_v | at most 1.32 V | 1.242 (ff_hot ramp=1m vdd=2.0) | extracted | met |
 | ldo_start_settle_rails (own) | ldo_start.settle_us | at most 3 us | 2.42 (ss_cold ramp=1u vdd=2.0) | extracted | met |
-| chain_release_window (own) | chain.vout_at_release_v | 1.182 to 1.218 V | 1.128 (ff_hot) to 1.198 (ss_cold) | extracted | open |
-| light_load_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.263 (ff_hot iload=1u vdd=5.0) to 1.327 (ff_hot iload=1u vdd=3.3) | extracted | open |
-| enable_light_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.256 (ss_cold, EN low 8 us) to 1.318 (ff_hot, EN low 8 us) | extracted | open |
-| enable_reset (own) | enable.reset_low_ok | at least 1 | 1 (tt vdd=3.3) | extracted | met |
-| enable_recovery (own) | enable.recover_us | at most 20 us | 1.56 (ss_cold vdd=3.3) | extracted | met |
+| chain_release_window (own) | chain.vout_at_release_v | 1.182 to 1.218 V | 1.1965 (ff_hot) to 1.2055 (tt) [B] | extracted | met |
+| light_load_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.250 (ff_hot iload=1u vdd=5.0) to 1.316 (ff_hot iload=1u vdd=3.3) [D] | extracted | open |
+| enable_light_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.254 (ss_cold, EN low 8 us) to 1.306 (ff_hot, EN low 8 us) [D] | extracted | open |
+| enable_reset (own) | enable.reset_low_ok | at least 1 | 1 (every corner, vdd=3.3) [B] | extracted | met |
+| enable_recovery (own) | enable.recover_us | at most 20 us | 1.56 (ss_cold vdd=3.3) [B] | extracted | met |
 
 The chain testbench (8 us of field-on from empty capacitors at +7 dBm) took 41.9 minutes of CPU at tt on the extracted core in that run, 38.8 at ss_cold and 24.6 at ff_hot, against 17 minutes at tt on the schematic before the core was drawn. The whole run took 54 minutes on 8 cores and 310 minutes of CPU. It was held up by two trim samples at tt that ran past the testbench's limit (see the open rows). `.ci/run` on a fresh clone of commit 6b30e40 with an empty HOME took 43 minutes on 8 cores and 286 minutes of CPU and ended with every check passed or open (SIGNOFF PASS for the three drawn cells, SIGNOFF OPEN for the supply chain), more than the 30 minutes aimed at. That CI run gave the same figures as the run of the table, except enable_recovery at ff_hot (1.21 us against 1.22 us). The extraction adds about 1,100 coupling capacitors and the finger devices of the pass device to every netlist that holds the core.
 
-The run ended in SIGNOFF FAIL, because chain_release_window at ff_hot was not yet in the list of open rows; it is listed now. The own rows light_load_release and enable_light_release judge VOUT when RESET_N rises at 1 uA, on a 1 us ramp and after EN is low for 8 us. chain_release_window is met at tt and ss_cold but not at ff_hot, where RESET_N rises during a dip after the start-up overshoot.
+The own rows light_load_release and enable_light_release judge VOUT when RESET_N rises at 1 uA, on a 1 us ramp and after EN is low for 8 us. chain_release_window was missed at ff_hot in the whole run, where RESET_N rose during a dip after the start-up overshoot. The dip comes from the drawn divider, whose wiring couples FB to the climbing rail, and the release delay of bor now waits it out at every corner (doc/design_review.rst, RD-3).
 
 The crossings of the specification's ranges are recorded in runs/crossings.md, the trim-code, load and rail sweeps at tt in runs/sweeps_tt.md, the layout and the extracted figures in doc/layout.md, the effect of threshold compensation on the rectifier in doc/rectifier.md, and the design review findings with their covering testbenches in doc/design_review.rst.
 

@@ -16,3 +16,5 @@ Five changes were tried. Figures are VOUT at release from ldo_sequence at 1 uA o
 | 5 | As 2, an overshoot clamp that sinks about 40 uA from VOUT while a 2/5 copy of the pass current is below 0.5 uA | extracted core | 1.1562 V | 1.2159 V |
 
 Attempts 1 and 2 met the window on the schematic, but the drawn core lost the early power-good trip that the schematic's lightly loaded string gave (FB_PG at 0.57 of VOUT on a fast ramp, against 0.545 extracted). Attempt 3 met the window at every point but made FB lead too, so the amplifier turned the pass transistor off for 0.4 us after power good, VOUT rose to 1.2707 V after release at ff_hot and 5.0 V, and the locked ldo_startup row failed at ss_cold and 2.0 V (3.83 us against 3 us). Attempt 4 gained nothing at tt, and its run at tt and 5.0 V with the default 10 ns step entered a false state with PGATE at -1 V and VOUT at the rail, which a 1 ns step does not enter (1.2105 V). The clamp of attempt 5 answered too late for the peak (1.3182 V) and then pulled VOUT below the window. Attempt 2 was kept until the whole sign-off run showed that the stronger follower let the chain at ff_hot release RESET_N in a dip at 1.086 V (design failure note on the fast follower), and the follower is back at its first size. The case stays an own row that is not met (light_load_release, and enable_light_release for the same overshoot after EN), and the ldo_sequence testbench now runs with a 2 ns maximum step.
+
+With the release delay timed by an RC discharge (design failure note on the fast follower) the release comes later, and `signoff sim signoff/oletagsupply.toml ldo_sequence` at the three corners on the extracted core gives 1.2505 to 1.3158 V on the 1 us ramp and 1.2541 to 1.3064 V after EN is low for 8 us, still above the window.
