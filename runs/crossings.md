@@ -42,7 +42,7 @@ These testbenches were run on 2026-12-23 on the extracted core of commit 5762811
 | ss_passives_low | 4.868 | 0.37 | 63.6 | 82.0 | 68.9 | 7.82 |
 | ff_passives_high | 4.696 | 0.00 | 63.3 | 102.5 | 72.6 | 8.40 |
 
-iq is specified at typical only (quiescent_current runs at tt). At the fast and hot crossings it reaches 10.28 uA (ff, 70 C, passives low, which is the locked ff_hot corner at 3.3 V) and 8.40 uA (ff, 70 C, passives high). A copy of the iq deck with a 0 V source in the rail of each block (run with ngspice on the netlists of `signoff sim signoff/oletagsupply.toml iq --corner ff_hot` and of the whole run at tt, extracted core) splits the 10.28 uA at ff_hot into 6.86 uA in the regulator, 1.58 uA in bor, 1.05 uA in the bias and 0.78 uA in the limiter, against 5.26, 1.26, 0.77 and 0.25 uA of the 7.54 uA at tt. Every block draws more, the regulator most, in proportion to its bias current, and the limiter's shunt leaks three times as much at 70 C. Every other figure holds its row. The second table gives the trim codes and the regulator start.
+iq is specified at typical only (quiescent_current runs at tt). At the fast and hot crossings it reaches 10.28 uA (ff, 70 C, passives low, which is the locked ff_hot corner at 3.3 V) and 8.40 uA (ff, 70 C, passives high). A copy of the iq deck with a 0 V source in the rail of each block (run with ngspice on the netlists of `signoff sim signoff/oletagsupply.toml iq --corner ff_hot` and of the whole run at tt, extracted core) splits the 10.28 uA at ff_hot into 6.86 uA in the regulator, 1.58 uA in bor, 1.05 uA in the bias and 0.78 uA in the limiter, against 5.26, 1.26, 0.77 and 0.25 uA of the 7.54 uA at tt. Every block draws more, the regulator most, and the limiter three times as much. Every other figure holds its row. The second table gives the trim codes and the regulator start.
 
 | Corner | code 0, 8, 15 (V) | largest step between codes (mV) at the corner, -20 C, 70 C | ldo_start worst settle (us) | ldo_start highest peak (V) | ldo_start points not run |
 |---|---|---|---|---|---|
