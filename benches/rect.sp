@@ -17,17 +17,19 @@ Xlimit VRECT 0 limiter
 Xstore VRECT 0 mim_200p
 Rload  VRECT 0 10k
 
-* precharged near the settled rail at tt
+* Precharged near the settled rail at tt. The run lasts about three rail
+* time constants (C_store against the rectifier's output resistance and the
+* load), so that a rail that settles elsewhere has arrived before the window.
 .ic v(VRECT)=4.36 v(Xrect.MID)=2.18
 
-.tran 20p 330n 0 20p
+.tran 20p 2.5u 0 20p
 
 .control
 save v(VRECT)
 run
 linearize v(VRECT)
 let last     = length(time) - 1
-let window   = 2750
+let window   = 5000
 let late     = v(VRECT)[last - window + 1, last]
 let early    = v(VRECT)[last - 2 * window + 1, last - window]
 let vrect_v  = mean(late)

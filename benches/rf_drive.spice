@@ -1,18 +1,24 @@
 * ----------------------------------------------------------------------------
-* rf_drive.spice    +7 dBm differential source and matching inductor
+* rf_drive.spice    differential RF source and matching inductor
 * ----------------------------------------------------------------------------
 
-* Two antiphase 0.7 V sources behind 25 Ohm each give 4.9 mW available.
+* Two antiphase sources of amplitude amp behind 25 Ohm each give amp^2 / 100 Ohm
+* available, 4.9 mW (+6.9 dBm) at the default 0.7 V.
 * The matching inductor is split as L/2 a leg, each half with the series
 * resistance of Q = 20 at 915 MHz. L was fixed once at tt with 10 kOhm on
 * the rail and serves every RF testbench and corner.
 
-.subckt rf_drive RFP RFN delay=0
+* The default amplitude carries a trailing 1 on purpose. ngspice's parameter
+* substitution turns 0.7 into the double one bit below it, which moved rect's
+* efficiency in its fifth digit, while 0.7000000000000001 lands on 0.7
+* exactly, as the former literal sources did.
+
+.subckt rf_drive RFP RFN delay=0 amp=0.7000000000000001
 .param lmatch = 48n
 .param rloss  = {2*3.14159265*915e6*lmatch/2/20}
 
-Vp   sp  0   sin(0  0.7 915e6 {delay})
-Vn   sn  0   sin(0 -0.7 915e6 {delay})
+Vp   sp  0   sin(0 {amp}  915e6 {delay})
+Vn   sn  0   sin(0 {-amp} 915e6 {delay})
 Rp   sp  ap  25
 Rn   sn  an  25
 Lp   ap  bp  {lmatch/2}
