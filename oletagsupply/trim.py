@@ -2,8 +2,10 @@
 # trim.py    trim code search and hold check
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
 import re
+import sys
 
 from oletagsupply import divider
 
@@ -64,6 +66,17 @@ def choose_code(vout_measured, code_measured=MEASURE_CODE, target=TARGET_V):
     return min(divider.CODES, key=lambda code: abs(predict(vout_measured, code_measured, code) - target))
 
 
+def trimmed(vout_measured, code_measured=MEASURE_CODE):
+    """Code to program and the VOUT predicted for it. A VOUT that no code
+    brings into the window fails."""
+    code = choose_code(vout_measured, code_measured)
+    predicted = predict(vout_measured, code_measured, code)
+    if not in_window([predicted]):
+        raise MeasurementError(f"no code brings {vout_measured} V at code {code_measured} within "
+                               f"{TARGET_V} V +- {WINDOW:.1%}: the nearest, code {code}, gives {predicted:.4f} V")
+    return code, predicted
+
+
 def error_mv(vout, target=TARGET_V):
     return (vout - target) * 1e3
 
@@ -101,13 +114,14 @@ def false_states(points, results):
             if not (drift <= STEADY_V and nbias <= NBIAS_MAX_V)]
 
 
-def number(text, line):
+def number(text, line, error=MeasurementError):
+    """A finite number read from a simulator line, or error naming the line."""
     try:
         value = float(text)
-    except ValueError as error:
-        raise MeasurementError(f"unreadable line: {line!r}") from error
+    except ValueError as cause:
+        raise error(f"unreadable line: {line!r}") from cause
     if not math.isfinite(value):
-        raise MeasurementError(f"unreadable line: {line!r}")
+        raise error(f"unreadable line: {line!r}")
     return value
 
 
@@ -131,3 +145,26 @@ def parse_points(text, expected):
             for g, a in zip(got, asked)):
         raise MeasurementError(f"expected {len(asked)} operating points, read {len(got)} that differ")
     return [result for _, result in points]
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m oletagsupply.trim",
+        description="Trim code for VOUT measured at code 8, 27 C, 3.3 V and 10 uA.")
+    parser.add_argument("vout", type=float, metavar="VOUT_AT_CODE_8", help="measured VOUT in volts")
+    arguments = parser.parse_args(argv)
+    try:
+        code, predicted = trimmed(arguments.vout)
+    except MeasurementError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print(f"code {code} (TRIM3..TRIM0 = {code:04b}), predicted VOUT {predicted:.4f} V")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -138,3 +138,31 @@ def test_nodesets_leave_out_forced_and_resistor_nodes():
     assert lines == ".nodeset v(vout)=1.2\n.nodeset v(xldo.fb)=0.6\n.nodeset v(xldo.xamp.tail)=0.31\n"
     with pytest.raises(trim.MeasurementError):
         trim.nodeset_lines({"vrect": 3.3})
+
+
+def test_trimmed_code_and_prediction():
+    assert trim.trimmed(1.250) == (4, pytest.approx(1.25 * 100 / 104))
+    assert trim.trimmed(1.150) == (12, pytest.approx(1.15 * 100 / 96))
+
+
+def test_trimmed_fails_outside_the_trim_range():
+    with pytest.raises(trim.MeasurementError):
+        trim.trimmed(1.40)
+    with pytest.raises(trim.MeasurementError):
+        trim.trimmed(1.09)
+
+
+def test_command_line_prints_code_and_prediction(capsys):
+    assert trim.main(["1.25"]) == 0
+    assert capsys.readouterr().out == "code 4 (TRIM3..TRIM0 = 0100), predicted VOUT 1.2019 V\n"
+
+
+def test_command_line_refuses_what_no_code_can_trim(capsys):
+    assert trim.main(["1.40"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no code brings 1.4 V" in captured.err
+    assert trim.main(["nan"]) == 1
+    with pytest.raises(SystemExit):
+        trim.main(["1.2 V"])
+    with pytest.raises(SystemExit):
+        trim.main([])
