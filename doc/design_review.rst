@@ -157,6 +157,27 @@ testbench that covers it.
        placed symmetrically around the 17 tap units, and the amplifier's
        tail filter as three pieces.
      - chain CPU time in the README, divider (divider_code8_ratio)
+   * - RV-5
+     - Every res_xhigh_po body is a behavioural element that ngspice's
+       .noise leaves silent, so a .noise of the regulator omits the divider,
+       Rc and the tail filter.
+     - medium
+     - The model's noise run places a noise copy beside each of the 34 poly
+       bodies of bias, regulator and bor: a resistor of the body's value on
+       a node of its own, whose voltage drives a current of value over R
+       across the body. The copies add 36 to 37 uV of the 56 to 57 uV.
+     - model (output_noise)
+   * - RV-7
+     - The planted rectifier fault (stage 2's auxiliary capacitors on VSS)
+       is not caught, because the limiter clamps the rail.
+     - low
+     - A pump-capacitor slip (a side of 2.7 um in place of 27 um) planted
+       as two fault entries on one patch, on reset_time and on
+       rectifier_efficiency. In stage 2 it could not be simulated within
+       the testbenches' limits, so it is planted in stage 1. The first
+       rectifier fault stays a listed miss.
+     - faults (rect_pump_capacitor_unit,
+       rect_pump_capacitor_unit_efficiency, rect_stage2_aux_to_vss)
    * - RD-1
      - Drawn divider at 100 uA. The wiring of the taps (15 to 30 fF each to
        quiet nets, about 200 kOhm into the string) delayed FB against VOUT
@@ -239,5 +260,13 @@ ST-2 (light_load_release, enable_light_release) are not met. RD-1 holds the
 phase margin at 58.99 degrees or more and the undershoot at 98.99 mV or less.
 The trim and bor rows of RV-1 hold at every sample, tt with the hold points
 that check their operating point first (20 of 20, worst 8.21 mV, `signoff sim
-signoff/oletagsupply.toml trim --corner tt`). Every row that is not met stands in the list
-of open rows with its best figure.
+signoff/oletagsupply.toml trim --corner tt`). The output_noise row of RV-5
+reads 56.37 uV at tt, 55.55 uV at ss_cold and 57.25 uV at ff_hot (model
+testbench, `signoff sim signoff/oletagsupply.toml model --corner C`,
+extracted core). Under the fault of RV-7 the model's release time is 3.99,
+4.79 and 5.08 us and the efficiency 12.9, 14.1 and 8.4 percent at tt,
+ss_cold and ff_hot, so reset_time is missed at ff_hot alone and
+rectifier_efficiency at every corner (design failure note on the
+pump-capacitor fault). The stage 2 auxiliary capacitor fault still reads 37.6,
+39.0 and 34.0 percent. Every row that is not met stands in the list of open
+rows with its best figure.
