@@ -11,7 +11,7 @@ DRAWN   := signoff/divider.toml signoff/error_amp.toml signoff/pass_device.toml
 # The layout script needs the klayout module, which the EDA Python holds.
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout pictures chain test pytest signoff sweeps clean
+.PHONY: all netlists layout pictures chain test pytest signoff sweeps rect-power datasheet clean
 
 all: netlists
 
@@ -47,6 +47,18 @@ signoff: netlists layout
 # Longer sweeps at one corner, recorded in runs/
 sweeps: netlists
 	$(PYTHON) tools/sweeps.py --corner $(CORNER)
+
+rect-power: netlists
+	$(PYTHON) tools/rect_power.py --corner $(CORNER)
+
+# Datasheet plots from recorded runs, with a python3 that has matplotlib
+SHEET_PYTHON ?= python3
+CHAIN_RUN    ?= build/signoff/oletagsupply/spec/chain/tt/chain.txt
+PSRR_RUN     ?= build/sheet_ac/spec/psrr
+LOOP_RUN     ?= build/sheet_ac/spec/loop
+
+datasheet:
+	$(SHEET_PYTHON) tools/datasheet.py --chain $(CHAIN_RUN) --psrr $(PSRR_RUN) --loop $(LOOP_RUN)
 
 clean:
 	rm -rf build spec

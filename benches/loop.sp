@@ -104,6 +104,13 @@ if $plausible
 else
   echo "no plausible operating point, no figure"
 end
+
+* curve for the datasheet
+if $plausible
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_curve.txt gdb gph
+end
 .endc
 
 .end

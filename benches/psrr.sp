@@ -80,6 +80,17 @@ if $plausible
 else
   echo "no plausible operating point, no figure"
 end
+
+* curve for the datasheet
+* A second sweep after the judged point, so that the figure keeps its own
+* single-point analysis.
+if $plausible
+  ac dec 20 10 10meg
+  let rejection_db = -db(v(vout)/v(vrect))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr_curve.txt rejection_db
+end
 .endc
 
 .end

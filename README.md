@@ -2,6 +2,8 @@
 
 oletagsupply is the power front end of a battery-free sensor patch on SKY130. It turns a 915 MHz reader field into a rectified rail (VRECT) on a 200 pF storage capacitor, a trimmed 1.2 V rail (VOUT) on a 200 pF output capacitor, and a reset (RESET_N) that is released only when the rail can carry the load. Every transistor is a 5 V device of the g5v0d10v5 family, resistors are res_xhigh_po and capacitors the kit's MIM devices. The chain holds no logic, and trim and enable are static pins.
 
+The datasheet of the IP (pins, ratings, electrical characteristics, trim procedure, start-up timing, layout, model and the rows not met) is doc/datasheet.md, and `make datasheet` draws its plots from recorded runs.
+
 ## 1. Block diagram
 
 The chain is built from the leaf cells below, connected by the parents `cells/ldo.spice` and `cells/tag_supply.spice`.
@@ -20,7 +22,7 @@ The chain is built from the leaf cells below, connected by the parents `cells/ld
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own rows as judged by the whole sign-off run `signoff run signoff/oletagsupply.toml -j 8` of 2026-12-23 on commit 5762811 (the design as it stands, before the enable testbench's step was cut to 2 ns), at tt, ss_cold and ff_hot. Rows that the later changes of the design or of their testbench can reach were run again at the three corners on the extracted core, and their figures are marked: [A] `signoff sim signoff/oletagsupply.toml trim --corner tt` with hold points that check their operating point first (ss_cold and ff_hot from the whole run), [B] `signoff sim signoff/oletagsupply.toml chain --corner C` at each corner and `signoff sim signoff/oletagsupply.toml bor enable iq` with the release delay timed by an RC discharge, [C] `signoff sim signoff/oletagsupply.toml gap --corner C` at each corner with the gap testbench started from a checked regulating state, [D] `signoff sim signoff/oletagsupply.toml ldo_sequence` with that release delay. Worst is taken over the corners, samples and `at` points of the row. The view column says whether the testbench simulated the capacitance-only extraction of the drawn divider, error amplifier and pass device (extracted) or holds only cells that are not drawn (schematic). Rows that are not met stand in `signoff/pending` with what was tried.
+The table below gives every row of the specification and the project's own rows as judged by the whole sign-off run `signoff run signoff/oletagsupply.toml -j 8` of 2026-12-23 on commit 5762811 (the design as it stands, before the enable testbench's step was cut to 2 ns), at tt, ss_cold and ff_hot. Rows that the later changes of the design or of their testbench can reach were run again at the three corners on the extracted core, and their figures are marked: [A] `signoff sim signoff/oletagsupply.toml trim --corner tt` with hold points that check their operating point first (ss_cold and ff_hot from the whole run), [B] `signoff sim signoff/oletagsupply.toml chain --corner C` at each corner and `signoff sim signoff/oletagsupply.toml bor enable iq` with the release delay timed by an RC discharge, [C] `signoff sim signoff/oletagsupply.toml gap --corner C` at each corner with the gap testbench started from a checked regulating state, [D] `signoff sim signoff/oletagsupply.toml ldo_sequence` with that release delay, [E] `signoff sim signoff/oletagsupply.toml model --corner C` and `signoff sim signoff/oletagsupply.toml rect --corner C` at each corner with the model testbench and the rect testbench's 2.5 us run. Worst is taken over the corners, samples and `at` points of the row. The view column says whether the testbench simulated the capacitance-only extraction of the drawn divider, error amplifier and pass device (extracted) or holds only cells that are not drawn (schematic). Rows that are not met stand in `signoff/pending` with what was tried.
 
 | Row | Testbench figure | Limit | Worst (where) | View | Status |
 |---|---|---|---|---|---|
@@ -28,21 +30,21 @@ The table below gives every row of the specification and the project's own rows 
 | main | chain.vout_v | 1.128 to 1.272 V | 1.2005 (ff_hot) to 1.2031 (tt) [B] | extracted | met |
 | rail_limit | limit.vrect_max_v | at most 5.0 V | 4.777 (ss_cold) | extracted | met |
 | trimmed_output | trim.in_window | at least 0.95 | 1: ff_hot 20 of 20 (worst 8.19 mV), ss_cold 20 of 20 (7.41 mV), tt 20 of 20 (8.21 mV) [A] | extracted | met |
-| reset_time | model.release_us | at most 5 us | model not built | model | open |
-| rectifier_efficiency | rect.efficiency_pct | at least 25 % | 35.86 (ff_hot) | schematic | met |
+| reset_time | model.release_us | at most 5 us | 2.865 (ff_hot) to 4.255 (ss_cold) [E] | model | met |
+| rectifier_efficiency | rect.efficiency_pct | at least 25 % | 35.70 (ff_hot) [E] | schematic | met |
 | reset_release | bor.release_v | 2.15 to 2.45 V | 2.272 (ff_hot sample 10) to 2.333 (ss_cold sample 20) [B] | extracted | met |
 | reset_assert | bor.assert_v | at least 2.0 V | 2.096 (ss_cold sample 19) [B] | extracted | met |
 | reset_hysteresis | bor.hysteresis_mv | at least 100 mV | 173.3 (ff_hot sample 9) [B] | extracted | met |
 | quiescent_current | iq.iq_ua | at most 8 uA | 7.539 (tt vdd=3.3) [B] | extracted | met |
 | supply_rejection | psrr.psrr_db | at least 40 dB | 69.85 (tt vdd=2.0) | extracted | met |
 | load_step_undershoot | step.undershoot_mv | at most 120 mV | 98.99 (ff_hot vdd=2.0) | extracted | met |
-| output_noise (stretch) | model.noise_uv | at most 150 uV | model not built | model | open |
+| output_noise (stretch) | model.noise_uv | at most 150 uV | 57.25 (ff_hot) [E] | model | met |
 | field_gap_hold (stretch) | gap.held | at least 1 | 1 at tt, ss_cold and ff_hot (RESET_N at least 1.063 V, ss_cold) [C] | extracted | met |
 | ldo_phase_margin | loop.pm_deg | at least 45 deg | 58.99 (ff_hot iload=1u vdd=2.0) | extracted | met |
 | bias_startup | bias_start.settle_us | at most 2 us | 0.3808 (ss_cold ramp=1u) | extracted | met |
 | ldo_startup | ldo_start.settle_us | at most 3 us | 2.42 (ss_cold ramp=1u) | extracted | met |
 | ldo_startup_peak | ldo_start.vout_peak_v | at most 1.32 V | 1.244 (tt ramp=1u) | extracted | met |
-| model_agreement | model.agreement_mv | at most 10 mV | model not built | model | open |
+| model_agreement | model.agreement_mv | at most 10 mV | 1.555 (ff_hot) [E] | model | met |
 | trim_rising (own) | codes.rising | at least 1 | 1 (tt) | extracted | met |
 | trim_step_temp (own) | codes.step_max_mv | at most 16 mV | 13.74 (ff_hot temp=-20) | extracted | met |
 | trim_code8_typical (own) | codes.vout_code8_v | 1.182 to 1.218 V | 1.201 (tt) | extracted | met |
@@ -57,12 +59,15 @@ The table below gives every row of the specification and the project's own rows 
 | enable_light_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.254 (ss_cold, EN low 8 us) to 1.306 (ff_hot, EN low 8 us) [D] | extracted | open |
 | enable_reset (own) | enable.reset_low_ok | at least 1 | 1 (every corner, vdd=3.3) [B] | extracted | met |
 | enable_recovery (own) | enable.recover_us | at most 20 us | 1.56 (ss_cold vdd=3.3) [B] | extracted | met |
+| model_release_chain (own) | model.release_us | 3.0 to 4.0 us | 3.519 (tt) [E] | model | met |
 
-The chain testbench (8 us of field-on from empty capacitors at +7 dBm) took 41.9 minutes of CPU at tt on the extracted core in that run, 38.8 at ss_cold and 24.6 at ff_hot, against 17 minutes at tt on the schematic before the core was drawn. The whole run took 54 minutes on 8 cores and 310 minutes of CPU. It was held up by two trim samples at tt that ran past the testbench's limit, which the hold points now avoid by checking their operating point first. `.ci/run` on a fresh clone of commit 8403e71 (the design and testbenches as they stand) with an empty HOME took 40 minutes on 8 cores and 296 minutes of CPU and ended with SIGNOFF PASS for the three drawn cells and SIGNOFF OPEN for the supply chain, whose only failed items are the rows and the fault miss listed in `signoff/pending`. That is more than the 30 minutes aimed at. Its figures agree with the table, with trimmed_output at 20 of 20 samples at each corner, except bias_startup at ss_cold (0.3766 us against 0.3808 us in the whole run). The extraction adds about 1,100 coupling capacitors and the finger devices of the pass device to every netlist that holds the core. The chain at tt is the longest single job, so it sets the CI time. A 0.3 us profile of its deck (ngspice `rusage all`) took 8.9 Newton iterations a time point on the extracted core and 8.4 on the schematic, and the rectifier and limiter alone at 915 MHz take 12.3, so the time goes into the whole core being solved about nine times at each of some 160,000 RF time points. The extraction adds 36 percent to the time of each iteration.
+The chain testbench (8 us of field-on from empty capacitors at +7 dBm) took 41.9 minutes of CPU at tt on the extracted core in that run, 38.8 at ss_cold and 24.6 at ff_hot, against 17 minutes at tt on the schematic before the core was drawn. The whole run took 54 minutes on 8 cores and 310 minutes of CPU. It was held up by two trim samples at tt that ran past the testbench's limit, which the hold points now avoid by checking their operating point first. `.ci/run` on a fresh clone of commit 8403e71 with an empty HOME took 40 minutes on 8 cores and 296 minutes of CPU, and its figures agree with the table, except bias_startup at ss_cold (0.3766 us against 0.3808 us in the whole run). `.ci/run` on a fresh clone of commit 9e9bc07 (the model testbench, the planted pump-capacitor fault and the 2.5 us rect run added, the design unchanged) with an empty HOME took 44 minutes on 8 cores and ended with SIGNOFF PASS for the three drawn cells and SIGNOFF OPEN for the supply chain, whose only failed items are light_load_release, enable_light_release and the listed fault miss rect_stage2_aux_to_vss, all in `signoff/pending`. Both entries of the pump-capacitor fault failed their rows. Every figure of that run equals the run of 8403e71 except the rows that the change reaches, which are the [E] figures of the table. `.ci/run` on a fresh clone of commit 989cb36, whose model charges its first rail curve with the same rail equation as the loaded one, took 44 minutes with the same verdicts and figures, except reset_time at ss_cold (4.2552 us against 4.2551 us). That is more than the 30 minutes aimed at. The extraction adds about 1,100 coupling capacitors and the finger devices of the pass device to every netlist that holds the core. The chain at tt is the longest single job, so it sets the CI time. A 0.3 us profile of its deck (ngspice `rusage all`) took 8.9 Newton iterations a time point on the extracted core and 8.4 on the schematic, and the rectifier and limiter alone at 915 MHz take 12.3, so the time goes into the whole core being solved about nine times at each of some 160,000 RF time points. The extraction adds 36 percent to the time of each iteration.
 
 The own rows light_load_release and enable_light_release judge VOUT when RESET_N rises at 1 uA, on a 1 us ramp and after EN is low for 8 us. chain_release_window was missed at ff_hot in the whole run, where RESET_N rose during a dip after the start-up overshoot. The dip comes from the drawn divider, whose wiring couples FB to the climbing rail, and the release delay of bor now waits it out at every corner (doc/design_review.rst, RD-3).
 
-The crossings of the specification's ranges are recorded in runs/crossings.md, the trim-code, load and rail sweeps at tt in runs/sweeps_tt.md, the layout and the extracted figures in doc/layout.md, the effect of threshold compensation on the rectifier in doc/rectifier.md, and the design review findings with their covering testbenches in doc/design_review.rst.
+The rows reset_time, model_agreement and output_noise come from the Python model (`oletagsupply/model.py`), which the model testbench feeds with block runs at the same corner: the rectifier's current on forced rails, bias and regulator start on the modelled rail, the reset path, a follower of the error amplifier and pass device, the regulator at code 8 on transistors and a .noise of the regulator with a noise copy of every poly body (datasheet, section 9). Its release time agrees with the chain testbench's within 1% at every corner. The planted fault of the model, both pump capacitors of the rectifier's stage 1 with a side of 2.7 um in place of 27 um, is run against reset_time and rectifier_efficiency. It was first written into stage 2, where neither testbench finished within its limit (design failure note on the pump-capacitor fault).
+
+The crossings of the specification's ranges are recorded in runs/crossings.md, the rectifier's efficiency against input power in runs/rect_power_tt.md, the trim-code, load and rail sweeps at tt in runs/sweeps_tt.md, the layout and the extracted figures in doc/layout.md, the effect of threshold compensation on the rectifier in doc/rectifier.md, and the design review findings with their covering testbenches in doc/design_review.rst.
 
 ## 3. Set-up
 
@@ -73,7 +78,7 @@ python3 -m pip install pytest
 make test
 ```
 
-`make layout` draws the divider, the error amplifier and the pass device into `build/layout/` with KLayout's Python module and the kit's Magic device generators (doc/layout.md). `make chain` runs the whole chain at tt and prints its figures, and `make sweeps` runs the trim-code, load and rail sweeps at tt and writes them to `runs/`.
+`make layout` draws the divider, the error amplifier and the pass device into `build/layout/` with KLayout's Python module and the kit's Magic device generators (doc/layout.md). `make chain` runs the whole chain at tt and prints its figures, `make sweeps` runs the trim-code, load and rail sweeps at tt and `make rect-power` the rectifier's power sweep, and both write to `runs/`. `make datasheet` needs matplotlib (`python3 -m pip install matplotlib`), which the tests do not. `python3 -m oletagsupply.trim VOUT_AT_CODE_8` prints the trim code for a VOUT measured at code 8, 27 C, 3.3 V and 10 uA (datasheet, section 5).
 
 ## 4. Sign-off
 

@@ -1,0 +1,322 @@
+# oletagsupply datasheet
+
+## 1. Description
+
+oletagsupply is the power front end of a battery-free sensor patch on SKY130. A two-stage threshold-compensated rectifier turns a 915 MHz reader field into the rectified rail VRECT on an internal 200 pF storage capacitor, and a shunt limiter holds VRECT below 5.0 V. A low-dropout regulator with a subthreshold error amplifier makes the 1.2 V rail VOUT on an internal 200 pF output capacitor, and its 16-tap feedback divider trims VOUT in steps of about 1%. A beta-multiplier bias feeds the error amplifier and the comparators. A hysteretic brown-out comparator on VRECT and a power-good comparator on VOUT release RESET_N only when the rails can carry the load.
+
+Every transistor is a 5 V device of the g5v0d10v5 family, resistors are res_xhigh_po and capacitors are the PDK's MIM devices. The IP holds no logic. Trim and enable are static pins. The divider, the error amplifier and the pass device are drawn (section 7), and the other blocks are schematics.
+
+The block diagram below shows the leaf cells and the nets between them.
+
+```
+ RFP, RFN --> rectifier --+-- VRECT (C_store 200 pF) --+--> limiter
+                          |                            +--> bias ------ NBIAS ----+
+                          |                            |                          |
+ VREF ------------------> error_amp --PGATE--> pass_device --> VOUT (C_out 200 pF) |
+                            ^ FB                 ^ EN, PG      |                  |
+                            +---- divider <------+-------------+                  |
+                                  TRIM[3:0]       FB_PG ---> bor <----------------+
+                                                              |
+                                                              +--> RESET_N (on VOUT), PG
+```
+
+## 2. Pins
+
+The pins of the top-level subcircuit tag_supply are listed below.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| RFP, RFN | input | RF, differential | Antenna input at 915 MHz, through the external series matching inductor |
+| VRECT | output | 2.0 to 5.0 V | Rectified rail on the internal storage capacitor, clamped by the limiter |
+| VOUT | output | 1.2 V | Regulated rail on the internal output capacitor, 1 to 100 uA |
+| VREF | input | 0.6 V | Reference from the system, taken on transistor gates only |
+| TRIM3, TRIM2, TRIM1, TRIM0 | input | VSS or VRECT | Divider tap code, TRIM3 is the most significant bit, code 8 (1000) is the untrimmed setting |
+| EN | input | VSS or VRECT | High enables the regulator. Low turns the pass device off, discharges VOUT and holds RESET_N low |
+| RESET_N | output | VSS or VOUT | Low while VRECT is below the brown-out threshold, VOUT is not in regulation, the bias is absent or EN is low |
+| VSS | supply | 0 V | Ground and substrate |
+
+TRIM and EN switch transmission gates that pass a 0.6 V tap, so they must be tied to VRECT or VSS, not to VOUT. RESET_N is driven from VOUT and suits 1.2 V logic.
+
+## 3. Ratings and operating conditions
+
+### 3.1 Absolute maximum ratings
+
+Every transistor is a 5 V device of the g5v0d10v5 family, so the limits below follow from the 5.0 V rail of the specification.
+
+| Parameter | Min | Max | Unit | Note |
+|---|---|---|---|---|
+| VRECT, VOUT, VREF, TRIM3..0, EN, RESET_N to VSS | 0 | 5.0 | V | VRECT is held below 5.0 V by the limiter (section 4) |
+| Available RF power at RFP, RFN | | +7 | dBm | Higher power was simulated into 10 kOhm only (Figure 1) |
+
+The limiter's clamp was judged at +7 dBm with no load (row rail_limit, 4.777 V worst). At +10 dBm into 10 kOhm the rail reaches 4.59 V at tt (Figure 1). No run covers more than +7 dBm without a load, so that case is not rated.
+
+### 3.2 Recommended operating conditions
+
+The IP is specified over the conditions below. The storage and output capacitors (200 pF each) are inside tag_supply and need no external part.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Available RF power, 915 MHz, 50 Ohm differential source | | +6.9 | | dBm |
+| Matching inductor (series, split in both legs, Q = 20) | | 48 | | nH |
+| VRECT (regulated range) | 2.0 | 3.3 | 5.0 | V |
+| VREF, source impedance 10 kOhm in every testbench | | 0.6 | | V |
+| Load current on VOUT | 1 | | 100 | uA |
+| Temperature | -20 | 27 | 70 | C |
+
+The three corners of sign-off are tt (3.3 V, 27 C, typical resistors and capacitors), ss_cold (2.0 V, -20 C, high resistors and capacitors) and ff_hot (5.0 V, 70 C, low resistors and capacitors). Testbenches that force the rail use the corner's rail unless the condition says otherwise. The crossings of these ranges outside the three corners are recorded in Crossings of the specification's ranges.
+
+## 4. Electrical characteristics
+
+The table below gives every row of the specification and the project's own rows. Unless the run column says otherwise, the figures come from the CI run of commit 8403e71 (`.ci/run`, which runs `signoff run signoff/oletagsupply.toml` at tt, ss_cold and ff_hot), marked CI. Min and max are taken over the three corners, the mismatch samples (20 a corner where the row has them) and the points of the condition column, and typ is the figure at tt (the mean of the 20 samples where the row has mismatch). The view column says whether the testbench simulated the capacitance-only extraction of the drawn core (extracted) or schematics only. The limit is the specification's, or the project's own where the parameter says (own).
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
+|---|---|---|---|---|---|---|---|---|
+| VOUT after reset release, untrimmed (main, main_typical) | +7 dBm from empty capacitors, 12 kOhm, code 8 | 1.2005 | 1.2031 | 1.2031 | V | 1.128 to 1.272, at tt 1.182 to 1.218 | chain, CI | extracted |
+| VOUT at code 8 (trim_code8_typical, own) | 27 C, 3.3 V, 10 uA | | 1.2010 | | V | 1.182 to 1.218 at tt | codes, CI | extracted |
+| VOUT at code 8 over mismatch, untrimmed | 27 C, 3.3 V, 10 uA, 20 samples a corner | 1.1938 | 1.2036 | 1.2103 | V | | trim, CI | extracted |
+| Trimmed VOUT error, worst point of each sample (trimmed_output) | -20, 27, 70 C, 2.0, 3.3, 5.0 V, 1, 10, 100 uA | -7.00 | | +7.79 | mV | within 18 mV (1.5%) for at least 95% of samples | trim, CI | extracted |
+| Samples within 1.5% after trim (trimmed_output) | as above | 20 of 20 | 20 of 20 | 20 of 20 | | at least 95% | trim, CI | extracted |
+| VOUT rises with every code (trim_rising, own) | 10 uA | 1 | 1 | 1 | | 1 | codes, CI | extracted |
+| Largest VOUT step between codes (trim_step_temp, own) | 10 uA, -20 and 70 C | 13.70 | 13.71 to 13.72 | 13.745 | mV | at most 16 | codes, CI | extracted |
+| Rectifier efficiency (rectifier_efficiency) | +6.9 dBm (4.9 mW), 10 kOhm, settled rail | 35.70 | 39.01 | 41.15 | % | at least 25 | rect, R | schematic |
+| Highest VRECT, no load (rail_limit) | +7 dBm | 4.719 | 4.751 | 4.777 | V | at most 5.0 | limit, CI | extracted |
+| Highest VRECT at field-on (chain_rail_limit, own) | +7 dBm from empty, 12 kOhm on VOUT | 4.367 | 4.543 | 4.687 | V | at most 5.0 | chain, CI | extracted |
+| Highest VRECT at field-on (field_on_rail_limit, own) | +7 dBm from empty, 47 kOhm on VRECT | 4.376 | 4.559 | 4.723 | V | at most 5.0 | field_on, CI | schematic |
+| Reset release threshold (reset_release) | VRECT rising, untrimmed, 20 samples a corner | 2.272 | 2.296 | 2.333 | V | 2.15 to 2.45 | bor, CI | extracted |
+| Reset assert threshold (reset_assert) | VRECT falling, as above | 2.096 | 2.117 | 2.150 | V | at least 2.0 | bor, CI | extracted |
+| Reset hysteresis (reset_hysteresis) | as above | 173.3 | 178.4 | 185.3 | mV | at least 100 | bor, CI | extracted |
+| Quiescent current (quiescent_current) | 3.3 V, no load, EN high, code 8, tt only | | 7.54 | | uA | at most 8 | iq, CI | extracted |
+| Supply rejection (supply_rejection) | 1 kHz, 2.0 V, 50 uA | 69.85 | 69.85 | 74.87 | dB | at least 40 | psrr, CI | extracted |
+| Load step undershoot (load_step_undershoot) | 1 to 50 uA, 1 us edges, 2.0 V | 86.2 | 93.2 | 99.0 | mV | at most 120 | step, CI | extracted |
+| Phase margin at 1 uA (ldo_phase_margin) | 2.0 and 5.0 V | 58.99 | 63.38 (2.0 V), 65.76 (5.0 V) | 70.39 | deg | at least 45 | loop, CI | extracted |
+| Phase margin at 100 uA (ldo_phase_margin) | 2.0 and 5.0 V | 74.00 | 81.95 (2.0 V), 75.88 (5.0 V) | 81.95 | deg | at least 45 | loop, CI | extracted |
+| Bias start-up (bias_startup) | end of a 1 us or 1 ms rail ramp to 80% of the bias current | 0 | 0 | 0.377 | us | at most 2 | bias_start, CI | extracted |
+| Regulator start-up (ldo_startup, ldo_start_settle_rails) | end of a 1 us or 1 ms ramp to 3.3, 2.0 or 5.0 V to VOUT within 1.5%, 12 kOhm | 0 | 1.22 (1 us ramp to 3.3 V) | 2.42 | us | at most 3 | ldo_start, CI | extracted |
+| Regulator start-up peak (ldo_startup_peak, ldo_start_peak_rails) | as above | 1.203 | 1.244 (1 us ramp to 3.3 V) | 1.244 | V | at most 1.32 | ldo_start, CI | extracted |
+| Field-on to RESET_N release on transistors (chain_release, own) | +7 dBm from empty, 12 kOhm | 2.84 | 3.52 | 4.24 | us | at most 5 | chain, CI | extracted |
+| VOUT when RESET_N rises (chain_release_window, own) | as above | 1.1965 | 1.2055 | 1.2055 | V | 1.182 to 1.218 | chain, CI | extracted |
+| Falls of RESET_N after its first rise (chain_reset_clean, own) | as above | 0 | 0 | 0 | | at most 0 | chain, CI | extracted |
+| RESET_N held through a 1 us field gap (field_gap_hold, stretch) | 50 uA, from a 2.5 V rail | 1 | 1 | 1 | | 1 | gap, CI | extracted |
+| RESET_N low while VOUT is out of regulation after EN falls (enable_reset, own) | 3.3 V, 100 uA | 1 | 1 | 1 | | 1 | enable, CI | extracted |
+| Recovery after EN rises (enable_recovery, own) | 3.3 V, 100 uA, VOUT within 1.5% | 1.22 | 1.42 | 1.56 | us | at most 20 | enable, CI | extracted |
+| VOUT when RESET_N rises at light load (light_load_release, own, not met) | 1 us ramp to 3.3 and 5.0 V, 1 uA | 1.2505 | 1.2663 to 1.2965 | 1.3158 | V | 1.182 to 1.218 | ldo_sequence, CI | extracted |
+| VOUT when RESET_N rises after EN low for 8 us (enable_light_release, own, not met) | 3.3 V, 1 uA | 1.2541 | 1.2780 | 1.3064 | V | 1.182 to 1.218 | ldo_sequence, CI | extracted |
+| Field-on to reset release (reset_time) | +7 dBm from empty, 12 kOhm, predicted from block runs | 2.865 | 3.519 | 4.255 | us | at most 5 | model, M | model |
+| Model's release against the chain's at tt (model_release_chain, own) | as above, chain 3.52 us at tt | | 3.519 | | us | 3.0 to 4.0 | model, M | model |
+| Model against transistors on untrimmed VOUT (model_agreement) | code 8, 10 uA, corner's rail and temperature | 0.298 | 0.298 | 1.555 | mV | at most 10 | model, M | model |
+| Output noise, 10 Hz to 100 kHz (output_noise, stretch) | 50 uA, code 8, corner's rail, estimated from .noise | 55.55 | 56.37 | 57.25 | uV rms | at most 150 | model, M | model |
+
+Runs marked M are `signoff sim signoff/oletagsupply.toml model --corner C` at each corner and those marked R are `signoff sim signoff/oletagsupply.toml rect --corner C`, both on the design as it stands. The CI run of commit 9e9bc07 gave the same figures for both, and for every other row the same figures as the CI run of 8403e71. The rect testbench runs 2.5 us so that its rail has settled, which the CI run's 330 ns did not at ss_cold and ff_hot (39.93% and 35.86% there).
+
+The quiescent current is specified at typical only. At the crossing of ff at 70 C with low passives and a 3.3 V rail it reaches 10.28 uA (Crossings of the specification's ranges, section 2).
+
+### 4.1 Rectifier against input power
+
+Figure 1 shows the efficiency and the rail of the rectifier, limiter and storage capacitor into 10 kOhm from -2 to +10 dBm available. The efficiency peaks at 46.9% near +4 dBm and falls above +5 dBm, where the limiter begins to clamp the rail (4.59 V at +10 dBm) and carries the extra current. It falls below 25% near +9 dBm into this load. The rect testbench's figure at +6.9 dBm (39.01% at tt) agrees with this sweep's point.
+
+![Rectifier efficiency and VRECT against available power](img/rect_power.png)
+
+Figure 1. Efficiency and VRECT into 10 kOhm against available power, `make rect-power CORNER=tt` (tt, schematic). The dotted lines are the 25% limit and the 5.0 V rail limit.
+
+The points of Figure 1 are listed below.
+
+| Power (dBm) | Power (mW) | VRECT (V) | Efficiency (%) |
+|---:|---:|---:|---:|
+| -2.00 | 0.631 | 1.4807 | 34.75 |
+| -1.00 | 0.794 | 1.7416 | 38.19 |
+| +0.00 | 1.000 | 2.0272 | 41.09 |
+| +1.00 | 1.259 | 2.3374 | 43.40 |
+| +2.00 | 1.585 | 2.6719 | 45.04 |
+| +3.00 | 1.995 | 3.0127 | 45.49 |
+| +4.00 | 2.512 | 3.4315 | 46.88 |
+| +5.00 | 3.162 | 3.8368 | 46.55 |
+| +6.00 | 3.981 | 4.2109 | 44.54 |
+| +6.90 | 4.900 | 4.3718 | 39.01 |
+| +7.00 | 5.012 | 4.3836 | 38.34 |
+| +8.00 | 6.310 | 4.4738 | 31.72 |
+| +9.00 | 7.943 | 4.5375 | 25.92 |
+| +10.00 | 10.000 | 4.5917 | 21.08 |
+
+### 4.2 Regulation
+
+The load and line regulation at code 8 are shown in Figure 2. VOUT falls by 0.9 mV from 1 to 100 uA at 3.3 V and stays within 0.6 mV from 2.0 to 5.0 V at 10 uA.
+
+![Load and line regulation at code 8](img/regulation.png)
+
+Figure 2. VOUT at code 8 against load current at 3.3 V and against VRECT at 10 uA, `make sweeps CORNER=tt` (tt, 27 C, schematic).
+
+### 4.3 Supply rejection
+
+Figure 3 shows the rejection from VRECT to VOUT at 2.0 V and 50 uA. It is 69.85 dB at 1 kHz, falls through the 40 dB limit near 42 kHz and reaches its lowest value of 17.0 dB near 800 kHz.
+
+![Supply rejection against frequency](img/psrr.png)
+
+Figure 3. VRECT to VOUT rejection at tt, 2.0 V, 50 uA, `signoff sim signoff/oletagsupply.toml psrr loop --corner tt --out build/sheet_ac -j 2` (extracted core).
+
+### 4.4 Loop gain
+
+The loop gain broken at FB is shown in Figure 4 at 1 and 100 uA and both ends of the rail. The table below gives the crossover and the margin at tt from the same run.
+
+| Load | VRECT (V) | Crossover (kHz) | Phase margin (deg) | DC gain (dB) |
+|---|---|---:|---:|---:|
+| 1 uA | 2.0 | 79.2 | 63.38 | 74.37 |
+| 1 uA | 5.0 | 90.5 | 65.76 | 72.78 |
+| 100 uA | 2.0 | 1,324 | 81.95 | 65.45 |
+| 100 uA | 5.0 | 1,701 | 75.88 | 66.03 |
+
+![Loop gain magnitude and phase](img/loop_gain.png)
+
+Figure 4. Loop gain magnitude and phase at tt, `signoff sim signoff/oletagsupply.toml psrr loop --corner tt --out build/sheet_ac -j 2` (extracted core).
+
+## 5. Trim
+
+The output is trimmed once, at 27 C, 3.3 V on VRECT and 10 uA on VOUT:
+
+1. Set code 8 (TRIM3 high, TRIM2..0 low) and measure VOUT.
+2. Run `python3 -m oletagsupply.trim VOUT_AT_CODE_8` with the measured value in volts. It prints the code whose predicted VOUT lies nearest 1.2 V, and that prediction. A VOUT that no code brings within 1.5% of 1.2 V (below 1.0993 V or above 1.3154 V at code 8) is refused with an error.
+3. Apply the code and measure VOUT again.
+
+The prediction scales the measured VOUT by the tap ratio, VOUT(k) = VOUT(8) x 100 / (108 - k), because code k selects the tap 108 - k units above VSS in a string of 200 units. The trim testbench runs this procedure on every mismatch sample and then holds the code over -20 to 70 C, 2.0 to 5.0 V and 1 to 100 uA (section 4). In the CI run it chose code 8 or code 7 for every sample.
+
+The code table below gives the ideal VOUT of each code with VREF at 0.6 V and the measured untrimmed VOUT at 3.3 V and 10 uA, from `make sweeps CORNER=tt` (tt, 27 C, schematic).
+
+| Code | TRIM3..0 | Tap (units above VSS) | Ideal VOUT (V) | Untrimmed VOUT (V) | Error from 1.2 V (mV) |
+|---:|---|---:|---:|---:|---:|
+| 0 | 0000 | 108 | 1.1111 | 1.11195 | -88.05 |
+| 1 | 0001 | 107 | 1.1215 | 1.12234 | -77.66 |
+| 2 | 0010 | 106 | 1.1321 | 1.13292 | -67.08 |
+| 3 | 0011 | 105 | 1.1429 | 1.14370 | -56.30 |
+| 4 | 0100 | 104 | 1.1538 | 1.15469 | -45.31 |
+| 5 | 0101 | 103 | 1.1650 | 1.16590 | -34.10 |
+| 6 | 0110 | 102 | 1.1765 | 1.17732 | -22.68 |
+| 7 | 0111 | 101 | 1.1881 | 1.18897 | -11.03 |
+| 8 | 1000 | 100 | 1.2000 | 1.20085 | +0.85 |
+| 9 | 1001 | 99 | 1.2121 | 1.21297 | +12.97 |
+| 10 | 1010 | 98 | 1.2245 | 1.22534 | +25.34 |
+| 11 | 1011 | 97 | 1.2371 | 1.23797 | +37.97 |
+| 12 | 1100 | 96 | 1.2500 | 1.25086 | +50.86 |
+| 13 | 1101 | 95 | 1.2632 | 1.26402 | +64.02 |
+| 14 | 1110 | 94 | 1.2766 | 1.27746 | +77.46 |
+| 15 | 1111 | 93 | 1.2903 | 1.29118 | +91.18 |
+
+![VOUT against trim code](img/trim_codes.png)
+
+Figure 5. Untrimmed VOUT against trim code at 3.3 V and 10 uA, `make sweeps CORNER=tt` (tt, 27 C, schematic), with the ideal ratio and the 1.5% window.
+
+## 6. Start-up and reset timing
+
+RESET_N rises when four conditions hold together: VRECT is above the release threshold of the brown-out comparator, power good has been high for the release delay, the bias is present and EN is high. It falls when any of them is lost. The bor schematic sets power good to rise near VOUT = 1.10 V and to fall near 1.03 V. The release delay is an RC discharge to an nfet threshold, started when power good rises, and its design value is about 1.6 us at ff_hot and 2.3 us at ss_cold. It lets the rail stop climbing before reset is released, because a climbing rail pulls FB through the drawn divider and VOUT sags.
+
+The table below gives the field-on from empty capacitors at +7 dBm with 12 kOhm on VOUT at each corner, from the chain testbench in the CI run (extracted core).
+
+| Corner | Release (us) | VOUT at release (V) | Highest VRECT (V) | VOUT in the last 0.5 us (V) |
+|---|---:|---:|---:|---:|
+| tt | 3.52 | 1.2055 | 4.543 | 1.2031 |
+| ss_cold | 4.24 | 1.1975 | 4.687 | 1.2016 |
+| ff_hot | 2.84 | 1.1965 | 4.367 | 1.2005 |
+
+The thresholds that act during the start are the reset release at 2.27 to 2.33 V of VRECT and the reset assert at 2.10 to 2.15 V (section 4). The model's prediction of the release time, the row reset_time, is 3.52 us at tt, 4.26 us at ss_cold and 2.86 us at ff_hot (section 9).
+
+![Field-on waveforms](img/startup.png)
+
+Figure 6. VRECT, VOUT and RESET_N after field-on at tt, +7 dBm, 12 kOhm, chain testbench of the CI run of commit 8403e71 (extracted core).
+
+## 7. Layout
+
+The divider, the error amplifier and the pass device are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench except rect and field_on simulates their capacitance-only extraction. The table below gives the drawn cells as extracted (Layout of the regulator core, section 1). The drawn core covers 136,828 um2. The rectifier, limiter, bias, bor and the 200 pF capacitors are not drawn.
+
+| Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
+|---|---|---:|---:|---:|
+| divider | 367.8 x 173.0 | 63,651 | 91 | 1,358 |
+| error_amp | 111.5 x 131.6 | 14,680 | 17 | 166 |
+| pass_device | 438.7 x 133.3 | 58,497 | 74 | 2,805 |
+
+The divider is common-centroid about its tap units, and the input pair and the mirror of the error amplifier are interdigitated A B B A with dummies at both ends.
+
+![divider](img/divider.png)
+
+Figure 7. divider. The tap units are in the middle of the row, the long string pieces at both ends.
+
+![error_amp](img/error_amp.png)
+
+Figure 8. error_amp. Input pair, tail, mirror and tail filter from left to right.
+
+![pass_device](img/pass_device.png)
+
+Figure 9. pass_device. Transistors and resistors on the left, the timer capacitor and the stacked Cc on the right.
+
+## 8. Rows not met
+
+The rows and items below are not met. Each stands in the project's list of open items with its best figure.
+
+| Row or item | Status |
+|---|---|
+| light_load_release (own) | Worst 1.3158 V at ff_hot, 3.3 V, 1 uA, best 1.2505 V, against 1.182 to 1.218 V. Power good ends the start-up drive with VOUT rising at 1.6 V/us and the pass transistor still carrying about 0.18 mA, and the overshoot drains only through the load. Five attempts are kept in the design failure note on the light-load release. |
+| enable_light_release (own) | Worst 1.3064 V at ff_hot, 3.3 V, 1 uA after EN is low for 8 us, best 1.2541 V. It is the same overshoot, because every rise of EN runs the start phase. |
+| Planted fault rect_stage2_aux_to_vss | Listed miss. With the auxiliary capacitors of stage 2 on VSS the rect testbench still gives 37.6% at tt, 39.0% at ss_cold and 34.0% at ff_hot, because the limiter clamps the rail. The design is kept as it is. |
+
+Both light-load rows release RESET_N with VOUT above the window only at 1 uA. At 12 kOhm (100 uA) VOUT at release is within 1.1965 to 1.2055 V at every corner (section 6).
+
+## 9. Model
+
+The Python model (`oletagsupply/model.py`) predicts the untrimmed output, the trim code, the start-up time and the output noise from block simulations at the same corner. The model testbench (`benches/model.py`) runs the blocks through the sign-off command at the corner, feeds the model and prints its figures. Nothing is shared with the other testbenches. One corner takes about 1.5 CPU minutes.
+
+### 9.1 Equations
+
+The untrimmed output at code 8 is
+
+VOUT = (VREF + Vos) / beta(8) + dV_line + dV_load
+
+where beta(8) = 100 / 200 comes from the tap table, Vos is the error amplifier's input offset at 3.3 V and 10 uA, dV_line is the change of that offset from 3.3 V to the corner's rail over beta, and dV_load the change from 10 uA to the load over beta, from a straight line through 1 and 100 uA. The predicted code is the code that the trim script would choose from that VOUT (section 5).
+
+The rail charges as C_store dV/dt = I_rect(V) - I_blocks(t), from 0 V at field-on. Field-on to RESET_N is
+
+t_release = max(t_rail, t_bias + t_reg) + t_delay
+
+where t_rail is the time the rail reaches the release threshold, t_bias the time the bias current reaches 80% of its final value, t_reg the time from there to power good, and t_delay the reset path's delay from power good to RESET_N. The later of rail release and power good decides, as RESET_N waits for both.
+
+The output noise is the integral of ngspice's .noise of the regulator from 10 Hz to 100 kHz, summed in power over the devices of the IP. The res_xhigh_po body is a behavioural element that .noise leaves silent, so every poly body of bias, regulator and bor gets a noise copy: a resistor of the body's value, computed with the PDK's sheet resistance and poly bias of the corner, on a node of its own, whose voltage drives a current of the value over R across the body. That adds the 4kT/R current noise of each body and changes nothing else. The PDK gives a fully-on nfet_g5v0d10v5 a negative thermal noise, whose integral ngspice prints as nan, and those devices (the selector and switch transistors) are left out of the sum and counted. The testbench's own resistors (the 10 kOhm of the VREF source among them) are left out too.
+
+### 9.2 Block runs
+
+The model testbench runs the blocks below at the corner. Each run is checked to reach its stop time. Each operating point of the follower and agreement runs must stay within 1 mV over a 2 us fine-step transient, and the noise run's must have VOUT between 1.1 and 1.3 V with power good high.
+
+| Run | Blocks | Condition | Gives |
+|---|---|---|---|
+| rail | rectifier, limiter (mim_200p for its value) | VRECT forced at 0.1 to 5.0 V in 11 steps, +7 dBm, 200 ns each | I_rect(V), C_store |
+| regulator (twice) | bias, regulator, bor, C_out, 12 kOhm | VRECT following the modelled rail, first unloaded, then against I_blocks | I_blocks(t), t_reg |
+| bias | bias with a unit copy on NBIAS | VRECT following the loaded rail | t_bias |
+| reset | bor, bias | VRECT climbing from 1.9 to 2.7 V in 20 us, then at the rail of power good, VOUT and FB_PG stepped through the power-good trip | release threshold, t_delay |
+| follower | error amplifier, pass device, bias, C_out, FB on VOUT | 3.3 V and the corner's rail at 10 uA, 3.3 V at 1 and 100 uA | Vos and its line and load terms |
+| agreement | the chain without the rectifier, code 8 | corner's rail and temperature, 10 uA, as in the trim testbench | VOUT on transistors |
+| noise | bias, regulator, bor, C_out | corner's rail, 50 uA, code 8, power good tied high | output noise |
+
+### 9.3 Results
+
+The table below gives the model's figures at each corner from `signoff sim signoff/oletagsupply.toml model --corner C` (drawn cells extracted, other blocks schematics). The chain testbench's release of the CI run of 8403e71 is given beside the prediction.
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---:|---:|---:|---|
+| C_store | 200.2 | 223.9 | 177.7 | pF |
+| Release threshold | 2.324 | 2.328 | 2.320 | V |
+| t_rail | 0.495 | 0.589 | 0.429 | us |
+| t_bias | 0.586 | 0.708 | 0.491 | us |
+| t_reg | 0.953 | 1.174 | 0.783 | us |
+| Power good, t_bias + t_reg | 1.539 | 1.882 | 1.274 | us |
+| t_delay | 1.980 | 2.373 | 1.591 | us |
+| Release, predicted (reset_time) | 3.519 | 4.255 | 2.865 | us |
+| Release, chain testbench | 3.523 | 4.242 | 2.841 | us |
+| Vos | 0.569 | 0.406 | 0.865 | mV |
+| VOUT at code 8, predicted | 1.2011 | 1.2008 | 1.2040 | V |
+| VOUT at code 8, transistors | 1.2008 | 1.2005 | 1.2024 | V |
+| Agreement (model_agreement) | 0.298 | 0.298 | 1.555 | mV |
+| Predicted code | 8 | 8 | 8 | |
+| Output noise (output_noise) | 56.37 | 55.55 | 57.25 | uV rms |
+| of which the poly body copies | 36.73 | 35.93 | 36.31 | uV rms |
+| Devices left out with nan noise | 30 | 0 | 35 | |
+
+The input pair of the error amplifier (native devices, flicker noise) and the divider's poly bodies carry most of the noise. The own row model_release_chain holds the model's release at tt within 3.0 to 4.0 us, about 15% either side of the chain's 3.52 us, so that a model that drifts from the transistors fails.
+
+### 9.4 Planted fault
+
+The model testbench is checked by a planted fault, a pump capacitor of the rectifier with its side in the wrong unit (2.7 um in place of 27 um in both pump capacitors of stage 1). It is run twice, against reset_time and against rectifier_efficiency. In runs of each testbench at each corner on a patched copy, the model's release time was 3.99 us at tt, 4.79 us at ss_cold and 5.08 us at ff_hot, and the efficiency 12.9%, 14.1% and 8.4%, so reset_time fails at ff_hot and rectifier_efficiency at every corner. The same slip in stage 2 could not be simulated within the testbenches' time limits (design failure note on the pump-capacitor fault).
