@@ -403,14 +403,13 @@ def follower_runs(rail):
 
 
 def transistor_run(rail, temp):
-    bench = TRIM_BENCH
     point = (trim.MEASURE_CODE, temp, rail, model.MEASURE_LOAD_A)
-    (_, state), = bench.start("agree_start", [point])
-    (vout, _, _), = bench.simulate("agree", [point], {rail: state})
+    (_, state), = TRIM_BENCH.start("agree_start", [point])
+    (vout, _, _), = TRIM_BENCH.simulate("agree", [point], {rail: state})
     return vout
 
 
-def noise_run(rail, temp):
+def noise_run(rail):
     text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text() + (ROOT / "cells" / "ldo.spice").read_text()
     bodies = netlist.poly_bodies(text, NOISE_TOP)
     copies = "".join(COPY.format(index=index, a=a, b=b, value=body_expression(width, length))
@@ -475,7 +474,7 @@ def main():
     vout_transistors = transistor_run(rail, temp)
 
     # noise
-    noise_vout, noise, noise_bodies, body_count, left_out = noise_run(rail, temp)
+    noise_vout, noise, noise_bodies, body_count, left_out = noise_run(rail)
 
     if math.isinf(release):
         print(f"model: the rail ends at {loaded[-1][1]:.3f} V and RESET_N is never released", file=sys.stderr)

@@ -276,7 +276,7 @@ def noise_contributions(text, keep):
             raise ModelError(f"unreadable line: {line!r}") from error
         found.setdefault(match["device"], value)
     totals = {name: value for name, value in found.items()
-              if not any(name.startswith(other + "." ) or name.startswith(other + "_")
+              if not any(name.startswith(other + ".") or name.startswith(other + "_")
                          for other in found if other != name)}
     kept = {name: value for name, value in totals.items() if keep(name)}
     if not kept:
