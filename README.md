@@ -61,7 +61,7 @@ The table below gives every row of the specification and the project's own rows 
 | enable_recovery (own) | enable.recover_us | at most 20 us | 1.56 (ss_cold vdd=3.3) [B] | extracted | met |
 | model_release_chain (own) | model.release_us | 3.0 to 4.0 us | 3.519 (tt) [E] | model | met |
 
-The chain testbench (8 us of field-on from empty capacitors at +7 dBm) took 41.9 minutes of CPU at tt on the extracted core in that run, 38.8 at ss_cold and 24.6 at ff_hot, against 17 minutes at tt on the schematic before the core was drawn. The whole run took 54 minutes on 8 cores and 310 minutes of CPU. It was held up by two trim samples at tt that ran past the testbench's limit, which the hold points now avoid by checking their operating point first. `.ci/run` on a fresh clone of commit 8403e71 with an empty HOME took 40 minutes on 8 cores and 296 minutes of CPU, and its figures agree with the table, except bias_startup at ss_cold (0.3766 us against 0.3808 us in the whole run). `.ci/run` on a fresh clone of commit 9e9bc07 (the model testbench, the planted pump-capacitor fault and the 2.5 us rect run added, the design unchanged) with an empty HOME took 44 minutes on 8 cores and ended with SIGNOFF PASS for the three drawn cells and SIGNOFF OPEN for the supply chain, whose only failed items are light_load_release, enable_light_release and the listed fault miss rect_stage2_aux_to_vss, all in `signoff/pending`. Both entries of the pump-capacitor fault failed their rows. Every figure of that run equals the run of 8403e71 except the rows that the change reaches, which are the [E] figures of the table. `.ci/run` on a fresh clone of commit 989cb36, whose model charges its first rail curve with the same rail equation as the loaded one, took 44 minutes with the same verdicts and figures, except reset_time at ss_cold (4.2552 us against 4.2551 us). That is more than the 30 minutes aimed at. The extraction adds about 1,100 coupling capacitors and the finger devices of the pass device to every netlist that holds the core. The chain at tt is the longest single job, so it sets the CI time. A 0.3 us profile of its deck (ngspice `rusage all`) took 8.9 Newton iterations a time point on the extracted core and 8.4 on the schematic, and the rectifier and limiter alone at 915 MHz take 12.3, so the time goes into the whole core being solved about nine times at each of some 160,000 RF time points. The extraction adds 36 percent to the time of each iteration.
+The chain testbench (8 us of field-on from empty capacitors at +7 dBm) took 41.9 minutes of CPU at tt on the extracted core in that run, 38.8 at ss_cold and 24.6 at ff_hot, against 17 minutes at tt on the schematic before the core was drawn. The whole run took 54 minutes on 8 cores and 310 minutes of CPU. It was held up by two trim samples at tt that ran past the testbench's limit, which the hold points now avoid by checking their operating point first. `.ci/run` on a fresh clone of commit 8403e71 with an empty HOME took 40 minutes on 8 cores and 296 minutes of CPU, and its figures agree with the table, except bias_startup at ss_cold (0.3766 us against 0.3808 us in the whole run). `.ci/run` on a fresh clone of commit bbfef2d (the model testbench, the planted pump-capacitor fault and the 2.5 us rect run added, the design unchanged) with an empty HOME took 49 minutes on 8 cores and ended with SIGNOFF PASS for the three drawn cells and SIGNOFF OPEN for the supply chain, whose only failed items are light_load_release, enable_light_release and the listed fault miss rect_stage2_aux_to_vss, all in `signoff/pending`. Both entries of the pump-capacitor fault failed their rows. Every figure of that run equals the run of 8403e71 except the rows that the change reaches, which are the [E] figures of the table. That is more than the 30 minutes aimed at. The extraction adds about 1,100 coupling capacitors and the finger devices of the pass device to every netlist that holds the core. The chain at tt is the longest single job, so it sets the CI time. A 0.3 us profile of its deck (ngspice `rusage all`) took 8.9 Newton iterations a time point on the extracted core and 8.4 on the schematic, and the rectifier and limiter alone at 915 MHz take 12.3, so the time goes into the whole core being solved about nine times at each of some 160,000 RF time points. The extraction adds 36 percent to the time of each iteration.
 
 The own rows light_load_release and enable_light_release judge VOUT when RESET_N rises at 1 uA, on a 1 us ramp and after EN is low for 8 us. chain_release_window was missed at ff_hot in the whole run, where RESET_N rose during a dip after the start-up overshoot. The dip comes from the drawn divider, whose wiring couples FB to the climbing rail, and the release delay of bor now waits it out at every corner (doc/design_review.rst, RD-3).
 

@@ -106,7 +106,7 @@ The table below gives every row of the specification and the project's own rows.
 | Model against transistors on untrimmed VOUT (model_agreement) | code 8, 10 uA, corner's rail and temperature | 0.298 | 0.298 | 1.555 | mV | at most 10 | model, M | model |
 | Output noise, 10 Hz to 100 kHz (output_noise, stretch) | 50 uA, code 8, corner's rail, estimated from .noise | 55.55 | 56.37 | 57.25 | uV rms | at most 150 | model, M | model |
 
-Runs marked M are `signoff sim signoff/oletagsupply.toml model --corner C` at each corner and those marked R are `signoff sim signoff/oletagsupply.toml rect --corner C`, both on the design as it stands. The CI run of commit 9e9bc07 gave the same figures for both, and for every other row the same figures as the CI run of 8403e71. The rect testbench runs 2.5 us so that its rail has settled, which the CI run's 330 ns did not at ss_cold and ff_hot (39.93% and 35.86% there).
+Runs marked M are `signoff sim signoff/oletagsupply.toml model --corner C` at each corner and those marked R are `signoff sim signoff/oletagsupply.toml rect --corner C`, both on the design as it stands. The CI run of commit bbfef2d gave the same figures for both, and for every other row the same figures as the CI run of 8403e71. The rect testbench runs 2.5 us so that its rail has settled, which the CI run's 330 ns did not at ss_cold and ff_hot (39.93% and 35.86% there).
 
 The quiescent current is specified at typical only. At the crossing of ff at 70 C with low passives and a 3.3 V rail it reaches 10.28 uA (Crossings of the specification's ranges, section 2).
 
