@@ -218,7 +218,7 @@ def loop(base):
     for folder in folders:
         point = re.search(r"iload_(\w+?)_vdd_([\d.]+)", folder.name)
         if not point:
-            continue
+            raise SystemExit(f"datasheet: {folder} names no load and rail")
         load, rail = point[1], point[2]
         data = curve(folder / "loop_curve.txt", ["gdb", "gph"])
         inside = [index for index, frequency in enumerate(data["frequency"]) if 1e2 <= frequency <= 1e8]
