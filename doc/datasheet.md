@@ -205,7 +205,7 @@ Figure 5. Untrimmed VOUT against trim code at 3.3 V and 10 uA, `make sweeps CORN
 
 ## 6. Start-up and reset timing
 
-RESET_N rises when four conditions hold together: VRECT is above the release threshold of the brown-out comparator, power good has been high for the release delay, the bias is present and EN is high. It falls when any of them is lost. The bor schematic sets power good to rise near VOUT = 1.10 V and to fall near 1.03 V. The release delay is an RC discharge to an nfet threshold, started when power good rises, and its design value is about 1.6 us at ff_hot and 2.3 us at ss_cold. It lets the rail stop climbing before reset is released, because a climbing rail pulls FB through the drawn divider and VOUT sags.
+RESET_N rises one release delay after four conditions hold together: VRECT is above the release threshold of the brown-out comparator, power good is high, the bias is present and EN is high. It falls at once when any of them is lost, and the loss of any of them restarts the whole delay. The bor schematic sets power good to rise near VOUT = 1.10 V and to fall near 1.03 V. The release delay is an RC discharge to an nfet threshold, started when the last condition is met, and its design value is about 1.6 us at ff_hot and 2.3 us at ss_cold. It lets the rail stop climbing before reset is released, because a climbing rail pulls FB through the drawn divider and VOUT sags. The same delay follows a brown-out that power good rides through, because VOUT is pulled down while the rail climbs back.
 
 The table below gives the field-on from empty capacitors at +7 dBm with 12 kOhm on VOUT at each corner, from the chain testbench in the CI run (extracted core).
 
