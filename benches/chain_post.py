@@ -10,6 +10,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from oletagsupply import waveform  # noqa: E402
 
+# stop time of chain.sp
+STOP_S = 8e-6
+
 RESET_LEVEL_V = 0.6
 SETTLE_WINDOW_S = 0.5e-6
 
@@ -31,7 +34,7 @@ def figures(columns):
 
 
 def main():
-    return waveform.report("chain.txt", ["v(vout)", "v(reset_n)", "v(vrect)"], figures)
+    return waveform.report("chain.txt", ["v(vout)", "v(reset_n)", "v(vrect)"], figures, stop=STOP_S)
 
 
 if __name__ == "__main__":

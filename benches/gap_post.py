@@ -10,6 +10,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from oletagsupply import waveform  # noqa: E402
 
+# stop time of gap.sp
+STOP_S = 3e-6
+
 RESET_LEVEL_V = 0.6
 
 
@@ -21,7 +24,7 @@ def figures(columns):
 
 
 def main():
-    return waveform.report("gap.txt", ["v(reset_n)", "v(vrect)"], figures)
+    return waveform.report("gap.txt", ["v(reset_n)", "v(vrect)"], figures, stop=STOP_S)
 
 
 if __name__ == "__main__":

@@ -8,12 +8,18 @@ import pathlib
 import sys
 
 
+STOP_TOLERANCE = 1e-6
+
+
 class WaveformError(RuntimeError):
     pass
 
 
-def load(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def load(path, names, stop=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    With stop given, a run that ends before it is refused, because ngspice
+    leaves the points up to an aborted time step in the file."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise WaveformError(f"{path} is missing")
@@ -44,6 +50,8 @@ def load(path, names):
         raise WaveformError(f"{path} holds fewer than two points")
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise WaveformError(f"{path} has time running backwards")
+    if stop is not None and time[-1] < stop * (1 - STOP_TOLERANCE):
+        raise WaveformError(f"{path} ends at {time[-1]:.6g} s, before the stop time of {stop:.6g} s")
     return columns
 
 
@@ -81,15 +89,17 @@ def mean(time, values, start, stop):
     return area / (stop - start)
 
 
-def report(filename, names, figures):
-    """Print the figures of a run's wrdata file as name = value lines."""
+def report(filename, names, figures, stop=None):
+    """Print the figures of a run's wrdata file as name = value lines. A file
+    that cannot be read, a short run or a waveform that the figures cannot
+    judge prints no figure and returns 1."""
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        columns = load(folder / filename, names)
+        result = figures(load(folder / filename, names, stop))
     except WaveformError as error:
         print(f"{filename}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(columns).items():
+    for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
 
