@@ -44,41 +44,17 @@ RLOAD  vout   0      12k
 
 * The rail rises from zero and the regulator starts on its own, because the
 * poly resistors and the hysteretic power-good state make a plain operating
-* point unreliable. The output is checked before EN falls. A 20 ns step let
-* one mismatch sample at ff with passives high miss its recovery, which a 2 ns
-* step does not.
-.save v(vout) v(reset_n)
+* point unreliable. A 20 ns step let one mismatch sample at ff with passives
+* high miss its recovery, which a 2 ns step does not. enable_post.py judges
+* the run and holds its stop time, so a run that ends early gives no figure.
+.save v(vout) v(reset_n) v(en)
 .tran 10n 50u 0 2n uic
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
-linearize v(vout) v(reset_n)
-let vout   = v(vout)
-let resetn = v(reset_n)
-let npts   = length(vout)
-let index  = vector(npts)
-
-* regulation window, and the samples from the falling edge of EN on
-let ifall  = 1000
-let irise  = 3000
-let outside = (vout lt 1.182) | (vout gt 1.218)
-let after  = index ge ifall
-let fault  = outside & after & (resetn gt 0.6)
-let reset_low_ok = 1 - vecmax(fault)
-let vout_min_v   = vecmin(vout[ifall,npts-1])
-
-* last sample out of regulation after the rising edge of EN
-let lastout    = vecmax(outside*index)
-let recover_us = (lastout - irise)*10n*1e6
-let settled    = mean(vout[900,1000])
-
-if (settled gt 1.182) & (settled lt 1.218)
-  echo "reset_low_ok = $&reset_low_ok"
-  echo "recover_us = $&recover_us"
-  echo "vout_min_v = $&vout_min_v"
-else
-  echo "output not in regulation before EN falls, no figure"
-end
+wrdata enable.txt v(vout) v(reset_n) v(en)
 .endc
 
 .end

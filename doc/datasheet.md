@@ -97,7 +97,7 @@ The table below gives every row of the specification and the project's own rows.
 | VOUT when RESET_N rises (chain_release_window, own) | as above | 1.1965 | 1.2055 | 1.2055 | V | 1.182 to 1.218 | chain, CI | extracted |
 | Falls of RESET_N after its first rise (chain_reset_clean, own) | as above | 0 | 0 | 0 | | at most 0 | chain, CI | extracted |
 | RESET_N held through a 1 us field gap (field_gap_hold, stretch) | 50 uA, from a 2.5 V rail | 1 | 1 | 1 | | 1 | gap, CI | extracted |
-| RESET_N low while VOUT is out of regulation after EN falls (enable_reset, own) | 3.3 V, 100 uA | 1 | 1 | 1 | | 1 | enable, CI | extracted |
+| RESET_N low while VOUT is out of regulation after EN falls, and released with VOUT in the window after EN rises (enable_reset, own) | 3.3 V, 100 uA | 1 | 1 | 1 | | 1 | enable, CI | extracted |
 | Recovery after EN rises (enable_recovery, own) | 3.3 V, 100 uA, VOUT within 1.5% | 1.22 | 1.42 | 1.56 | us | at most 20 | enable, CI | extracted |
 | VOUT when RESET_N rises at light load (light_load_release, own, not met) | 1 us ramp to 3.3 and 5.0 V, 1 uA | 1.2505 | 1.2663 to 1.2965 | 1.3158 | V | 1.182 to 1.218 | ldo_sequence, CI | extracted |
 | VOUT when RESET_N rises after EN low for 8 us (enable_light_release, own, not met) | 3.3 V, 1 uA | 1.2541 | 1.2780 | 1.3064 | V | 1.182 to 1.218 | ldo_sequence, CI | extracted |
