@@ -178,6 +178,19 @@ testbench that covers it.
        rectifier fault stays a listed miss.
      - faults (rect_pump_capacitor_unit,
        rect_pump_capacitor_unit_efficiency, rect_stage2_aux_to_vss)
+   * - RV-9
+     - Brown-out that power good rides through, ff_hot, 2.5 V, 50 uA. The
+       rail falls to 2.05 V in 1 us, stays there for 0.3 us and climbs to
+       4.4 V in 1 us. RTIM was restarted only by PG and EN, so RESET_N rose
+       again 0.43 us after it fell, as soon as the rail comparator released.
+       VOUT was 1.172 V at that rise and then stayed below the window, down
+       to 1.101 V, for 1.09 us with RESET_N high.
+     - high
+     - RTIM is also held at the rail, and its discharge stack opened, while
+       RAILOK or BIASOK is low (four transistors, no quiescent current), so
+       every reset cause restarts the whole release delay. The thresholds
+       and hysteresis of the rail comparator are unchanged.
+     - ldo_sequence (release_after_brownout)
    * - RD-1
      - Drawn divider at 100 uA. The wiring of the taps (15 to 30 fF each to
        quiet nets, about 200 kOhm into the string) delayed FB against VOUT
@@ -270,3 +283,49 @@ rectifier_efficiency at every corner (design failure note on the
 pump-capacitor fault). The stage 2 auxiliary capacitor fault still reads 37.6,
 39.0 and 34.0 percent. Every row that is not met stands in the list of open
 rows with its best figure.
+
+The case of RV-9 was run with `signoff sim signoff/oletagsupply.toml
+ldo_sequence --corner C --at vdd=2.5 --at iload=50u --at tdip=8u --at
+tedge=1u --at vdip=2.05 --at tdipw=0.3u --at vend=4.4 --at tstop=14u` on the
+extracted core. The table below gives the release after the brown-out with
+the fix, timed from the rail's return through 2.30 V at 9.41 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RESET_N falls (us)
+     - RESET_N rises (us)
+     - Delay after the rail (us)
+     - VOUT at the rise (V)
+     - Lowest VOUT in reset (V)
+   * - ff_hot
+     - 9.112
+     - 10.812
+     - 1.41
+     - 1.2025
+     - 1.1014
+   * - tt
+     - 9.170
+     - 11.076
+     - 1.67
+     - 1.2037
+     - 1.0804
+   * - ss_cold
+     - 9.246
+     - 11.346
+     - 1.94
+     - 1.2025
+     - 1.0645
+
+The delay is a little shorter than after power good at start-up (1.47,
+1.74 and 2.04 us in the same runs), because RTIM starts from the rail at
+2.3 V in place of 2.5 V. VOUT stays in the window after every release. At
+tt and ss_cold VOUT rises above 1.218 V (to 1.2201 and 1.2235 V) while the
+rail falls and before the brown-out asserts, for 0.56 and 0.72 us with
+RESET_N still high, which a reset path that follows the rail cannot
+prevent. The bor testbench at tt (`signoff sim signoff/oletagsupply.toml bor
+--corner tt`, 20 samples) gives release at 2.277 to 2.328 V, assertion at
+2.098 to 2.141 V and hysteresis of 179.6 to 187.0 mV. The release now
+comes one delay after the rail comparator, so on that testbench's climb of
+3.3 mV/us it is expected about 6 mV above the comparator's own trip.

@@ -273,7 +273,7 @@ The rail charges as C_store dV/dt = I_rect(V) - I_blocks(t), from 0 V at field-o
 
 t_release = max(t_rail, t_bias + t_reg) + t_delay
 
-where t_rail is the time the rail reaches the release threshold, t_bias the time the bias current reaches 80% of its final value, t_reg the time from there to power good, and t_delay the reset path's delay from power good to RESET_N. The later of rail release and power good decides, as RESET_N waits for both.
+where t_rail is the time the rail reaches the release threshold, t_bias the time the bias current reaches 80% of its final value, t_reg the time from there to power good, and t_delay the reset path's delay from power good to RESET_N. The later of rail release and power good decides, because bor starts its release delay only when both hold.
 
 The output noise is the integral of ngspice's .noise of the regulator from 10 Hz to 100 kHz, summed in power over the devices of the IP. The res_xhigh_po body is a behavioural element that .noise leaves silent, so every poly body of bias, regulator and bor gets a noise copy: a resistor of the body's value, computed with the PDK's sheet resistance and poly bias of the corner, on a node of its own, whose voltage drives a current of the value over R across the body. That adds the 4kT/R current noise of each body and changes nothing else. The PDK gives a fully-on nfet_g5v0d10v5 a negative thermal noise, whose integral ngspice prints as nan, and those devices (the selector and switch transistors) are left out of the sum and counted. The testbench's own resistors (the 10 kOhm of the VREF source among them) are left out too.
 
