@@ -1,6 +1,6 @@
 ldo_sequence: regulator start, EN, rail dip and load step sequences
 * ----------------------------------------------------------------------------
-* ldo_sequence.sp    start-up and reset sequences at light load
+* ldo_sequence.sp    start-up, reset and load sequences of the regulator
 * ----------------------------------------------------------------------------
 
 .include $ROOT/cells/ldo.spice
@@ -24,6 +24,11 @@ ldo_sequence: regulator start, EN, rail dip and load step sequences
 .param vend  = {vdd}
 .param tstop = 8u
 .param tmax  = 2n
+
+* Expected rises and falls of RESET_N. An EN pulse that ends inside the run
+* adds a release, and a case with a brown-out names its own counts.
+.param releases = {1 + (ten + toff < tstop)}
+.param falls    = {releases - 1}
 
 * ----------------------------------------------------------------------------
 * Sources
@@ -69,39 +74,23 @@ CRST   reset_n 0     50f
 + v(xbor.pgd) v(nbias)
 .tran {tmax} {tstop} 0 {tmax} uic
 
+.csparam case_tstop    = {tstop}
+.csparam case_tstep    = {tstep}
+.csparam case_releases = {releases}
+.csparam case_falls    = {falls}
+
 .control
 set wr_singlescale
 set wr_vecnames
+
+* case for sequence_post.py, written first so that a stopped run still has it
+echo "tstop = $&case_tstop" > sequence_case.txt
+echo "tstep = $&case_tstep" >> sequence_case.txt
+echo "releases = $&case_releases" >> sequence_case.txt
+echo "falls = $&case_falls" >> sequence_case.txt
+
 run
 wrdata sequence.txt v(vout) v(vrect) v(en) v(pg) v(reset_n) v(xldo.pgate) v(xldo.xpass.cc) v(xldo.xpass.start) v(xldo.xpass.track) v(xldo.xpass.ready) v(xldo.xpass.low) v(xbor.pgd) v(nbias)
-linearize v(vout) v(reset_n)
-let vout   = v(vout)
-let high   = v(reset_n) gt 0.6
-let npts   = length(vout)
-let step   = time[1] - time[0]
-
-* last rising edge of RESET_N
-let before = high[0,npts-2]
-let after  = high[1,npts-1]
-let index  = vector(npts-1)
-let irise  = vecmax(after*(1-before)*index) + 1
-set irise  = $&irise
-
-* time out of the 1.2 V +- 1.5% window while RESET_N is high
-let outside   = high*((vout lt 1.182) | (vout gt 1.218))
-let window_us = mean(outside)*npts*step*1e6
-let vout_peak_v = vecmax(vout)
-
-echo "vout_peak_v = $&vout_peak_v"
-if $irise gt 1
-  let vout_at_release_v = vout[$irise]
-  let release_us = time[$irise]*1e6
-  echo "vout_at_release_v = $&vout_at_release_v"
-  echo "release_us = $&release_us"
-  echo "window_us = $&window_us"
-else
-  echo "RESET_N never rises, no release figure"
-end
 .endc
 
 .end
