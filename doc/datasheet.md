@@ -99,14 +99,24 @@ The table below gives every row of the specification and the project's own rows.
 | RESET_N held through a 1 us field gap (field_gap_hold, stretch) | 50 uA, from a 2.5 V rail | 1 | 1 | 1 | | 1 | gap, CI | extracted |
 | RESET_N low while VOUT is out of regulation after EN falls (enable_reset, own) | 3.3 V, 100 uA | 1 | 1 | 1 | | 1 | enable, CI | extracted |
 | Recovery after EN rises (enable_recovery, own) | 3.3 V, 100 uA, VOUT within 1.5% | 1.22 | 1.42 | 1.56 | us | at most 20 | enable, CI | extracted |
-| VOUT when RESET_N rises at light load (light_load_release, own, not met) | 1 us ramp to 3.3 and 5.0 V, 1 uA | 1.2505 | 1.2663 to 1.2965 | 1.3158 | V | 1.182 to 1.218 | ldo_sequence, CI | extracted |
-| VOUT when RESET_N rises after EN low for 8 us (enable_light_release, own, not met) | 3.3 V, 1 uA | 1.2541 | 1.2780 | 1.3064 | V | 1.182 to 1.218 | ldo_sequence, CI | extracted |
+| VOUT when RESET_N rises at light load (light_load_release, own, not met) | 1 us ramp to 3.3 and 5.0 V, 1 uA | 1.2505 | 1.2664 to 1.2966 | 1.3160 | V | 1.182 to 1.218 | ldo_sequence, S | extracted |
+| VOUT at every rise of RESET_N with EN low for 8 us (enable_light_release, own, not met) | 3.3 V, 1 uA | 1.2542 | 1.2781 to 1.2966 | 1.3160 | V | 1.182 to 1.218 | ldo_sequence, S | extracted |
+| VOUT when RESET_N rises at power-up (power_up_release, own, not met) | 1 us ramp to 2.5, 3.3 and 5.0 V, 1, 10 and 100 uA | 1.1678 | 1.1678 to 1.2966 | 1.3160 | V | 1.182 to 1.218 | ldo_sequence, S | extracted |
+| VOUT when RESET_N rises on a slow ramp (slow_power_up_release, own) | 1 ms ramp, as above | 1.1996 | 1.1998 to 1.2007 | 1.2013 | V | 1.182 to 1.218 | ldo_sequence, S | extracted |
+| VOUT at every rise of RESET_N with a brown-out (brown_out_release, own, not met) | 2.5 V, dip to 2.05 V for 0.3 us, 1 us rise to 4.4 V, 50 uA | 1.1726 | 1.1736 to 1.1992 | 1.1992 | V | 1.182 to 1.218 | ldo_sequence, S | extracted |
+| VOUT at every rise of RESET_N with a sag (sag_release, own, not met) | 3.3 V, sag to 1.5 V for 1 us with 1 us edges, 1 and 100 uA | 1.0376 | 1.2003 to 1.2966 | 1.3160 | V | 1.182 to 1.218 | ldo_sequence, S | extracted |
+| Falls of RESET_N after a load step up (load_step_up_reset, own, not met) | 1 to 100 uA in 1 us, 2.5 and 5.0 V | 0 | 1 | 1 | | at most 0 | ldo_sequence, S | extracted |
+| Falls of RESET_N after a load step down (load_step_down_reset, own) | 100 to 1 uA in 1 us, 2.5 and 5.0 V | 0 | 0 | 0 | | at most 0 | ldo_sequence, S | extracted |
+| VOUT back in the window after a load step up (load_step_up_recovery, own) | 1 to 100 uA in 1 us, 2.5 and 5.0 V | 1.60 | 1.81 to 1.85 | 6.30 | us | at most 10 | ldo_sequence, S | extracted |
+| VOUT back in the window after a load step down (load_step_down_recovery, own, not met) | 100 to 1 uA in 1 us, 2.5 and 5.0 V | 7.73 | 9.01 to 9.70 | 11.21 | us | at most 10 | ldo_sequence, S | extracted |
+| VOUT outside the window while RESET_N is high (steady_load_window, own, not met) | 3.3 V held for 30 us, 1, 10 and 100 uA | 0 | 0 to 15.83 | 21.41 | us | 0 | ldo_sequence, S | extracted |
+| VOUT outside the window while RESET_N is high (falling_rail_window, own, not met) | 3.3 V falling at 60 mV/us to 1.89 V, 1, 10 and 100 uA | 0 | 0 to 15.93 | 20.59 | us | 0 | ldo_sequence, S | extracted |
 | Field-on to reset release (reset_time) | +7 dBm from empty, 12 kOhm, predicted from block runs | 2.865 | 3.519 | 4.255 | us | at most 5 | model, M | model |
 | Model's release against the chain's at tt (model_release_chain, own) | as above, chain 3.52 us at tt | | 3.519 | | us | 3.0 to 4.0 | model, M | model |
 | Model against transistors on untrimmed VOUT (model_agreement) | code 8, 10 uA, corner's rail and temperature | 0.298 | 0.298 | 1.555 | mV | at most 10 | model, M | model |
 | Output noise, 10 Hz to 100 kHz (output_noise, stretch) | 50 uA, code 8, corner's rail, estimated from .noise | 55.55 | 56.37 | 57.25 | uV rms | at most 150 | model, M | model |
 
-Runs marked M are `signoff sim signoff/oletagsupply.toml model --corner C` at each corner and those marked R are `signoff sim signoff/oletagsupply.toml rect --corner C`, both on the design as it stands. The CI run of commit bbfef2d gave the same figures for both, and for every other row the same figures as the CI run of 8403e71. The rect testbench runs 2.5 us so that its rail has settled, which the CI run's 330 ns did not at ss_cold and ff_hot (39.93% and 35.86% there).
+Runs marked S are `signoff sim signoff/oletagsupply.toml ldo_sequence --corner C -j 2` at each corner on commit 7d0098d, whose post script takes VOUT at every rise of RESET_N. Runs marked M are `signoff sim signoff/oletagsupply.toml model --corner C` at each corner and those marked R are `signoff sim signoff/oletagsupply.toml rect --corner C`, both on the design as it stands. The CI run of commit bbfef2d gave the same figures for both, and for every other row the same figures as the CI run of 8403e71. The rect testbench runs 2.5 us so that its rail has settled, which the CI run's 330 ns did not at ss_cold and ff_hot (39.93% and 35.86% there).
 
 The quiescent current is specified at typical only. At the crossing of ff at 70 C with low passives and a 3.3 V rail it reaches 10.28 uA (Crossings of the specification's ranges, section 2).
 
@@ -251,11 +261,17 @@ The rows and items below are not met. Each stands in the project's list of open 
 
 | Row or item | Status |
 |---|---|
-| light_load_release (own) | Worst 1.3158 V at ff_hot, 3.3 V, 1 uA, best 1.2505 V, against 1.182 to 1.218 V. Power good ends the start-up drive with VOUT rising at 1.6 V/us and the pass transistor still carrying about 0.18 mA, and the overshoot drains only through the load. Five attempts are kept in the design failure note on the light-load release. |
-| enable_light_release (own) | Worst 1.3064 V at ff_hot, 3.3 V, 1 uA after EN is low for 8 us, best 1.2541 V. It is the same overshoot, because every rise of EN runs the start phase. |
+| light_load_release (own) | Worst 1.3160 V at ff_hot, 3.3 V, 1 uA, best 1.2505 V, against 1.182 to 1.218 V. Power good ends the start-up drive with VOUT rising at 1.6 V/us and the pass transistor still carrying about 0.18 mA, and the overshoot drains only through the load. Five attempts are kept in the design failure note on the light-load release. |
+| enable_light_release (own) | Worst 1.3160 V at ff_hot, 3.3 V, 1 uA at the power-up release, 1.3065 V after EN is low for 8 us, best 1.2542 V. It is the same overshoot, because every rise of EN runs the start phase. |
+| power_up_release (own) | 1.1678 V at tt, 5.0 V, 10 uA and 1.3160 V at ff_hot, 3.3 V, 1 uA. At 1 and 10 uA VOUT drifts through the window after the start overshoot while the release delay runs. At 10 uA and 5.0 V PGATE overcorrects, VOUT sags to 1.128 V and RESET_N rises below the window. |
+| brown_out_release (own) | 1.1726 V at ff_hot at the release after the dip. Power good stays high through the 0.3 us dip, so RESET_N rises again 0.4 us after it falls, without the release delay, while VOUT sags to 1.08 V under the rail climbing at 2.35 V/us. |
+| sag_release (own) | 1.0376 V at ff_hot, 100 uA at the release after the sag, 1.3160 V at the power-up release at 1 uA. During the sag PGATE rises to the 1.5 V rail and VOUT falls to 0.95 V, but power good stays high, so RESET_N rises without the release delay with VOUT at 1.04 V. |
+| load_step_up_reset (own) | One fall of RESET_N at every corner at 2.5 V. From a 1 uA start VOUT undershoots to 0.943 V at tt, power good falls and the start phase runs again. |
+| load_step_down_recovery (own) | 11.21 us at ss_cold, 2.5 V. VOUT overshoots to 1.2755 V at tt and drains only through the 1 uA load. |
+| steady_load_window, falling_rail_window (own) | 21.41 and 20.59 us at ss_cold, 1 uA, and up to 8.69 us at 10 uA. VOUT drifts through the window and below it after the start overshoot while RESET_N is high. The falling rail adds no time, and at 100 uA both rows read 0 at every corner. |
 | Planted fault rect_stage2_aux_to_vss | Listed miss. With the auxiliary capacitors of stage 2 on VSS the rect testbench still gives 37.6% at tt, 39.0% at ss_cold and 34.0% at ff_hot, because the limiter clamps the rail. The design is kept as it is. |
 
-Both light-load rows release RESET_N with VOUT above the window only at 1 uA. At 12 kOhm (100 uA) VOUT at release is within 1.1965 to 1.2055 V at every corner (section 6).
+The power-up releases leave the window at 1 and 10 uA only. At 100 uA every release on a 1 us ramp lies within 1.1965 to 1.2018 V, and on a 1 ms ramp every release at every load lies within 1.1996 to 1.2013 V.
 
 ## 9. Model
 
