@@ -29,8 +29,8 @@ RPG    vrect  pg     10k
 * ----------------------------------------------------------------------------
 
 Xbias  vrect nbias 0                                        bias
-Xamp   vrect vref fb pgate nbias 0                          error_amp
-Xpass  vrect pgate vout en pg nbias 0                       pass_device
+Xamp   vrect vref fb pgate nbias dn up 0                    error_amp
+Xpass  vrect pgate vout en pg nbias dn up 0                 pass_device
 Xdiv   vsense fb fb_pg trim3 trim2 trim1 trim0 vrect 0      divider
 Xbor   vrect vout vref fb_pg nbias en pg_bor reset_n 0         bor
 Xout   vout 0                                               mim_200p

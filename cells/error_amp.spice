@@ -2,7 +2,7 @@
 * error_amp.spice    five-transistor native-pair error amplifier
 * ----------------------------------------------------------------------------
 
-.subckt error_amp VRECT VREF FB PGATE NBIAS VSS
+.subckt error_amp VRECT VREF FB PGATE NBIAS DN UP VSS
 
 * ----------------------------------------------------------------------------
 * Core
@@ -35,5 +35,41 @@ XM5J  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.725 as=0
 XM5K  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.725 as=0.846 pd=5.29 ps=6.17
 XM5L  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.725 as=0.846 pd=5.29 ps=6.17
 XM5M  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.725 as=0.846 pd=5.29 ps=6.17
+
+* ----------------------------------------------------------------------------
+* Error comparators
+* ----------------------------------------------------------------------------
+
+* A replica pair on a fixed 50 nA tail senses the error. UP rises while the
+* FB side carries 1.25 times the VREF side, about 6 mV of error at FB, and
+* clamps VOUT in the pass device. DN rises while the VREF side carries 1.7
+* times the FB side, about 20 mV, and slews the Cc node down. Inside that
+* band the main pair alone closes the loop. Both sides are compared through
+* the same pfet copies, so channel-length modulation at a 5 V rail does not
+* move the trip points.
+XMR1  RD1   FB    RTAIL VSS   sky130_fd_pr__nfet_05v0_nvt  w=6    l=4   ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMR2  RD2   VREF  RTAIL VSS   sky130_fd_pr__nfet_05v0_nvt  w=6    l=4   ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMRT  RTAIL NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58     $ a fifth of a bias unit
+XMRP1 RD1   RD1   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=4   ad=0.15 as=0.15 pd=1.58  ps=1.58
+XMRP2 RD2   RD2   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=4   ad=0.15 as=0.15 pd=1.58  ps=1.58
+
+* About 5 nA through each side, so that a side cut off by a large error
+* recovers within tens of ns rather than microseconds.
+XMB1  RD1   NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMB2  RD2   NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
+
+* each side's current in nfet form
+XMC1  RN1   RD1   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=4   ad=0.15 as=0.15 pd=1.58  ps=1.58
+XMC2  RN2   RD2   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=4   ad=0.15 as=0.15 pd=1.58  ps=1.58
+XMN1  RN1   RN1   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=6   ad=0.15 as=0.15 pd=1.58  ps=1.58
+XMN2  RN2   RN2   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=6   ad=0.15 as=0.15 pd=1.58  ps=1.58
+
+* DN, FB low
+XMDC  DN    RD2   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=4   ad=0.15 as=0.15 pd=1.58  ps=1.58
+XMDT  DN    RN1   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=6   ad=0.25 as=0.25 pd=2.28  ps=2.28
+
+* UP, FB high
+XMUC  UP    RD1   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=4   ad=0.15 as=0.15 pd=1.58  ps=1.58
+XMUT  UP    RN2   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.62 l=6   ad=0.18 as=0.18 pd=2.04  ps=2.04
 
 .ends error_amp

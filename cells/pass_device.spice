@@ -2,7 +2,7 @@
 * pass_device.spice    pass transistor, compensation and start-up drive
 * ----------------------------------------------------------------------------
 
-.subckt pass_device VRECT PGATE VOUT EN PG NBIAS VSS
+.subckt pass_device VRECT PGATE VOUT EN PG NBIAS DN UP VSS
 
 * ----------------------------------------------------------------------------
 * Pass transistor
@@ -164,5 +164,49 @@ XMF1  FD    FD    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.
 XMF2  CC    FD    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * mirror off while TRACK is low
 XMFE  FD    TRACK VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Slew drive of the Cc node
+* ----------------------------------------------------------------------------
+
+* While DN is high about 4 uA discharges the Cc node, so a large undershoot
+* moves the compensation at 0.13 V/us on top of the main pair's 0.1 V/us at
+* most. Driving the Cc node and not PGATE keeps each switching step small.
+* The path is off until tracking has ended (ACT low), because power good
+* trips with VOUT still 0.1 V low and rising fast.
+XMVD  CC    DN    DSW   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMVE  DSW   ACT_N DSRC  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMVI  DSRC  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=80   l=2   ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 16 bias units
+
+* DN is held low through start and tracking. FB sits far below VREF until
+* power good, and the comparator's nanoamp nodes would take microseconds to
+* let DN fall again after that.
+XMVH  DN    ACT   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------------
+* Output sink
+* ----------------------------------------------------------------------------
+
+* Pull-down half of the output stage. A 1/20 copy of the pass transistor is
+* held against 50 nA, so the deficit appears only once PGATE has passed the
+* point where the pass transistor carries about 1 uA, below the divider's
+* own draw of 1.3 to 1.7 uA. The deficit is mirrored up by 160 into a sink on VOUT, so
+* an overshoot is pulled back by the loop itself, and PGATE is parked close
+* to the pass transistor's turn-on rather than at the rail. Short mirror
+* gates keep the onset within a few hundred ns at these small currents.
+XMSS  PSNS  PGATE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2.5  l=0.5 ad=0.73 as=0.73 pd=5.58  ps=5.58
+XMSR  PSNS  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58    $ 50 nA, a fifth of a bias unit
+XMSD  PSNS  PSNS  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=2   ad=0.15 as=0.15 pd=1.58  ps=1.58
+XMSM  SNKG  PSNS  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2    l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMSG  SNKG  SNKG  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=0.5 ad=0.15 as=0.15 pd=1.58  ps=1.58
+XMSK  VOUT  SNKG  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=10   l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 20 times SNKG
+
+* Overshoot clamp. While UP is high 1 uA more enters SNKG and the sink
+* takes about 20 uA, so an overshoot at light load returns within about
+* 0.5 us instead of draining through the load.
+XMQS  PCL   UP    CSW   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMQR  CSW   NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=20   l=2   ad=5.8  as=5.8  pd=40.58 ps=40.58    $ 4 bias units
+XMQP  PCL   PCL   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMQM  SNKG  PCL   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 .ends pass_device

@@ -385,9 +385,14 @@ def draw_divider():
 # Error amplifier
 # ----------------------------------------------------------------------------
 
+CORE = {"XM1", "XM2", "XM3", "XM4", "XRF"} | {f"XM5{finger}" for finger in "ABCDEFGHJKLM"}
+
+
 def draw_error_amp():
     devices = dict(npair=mos("nfet_05v0_nvt", 3, 2), pmirror=mos("pfet_g5v0d10v5", 3, 4),
                    ntail=mos("nfet_g5v0d10v5", 5, 2, nf=12), rfilter=res("0p69", 115))
+    comparators, placed, _ = schematic_devices("error_amp", skip=CORE)
+    devices.update(comparators)
     row = Row("error_amp", generate(devices))
 
     # input pair A B B A between dummies
@@ -412,7 +417,10 @@ def draw_error_amp():
     for index in range(3):
         row.place("rfilter", {"top": chain[index], "bottom": chain[index + 1], "b": "VSS"})
 
-    row.finish(["VRECT", "VREF", "FB", "PGATE", "NBIAS", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
+    # error comparators, drawn from the schematic
+    place_sorted(row, placed)
+
+    row.finish(["VRECT", "VREF", "FB", "PGATE", "NBIAS", "DN", "UP", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
 
 
 # ----------------------------------------------------------------------------
@@ -436,9 +444,12 @@ def schematic(cell):
     return instances
 
 
-def draw_pass_device():
+def schematic_devices(cell, skip=()):
+    """Generator calls and placements of a schematic's instances, capacitors apart."""
     devices, placed, capacitors = {}, [], []
-    for _, nets, model, sizes in schematic("pass_device"):
+    for name, nets, model, sizes in schematic(cell):
+        if name in skip:
+            continue
         width, length = float(sizes["w"]), float(sizes["l"])
         if model.startswith("cap_mim"):
             capacitors.append((model, nets, width))
@@ -452,6 +463,18 @@ def draw_pass_device():
         device = f"{model[0]}{model.split('_')[1]}_{width:g}_{length:g}".replace(".", "p")
         devices[device] = mos(model, round(width / fingers, 3), length, nf=fingers)
         placed.append((device, dict(zip(("d", "g", "s", "b"), nets))))
+    return devices, placed, capacitors
+
+
+def place_sorted(row, placed):
+    """nfets, then pfets, then resistors and single capacitors"""
+    order = {"n": 0, "p": 1, "r": 2, "c": 3}
+    for device, nets in sorted(placed, key=lambda item: order[item[0][0]]):
+        row.place(device, nets)
+
+
+def draw_pass_device():
+    devices, placed, capacitors = schematic_devices("pass_device")
 
     # Cc is the cap_mim_m3_2 and the cap_mim_m3_1 of its size, the others single
     upper = next(cap for cap in capacitors if cap[0] == "cap_mim_m3_2")
@@ -469,13 +492,11 @@ def draw_pass_device():
         placed.append((device, dict(zip(("top", "bottom"), nets))))
     row = Row("pass_device", generate(devices))
 
-    # nfets, then pfets, resistors, single capacitors and Cc
-    order = {"n": 0, "p": 1, "r": 2, "c": 3}
-    for device, nets in sorted(placed, key=lambda item: order[item[0][0]]):
-        row.place(device, nets)
+    # every device, then Cc
+    place_sorted(row, placed)
     row.place_stacked("cclow", "cchigh", units, top, bottom)
 
-    row.finish(["VRECT", "PGATE", "VOUT", "EN", "PG", "NBIAS", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
+    row.finish(["VRECT", "PGATE", "VOUT", "EN", "PG", "NBIAS", "DN", "UP", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
 
 
 CELLS = {"divider": draw_divider, "error_amp": draw_error_amp, "pass_device": draw_pass_device}
