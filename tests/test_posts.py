@@ -2,21 +2,12 @@
 # test_posts.py    enable, chain and gap figures on synthetic runs
 # ----------------------------------------------------------------------------
 
-import importlib.util
-import pathlib
 
 import pytest
 
+from conftest import post
 from oletagsupply import waveform
 
-BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
-
-
-def post(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 enable_post = post("enable_post")

@@ -2,18 +2,13 @@
 # test_sequence.py    reset supervision figures of the regulator sequences
 # ----------------------------------------------------------------------------
 
-import importlib.util
-import pathlib
 
 import pytest
 
+from conftest import post
 from oletagsupply import waveform
 
-BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
-
-spec = importlib.util.spec_from_file_location("sequence_post", BENCHES / "sequence_post.py")
-sequence = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(sequence)
+sequence = post("sequence_post")
 
 US = 1e-6
 

@@ -2,22 +2,13 @@
 # test_waveform.py    transient measurements and chain figures
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import math
-import pathlib
 
 import pytest
 
+from conftest import post
 from oletagsupply import waveform
 
-BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
-
-
-def post(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def ramp():
