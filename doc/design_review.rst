@@ -190,7 +190,46 @@ testbench that covers it.
        RAILOK or BIASOK is low (four transistors, no quiescent current), so
        every reset cause restarts the whole release delay. The thresholds
        and hysteresis of the rail comparator are unchanged.
-     - ldo_sequence (release_after_brownout)
+     - ldo_sequence (brown_out_release)
+   * - RV-10
+     - Drift through the window after a light-load start. At 1 uA the
+       overshoot left VOUT at 1.295 V (ss_cold) and 1.316 V (ff_hot) at the
+       release. The amplifier then slewed PGATE down relative to the rail at
+       about 36 mV/us while VOUT drained at 10 mV/us, and VOUT passed on
+       through the window to 1.121 V and 1.144 V, outside the window for
+       21.4 and 13.7 us of the first 30 us with RESET_N high.
+     - high
+     - A large-signal path. An output sink in the pass device, driven by a
+       1/20 copy of the pass transistor held against 50 nA, parks PGATE near
+       the pass transistor's turn-on (about 1 uA) instead of at the rail, and
+       pulls an overshoot back through the loop. Error comparators on a
+       replica pair clamp VOUT with about 20 uA while FB is about 6 mV high
+       (UP) and slew the Cc node down with 4 uA while FB is about 15 mV low
+       (DN).
+     - ldo_sequence (steady_load_window, falling_rail_window,
+       light_load_release, power_up_release), not met at 1 uA
+   * - RV-11
+     - Wake-up load step from 1 to 100 uA in 1 us at 2.3 V. VOUT fell to
+       0.957 V (ss_cold) and 0.976 V (ff_hot), power good fell, RESET_N
+       dropped for 2.7 and 1.9 us and the open-loop start ran again.
+     - high
+     - The DN comparator switches 4 uA onto the Cc node after tracking has
+       ended, so the compensation follows a large undershoot at 0.13 V/us
+       more than the main pair gives. The output sink takes up a load
+       release from 100 to 1 uA.
+     - ldo_sequence (load_step_up_reset, load_step_up_recovery,
+       load_step_down_reset, load_step_down_recovery)
+   * - RV-12
+     - Figures that could not fail. enable.recover_us saturated at its 20 us
+       limit, enable.reset_low_ok was 1 with RESET_N stuck low,
+       ldo_sequence judged only the last rise of RESET_N, and chain_post.py
+       and gap_post.py judged a transient that stopped early.
+     - medium
+     - enable is judged by a post script that needs a release with VOUT in
+       the window and a recovery that holds before the end. ldo_sequence
+       judges every rise and counts the expected releases and falls. Every
+       post script refuses a run that ends before its stop time.
+     - tests/test_posts.py, tests/test_sequence.py
    * - RD-1
      - Drawn divider at 100 uA. The wiring of the taps (15 to 30 fF each to
        quiet nets, about 200 kOhm into the string) delayed FB against VOUT

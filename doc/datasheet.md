@@ -217,13 +217,23 @@ Figure 5. Untrimmed VOUT against trim code at 3.3 V and 10 uA, `make sweeps CORN
 
 RESET_N rises one release delay after four conditions hold together: VRECT is above the release threshold of the brown-out comparator, power good is high, the bias is present and EN is high. It falls at once when any of them is lost, and the loss of any of them restarts the whole delay. The bor schematic sets power good to rise near VOUT = 1.10 V and to fall near 1.03 V. The release delay is an RC discharge to an nfet threshold, started when the last condition is met, and its design value is about 1.6 us at ff_hot and 2.3 us at ss_cold. It lets the rail stop climbing before reset is released, because a climbing rail pulls FB through the drawn divider and VOUT sags. The same delay follows a brown-out that power good rides through, because VOUT is pulled down while the rail climbs back.
 
-The table below gives the field-on from empty capacitors at +7 dBm with 12 kOhm on VOUT at each corner, from the chain testbench in the CI run (extracted core).
+The regulator passes through the states below on every start, whether it follows a rising rail, the return of EN or a rail that has fallen below the hold-off. Signal names are those of the pass device and bor schematics.
+
+| State | Entered when | PGATE and the Cc node | Large-signal path | RESET_N |
+|---|---|---|---|---|
+| Off | EN low, or no bias | PGATE at the rail, VOUT discharged while EN is low | output sink on, comparators unbiased or held | low |
+| Hold-off (LOW) | rail below the amplifier's need | PGATE held at the rail | output sink on | low |
+| Start (START) | EN high, rail above the hold-off, power good low | PGATE and the Cc node held at the replica levels, about 0.18 mA in the pass transistor | DN held low, and the UP clamp can draw up to about 20 uA while the comparator settles from power-up | low |
+| Track (TRACK) | power good rises | amplifier drives PGATE, the follower drives the Cc node towards it | UP clamp of about 20 uA active, DN held low | low, release delay running |
+| Regulate (READY) | tracking timer ends, about 0.8 us after power good | amplifier alone | UP clamp, DN slew of 4 uA on the Cc node, output sink parks PGATE near turn-on | high once the release delay has ended |
+
+The table below gives the field-on from empty capacitors at +7 dBm with 12 kOhm on VOUT at each corner, from the chain testbench (`signoff sim signoff/oletagsupply.toml chain --corner tt,ss_cold,ff_hot` on commit dc3f07d, extracted core).
 
 | Corner | Release (us) | VOUT at release (V) | Highest VRECT (V) | VOUT in the last 0.5 us (V) |
 |---|---:|---:|---:|---:|
-| tt | 3.52 | 1.2055 | 4.543 | 1.2031 |
-| ss_cold | 4.24 | 1.1975 | 4.687 | 1.2016 |
-| ff_hot | 2.84 | 1.1965 | 4.367 | 1.2005 |
+| tt | 3.71 | 1.2068 | 4.541 | 1.2081 |
+| ss_cold | 4.44 | 1.1984 | 4.687 | 1.2064 |
+| ff_hot | 2.99 | 1.2097 | 4.359 | 1.2069 |
 
 The thresholds that act during the start are the reset release at 2.27 to 2.33 V of VRECT and the reset assert at 2.10 to 2.15 V (section 4). The model's prediction of the release time, the row reset_time, is 3.52 us at tt, 4.26 us at ss_cold and 2.86 us at ff_hot (section 9).
 
@@ -233,13 +243,13 @@ Figure 6. VRECT, VOUT and RESET_N after field-on at tt, +7 dBm, 12 kOhm, chain t
 
 ## 7. Layout
 
-The divider, the error amplifier and the pass device are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench except rect and field_on simulates their capacitance-only extraction. The table below gives the drawn cells as extracted (Layout of the regulator core, section 1). The drawn core covers 136,828 um2. The rectifier, limiter, bias, bor and the 200 pF capacitors are not drawn.
+The divider, the error amplifier and the pass device are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench except rect and field_on simulates their capacitance-only extraction. The table below gives the drawn cells as extracted (Layout of the regulator core, section 1). The drawn core covers 167,892 um2. The rectifier, limiter, bias, bor and the 200 pF capacitors are not drawn.
 
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---:|---:|---:|
 | divider | 367.8 x 173.0 | 63,651 | 91 | 1,358 |
-| error_amp | 111.5 x 131.6 | 14,680 | 17 | 166 |
-| pass_device | 438.7 x 133.3 | 58,497 | 74 | 2,805 |
+| error_amp | 254.6 x 137.2 | 34,936 | 29 | 350 |
+| pass_device | 496.0 x 139.7 | 69,305 | 91 | 3,139 |
 
 The divider is common-centroid about its tap units, and the input pair and the mirror of the error amplifier are interdigitated A B B A with dummies at both ends.
 
@@ -249,7 +259,7 @@ Figure 7. divider. The tap units are in the middle of the row, the long string p
 
 ![error_amp](img/error_amp.png)
 
-Figure 8. error_amp. Input pair, tail, mirror and tail filter from left to right.
+Figure 8. error_amp. Input pair, tail, mirror and tail filter from left to right, then the error comparators.
 
 ![pass_device](img/pass_device.png)
 
@@ -257,21 +267,19 @@ Figure 9. pass_device. Transistors and resistors on the left, the timer capacito
 
 ## 8. Rows not met
 
-The rows and items below are not met. Each stands in the project's list of open items with its best figure.
+The rows and items below are not met. Each stands in the project's list of open items with its best figure. The ldo_sequence figures come from `signoff sim signoff/oletagsupply.toml ldo_sequence` at tt, ss_cold and ff_hot on commit dc3f07d, extracted core.
 
 | Row or item | Status |
 |---|---|
-| light_load_release (own) | Worst 1.3160 V at ff_hot, 3.3 V, 1 uA, best 1.2505 V, against 1.182 to 1.218 V. Power good ends the start-up drive with VOUT rising at 1.6 V/us and the pass transistor still carrying about 0.18 mA, and the overshoot drains only through the load. Five attempts are kept in the design failure note on the light-load release. |
-| enable_light_release (own) | Worst 1.3160 V at ff_hot, 3.3 V, 1 uA at the power-up release, 1.3065 V after EN is low for 8 us, best 1.2542 V. It is the same overshoot, because every rise of EN runs the start phase. |
-| power_up_release (own) | 1.1678 V at tt, 5.0 V, 10 uA and 1.3160 V at ff_hot, 3.3 V, 1 uA. At 1 and 10 uA VOUT drifts through the window after the start overshoot while the release delay runs. At 10 uA and 5.0 V PGATE overcorrects, VOUT sags to 1.128 V and RESET_N rises below the window. |
-| brown_out_release (own) | 1.1726 V at ff_hot at the release after the dip. Power good stays high through the 0.3 us dip, so RESET_N rises again 0.4 us after it falls, without the release delay, while VOUT sags to 1.08 V under the rail climbing at 2.35 V/us. |
-| sag_release (own) | 1.0376 V at ff_hot, 100 uA at the release after the sag, 1.3160 V at the power-up release at 1 uA. During the sag PGATE rises to the 1.5 V rail and VOUT falls to 0.95 V, but power good stays high, so RESET_N rises without the release delay with VOUT at 1.04 V. |
-| load_step_up_reset (own) | One fall of RESET_N at every corner at 2.5 V. From a 1 uA start VOUT undershoots to 0.943 V at tt, power good falls and the start phase runs again. |
-| load_step_down_recovery (own) | 11.21 us at ss_cold, 2.5 V. VOUT overshoots to 1.2755 V at tt and drains only through the 1 uA load. |
-| steady_load_window, falling_rail_window (own) | 21.41 and 20.59 us at ss_cold, 1 uA, and up to 8.69 us at 10 uA. VOUT drifts through the window and below it after the start overshoot while RESET_N is high. The falling rail adds no time, and at 100 uA both rows read 0 at every corner. |
+| light_load_release (own) | 1.1743 V at ff_hot, 3.3 V, 1 uA and 1.2187 V at ss_cold, 5.0 V, against 1.182 to 1.218 V. Power good trips late on the fast start of the drawn divider, VOUT peaks at 1.27 to 1.36 V, and the overshoot clamp pulls it back but not exactly into the window by the end of the release delay. Nine attempts are kept in the design failure note on the light-load release. |
+| enable_light_release (own) | 1.1499 V at ff_hot and 1.1529 V at tt after EN is low for 8 us. It is the same overshoot, because every rise of EN runs the start phase. |
+| power_up_release (own) | 27 releases from 1.1743 to 1.2187 V, the three outside at 1 uA. Every release at 10 and 100 uA lies within 1.1822 to 1.2163 V. |
+| slow_power_up_release (own) | Testbench. At ff_hot, 1 uA and 5.0 V the 50 ns step of the row throws the bias into a false state at 345 us and no release follows. With a 10 ns step the same point releases at 1.2013 V. The other 26 releases lie within 1.1996 to 1.2013 V. |
+| sag_release (own) | 1.0984 V at tt, 1 uA after the rail sinks to 1.5 V. VOUT is first charged to 1.38 V while PGATE follows the falling rail, and the overshoot clamp stays on about 0.5 us too long on the way back. |
+| steady_load_window, falling_rail_window (own) | 1.264 us at ff_hot and 0.509 us at tt, both at 1 uA, and 0 at every other point. The time follows the release after the light-load start overshoot. VOUT no longer drifts through the window afterwards. |
 | Planted fault rect_stage2_aux_to_vss | Listed miss. With the auxiliary capacitors of stage 2 on VSS the rect testbench still gives 37.6% at tt, 39.0% at ss_cold and 34.0% at ff_hot, because the limiter clamps the rail. The design is kept as it is. |
 
-The power-up releases leave the window at 1 and 10 uA only. At 100 uA every release on a 1 us ramp lies within 1.1965 to 1.2018 V, and on a 1 ms ramp every release at every load lies within 1.1996 to 1.2013 V.
+The rows brown_out_release, load_step_up_reset, load_step_up_recovery, load_step_down_reset and load_step_down_recovery are met at every corner in the same run. After the brown-out RESET_N rises with VOUT at 1.196 to 1.2064 V. No load step between 1 and 100 uA makes RESET_N fall at 2.5 or 5.0 V, and VOUT is back in the window within 6.20 us of a step up and 5.81 us of a step down.
 
 ## 9. Model
 

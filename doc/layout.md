@@ -9,8 +9,8 @@ The cells are written to `build/layout/CELL.gds`, which is never committed. Port
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---|---|---|
 | divider | 367.8 x 173.0 | 63,651 | 91 | 1,358 |
-| error_amp | 111.5 x 131.6 | 14,680 | 17 | 166 |
-| pass_device | 438.7 x 133.3 | 58,497 | 74 | 2,805 |
+| error_amp | 254.6 x 137.2 | 34,936 | 29 | 350 |
+| pass_device | 496.0 x 139.7 | 69,305 | 91 | 3,139 |
 
 Figures 1 to 3 show the cells. They are drawn by `tools/draw_cells.py` (`make pictures`) from the built GDS with the PDK's KLayout layer colours, and the PNG files are committed with that script.
 
@@ -20,7 +20,7 @@ Figure 1. divider. The tap units are in the middle of the row, the long string p
 
 ![error_amp](img/error_amp.png)
 
-Figure 2. error_amp. Input pair, tail, mirror and tail filter from left to right.
+Figure 2. error_amp. Input pair, tail, mirror and tail filter from left to right, then the error comparators.
 
 ## 2. Matching
 
@@ -32,7 +32,7 @@ The leaves and the first two levels of the selector tree are placed in two mirro
 
 ### 2.2 Error amplifier
 
-Each device of the input pair (XM1 on FB, XM2 on VREF, W/L 6/2 um) is drawn as two native units of 3/2 um, placed A B B A with a shorted native dummy at each end. The mirror (XM3, XM4, 6/4 um) is drawn the same way with pfet units of 3/4 um and dummies tied to VRECT. Both pairs are therefore interdigitated and common-centroid. The twelve tail nfets are one device of twelve fingers of 5/2 um. The 1 MOhm tail filter is drawn as three straight 0.69 x 115 um pieces in series, which LVS merges into the 345 um of the schematic. Three pieces keep the cell near the height of the divider's long pieces while adding only two behavioural bodies to every simulation.
+Each device of the input pair (XM1 on FB, XM2 on VREF, W/L 6/2 um) is drawn as two native units of 3/2 um, placed A B B A with a shorted native dummy at each end. The mirror (XM3, XM4, 6/4 um) is drawn the same way with pfet units of 3/4 um and dummies tied to VRECT. Both pairs are therefore interdigitated and common-centroid. The twelve tail nfets are one device of twelve fingers of 5/2 um. The error comparators follow the core in the schematic's order, placed by the same code that draws the pass device, without dummies or common centroid. Their replica pair needs no precision, because its trip points sit 5 to 17 mV from balance and only decide when the large-signal path acts. The 1 MOhm tail filter is drawn as three straight 0.69 x 115 um pieces in series, which LVS merges into the 345 um of the schematic. Three pieces keep the cell near the height of the divider's long pieces while adding only two behavioural bodies to every simulation.
 
 ## 3. Feed-forward capacitor
 
@@ -70,7 +70,7 @@ The extraction lowers the phase margin at 100 uA most, through the tap wiring of
 
 ## 6. Pass device
 
-The same script draws the pass device from its schematic, so that a change of that netlist needs no edit of the script unless it brings a new kind of device. Every transistor and resistor of the schematic is placed in one row, nfets first, then pfets and resistors, and transistors wider than 10 um are split into equal fingers. A single MIM capacitor (the 8.7 um cap_mim_m3_1 XCT of the tracking timer) follows the resistors and is taken up to the channel as the divider's feed-forward capacitor is. The 30 pF Cc is the cap_mim_m3_2 of the schematic and the cap_mim_m3_1 of the same size, drawn as a 3 x 3 array of stacked pairs of 28.83 um squares: a cap_mim_m3_1 with VRECT on its met3 plate and CC on its top plate, and above it a mirrored cap_mim_m3_2 with CC on its met4 plate and VRECT on its met5 plate. The met3 plates are joined across the array, the met4 and met5 plates within each column, and each column has one strap of either net to the channel. The cell is 438.7 x 133.3 um (58,497 um2), and Figure 3 shows it.
+The same script draws the pass device from its schematic, so that a change of that netlist needs no edit of the script unless it brings a new kind of device. Every transistor and resistor of the schematic is placed in one row, nfets first, then pfets and resistors, and transistors wider than 10 um are split into equal fingers. A single MIM capacitor (the 8.7 um cap_mim_m3_1 XCT of the tracking timer) follows the resistors and is taken up to the channel as the divider's feed-forward capacitor is. The 30 pF Cc is the cap_mim_m3_2 of the schematic and the cap_mim_m3_1 of the same size, drawn as a 3 x 3 array of stacked pairs of 28.83 um squares: a cap_mim_m3_1 with VRECT on its met3 plate and CC on its top plate, and above it a mirrored cap_mim_m3_2 with CC on its met4 plate and VRECT on its met5 plate. The met3 plates are joined across the array, the met4 and met5 plates within each column, and each column has one strap of either net to the channel. The cell is 496.0 x 139.7 um (69,305 um2), and Figure 3 shows it. The output sink, the overshoot clamp and the Cc slew drive are drawn the same way from the schematic.
 
 ![pass_device](img/pass_device.png)
 

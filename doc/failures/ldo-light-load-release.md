@@ -18,3 +18,18 @@ Five changes were tried. Figures are VOUT at release from ldo_sequence at 1 uA o
 Attempts 1 and 2 met the window on the schematic, but the drawn core lost the early power-good trip that the schematic's lightly loaded string gave (FB_PG at 0.57 of VOUT on a fast ramp, against 0.545 extracted). Attempt 3 met the window at every point but made FB lead too, so the amplifier turned the pass transistor off for 0.4 us after power good, VOUT rose to 1.2707 V after release at ff_hot and 5.0 V, and the locked ldo_startup row failed at ss_cold and 2.0 V (3.83 us against 3 us). Attempt 4 gained nothing at tt, and its run at tt and 5.0 V with the default 10 ns step entered a false state with PGATE at -1 V and VOUT at the rail, which a 1 ns step does not enter (1.2105 V). The clamp of attempt 5 answered too late for the peak (1.3182 V) and then pulled VOUT below the window. Attempt 2 was kept until the whole sign-off run showed that the stronger follower let the chain at ff_hot release RESET_N in a dip at 1.086 V (design failure note on the fast follower), and the follower is back at its first size. The case stays an own row that is not met (light_load_release, and enable_light_release for the same overshoot after EN), and the ldo_sequence testbench now runs with a 2 ns maximum step.
 
 With the release delay timed by an RC discharge (design failure note on the fast follower) the release comes later, and `signoff sim signoff/oletagsupply.toml ldo_sequence` at the three corners on the extracted core gives 1.2505 to 1.3158 V on the 1 us ramp and 1.2541 to 1.3064 V after EN is low for 8 us, still above the window.
+
+## Large-signal path
+
+The regulator now has an output sink that parks PGATE near the pass transistor's turn-on, an overshoot clamp of about 20 uA driven by the UP comparator (FB about 6 mV high) and a Cc slew drive driven by DN (design failure note on the chattering slew paths). On the schematic this met the window at 1 uA on the 1 us ramp to 3.3 and 5.0 V and after EN, with VOUT at release from 1.2069 to 1.2103 V at tt and ff_hot and no time outside the window with RESET_N high over 30 us (`signoff sim signoff/oletagsupply.toml ldo_sequence --schematic --at iload=1u --at tstop=30u --at tmax=2n` at each corner, with the earlier testbench that judged the last release, before DN was held low through the start and the sink's reference was halved). On the extracted core power good trips late on the fast start, as in attempt 2, with VOUT already near 1.2 V while the replicas still drive about 0.18 mA, so VOUT peaks at 1.31 to 1.36 V. The clamp then pulls it back before the release, but it undershoots to 1.17 to 1.19 V while the main pair moves the Cc node, and the worst VOUT at release is 1.1743 V (ff_hot, 3.3 V).
+
+Four further changes were tried on the extracted core against that design, each with `signoff sim signoff/oletagsupply.toml ldo_sequence --corner tt,ff_hot,ss_cold --at iload=1u --at tstop=30u`. The table below lists the worst VOUT at release and the longest time outside the window with RESET_N high over the 1 uA points at 2.5, 3.3 and 5.0 V.
+
+| Attempt | Change | VOUT at release (V) | Outside the window (us) |
+|---|---|---|---|
+| 6 | Clamp off during the start phase, replica tail 0.1 uA, amplifier tail 2.75 uA | 1.1746 to 1.2052 | 5.66 |
+| 7 | As 6 with a clamp of 5 uA | 1.1451 to 1.2886 | 8.16 |
+| 8 | As 6 without the clamp, output sink up to 20 uA | 1.1702 to 1.3211 | 16.70 |
+| 9 | As 8 with the 20 uA clamp only while tracking | 1.2011 to 1.3081 | 10.36 |
+
+In attempt 6 VOUT settled into an oscillation of 1.195 to 1.23 V with a period of 1.8 us, because UP sat in its linear range at the regulation point and the clamp closed a second loop of high gain through the nanoamp comparator. Attempts 7 to 9 left the overshoot to the slower sink and released high. A UP trip moved out to 1.4 and 1.5 times gave 1.1663 to 1.2272 V and up to 9.77 us outside. The design stands with the first form, which keeps the light-load rows open with the figures of `signoff/pending`. What remains is the late power good of the drawn divider on a fast start, which the redrawn divider is to remove.
