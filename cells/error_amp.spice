@@ -43,7 +43,7 @@ XM5M  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.725 as=0
 * A replica pair on a fixed 50 nA tail senses the error. UP rises while the
 * FB side carries 1.25 times the VREF side, about 6 mV of error at FB, and
 * clamps VOUT in the pass device. DN rises while the VREF side carries 1.7
-* times the FB side, about 20 mV, and slews the Cc node down. Inside that
+* times the FB side, about 15 mV, and slews the Cc node down. Inside that
 * band the main pair alone closes the loop. Both sides are compared through
 * the same pfet copies, so channel-length modulation at a 5 V rail does not
 * move the trip points.
@@ -53,7 +53,7 @@ XMRT  RTAIL NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   ad=0.29 
 XMRP1 RD1   RD1   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=4   ad=0.15 as=0.15 pd=1.58  ps=1.58
 XMRP2 RD2   RD2   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=4   ad=0.15 as=0.15 pd=1.58  ps=1.58
 
-* About 5 nA through each side, so that a side cut off by a large error
+* About 2 nA through each side, so that a side cut off by a large error
 * recovers within tens of ns rather than microseconds.
 XMB1  RD1   NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMB2  RD2   NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20  ad=0.12 as=0.12 pd=1.42  ps=1.42
