@@ -41,8 +41,9 @@ XM5M  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.725 as=0
 * ----------------------------------------------------------------------------
 
 * A replica pair on a fixed 50 nA tail senses the error. UP rises while the
-* FB side carries 1.25 times the VREF side, about 6 mV of error at FB, and
-* clamps VOUT in the pass device. DN rises while the VREF side carries 1.7
+* FB side carries 1.5 times the VREF side, about 11 mV of error at FB, and
+* clamps VOUT in the pass device. A trip closer to balance left UP partly
+* on in regulation at ff_hot, and the clamp then closed a second loop. DN rises while the VREF side carries 1.7
 * times the FB side, about 15 mV, and slews the Cc node down. Inside that
 * band the main pair alone closes the loop. Both sides are compared through
 * the same pfet copies, so channel-length modulation at a 5 V rail does not
@@ -70,6 +71,6 @@ XMDT  DN    RN1   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=6   ad=0.25 
 
 * UP, FB high
 XMUC  UP    RD1   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=4   ad=0.15 as=0.15 pd=1.58  ps=1.58
-XMUT  UP    RN2   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.62 l=6   ad=0.18 as=0.18 pd=2.04  ps=2.04
+XMUT  UP    RN2   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=6   ad=0.22 as=0.22 pd=2.34  ps=2.34
 
 .ends error_amp

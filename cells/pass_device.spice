@@ -187,15 +187,17 @@ XMVH  DN    ACT   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 
 * Output sink
 * ----------------------------------------------------------------------------
 
-* Pull-down half of the output stage. A 1/20 copy of the pass transistor is
+* Pull-down half of the output stage. A 1/5 copy of the pass transistor is
 * held against 50 nA, so the deficit appears only once PGATE has passed the
-* point where the pass transistor carries about 1 uA, below the divider's
-* own draw of 1.3 to 1.7 uA. The deficit is mirrored up by 160 into a sink
+* point where the pass transistor carries about 0.25 uA, well below the
+* divider's own draw of 1.3 to 1.7 uA. The margin covers the pass
+* transistor's higher current at 5.0 V, where its drain sits far from the
+* copy's. The deficit is mirrored up by 160 into a sink
 * on VOUT of up to 8 uA, so an overshoot is pulled back by the loop itself,
 * and PGATE is parked close to the pass transistor's turn-on rather than at
 * the rail. Short mirror gates keep the onset within a few hundred ns at
 * these small currents.
-XMSS  PSNS  PGATE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2.5  l=0.5 ad=0.73 as=0.73 pd=5.58  ps=5.58
+XMSS  PSNS  PGATE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10   l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 XMSR  PSNS  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58    $ 50 nA, a fifth of a bias unit
 XMSD  PSNS  PSNS  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=2   ad=0.15 as=0.15 pd=1.58  ps=1.58
 XMSM  SNKG  PSNS  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2    l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58

@@ -200,11 +200,10 @@ testbench that covers it.
        21.4 and 13.7 us of the first 30 us with RESET_N high.
      - high
      - A large-signal path. An output sink in the pass device, driven by a
-       1/20 copy of the pass transistor held against 50 nA, parks PGATE near
-       the pass transistor's turn-on (about 1 uA) instead of at the rail, and
-       pulls an overshoot back through the loop. Error comparators on a
-       replica pair clamp VOUT with about 20 uA while FB is about 6 mV high
-       (UP) and slew the Cc node down with 4 uA while FB is about 15 mV low
+       1/5 copy of the pass transistor held against 50 nA, parks PGATE near
+       the pass transistor's turn-on instead of at the rail, and pulls an
+       overshoot back through the loop. Error comparators on a replica pair
+       clamp VOUT with about 20 uA while FB is about 11 mV high (UP) and slew the Cc node down with 4 uA while FB is about 15 mV low
        (DN).
      - ldo_sequence (steady_load_window, falling_rail_window,
        light_load_release, power_up_release), not met at 1 uA
