@@ -214,10 +214,11 @@ testbench that covers it.
      - high
      - The DN comparator switches 4 uA onto the Cc node after tracking has
        ended, so the compensation follows a large undershoot at 0.13 V/us
-       more than the main pair gives. The output sink takes up a load
-       release from 100 to 1 uA.
+       more than the main pair gives. After a load release from 100 to
+       1 uA the clamp and the output sink hold VOUT 20 to 26 mV high, and it
+       returns to the window only after 12 to 14 us, or later at 2.5 V.
      - ldo_sequence (load_step_up_reset, load_step_up_recovery,
-       load_step_down_reset, load_step_down_recovery)
+       load_step_down_reset; load_step_down_recovery not met)
    * - RV-12
      - Figures that could not fail. enable.recover_us saturated at its 20 us
        limit, enable.reset_low_ok was 1 with RESET_N stuck low,

@@ -227,7 +227,7 @@ The regulator passes through the states below on every start, whether it follows
 | Track (TRACK) | power good rises | amplifier drives PGATE, the follower drives the Cc node towards it | UP clamp of about 20 uA active, DN held low | low, release delay running |
 | Regulate (READY) | tracking timer ends, about 0.8 us after power good | amplifier alone | UP clamp, DN slew of 4 uA on the Cc node, output sink parks PGATE near turn-on | high once the release delay has ended |
 
-The table below gives the field-on from empty capacitors at +7 dBm with 12 kOhm on VOUT at each corner, from the chain testbench (`signoff sim signoff/oletagsupply.toml chain --corner tt,ss_cold,ff_hot` on commit dc3f07d, extracted core).
+The table below gives the field-on from empty capacitors at +7 dBm with 12 kOhm on VOUT at each corner, from the chain testbench (`signoff sim signoff/oletagsupply.toml chain --corner tt,ss_cold,ff_hot` on commit dc3f07d, extracted core, before the clamp's trip and the sink's copy were moved; the CI run of the final design is in the README).
 
 | Corner | Release (us) | VOUT at release (V) | Highest VRECT (V) | VOUT in the last 0.5 us (V) |
 |---|---:|---:|---:|---:|
@@ -267,19 +267,19 @@ Figure 9. pass_device. Transistors and resistors on the left, the timer capacito
 
 ## 8. Rows not met
 
-The rows and items below are not met. Each stands in the project's list of open items with its best figure. The ldo_sequence figures come from `signoff sim signoff/oletagsupply.toml ldo_sequence` at tt, ss_cold and ff_hot on commit dc3f07d, extracted core.
+The rows and items below are not met. Each stands in the project's list of open items with its best figure. The ldo_sequence figures come from `signoff sim signoff/oletagsupply.toml ldo_sequence` at tt, ss_cold and ff_hot on commit 6ad7d6c, extracted core.
 
 | Row or item | Status |
 |---|---|
-| light_load_release (own) | 1.1743 V at ff_hot, 3.3 V, 1 uA and 1.2187 V at ss_cold, 5.0 V, against 1.182 to 1.218 V. Power good trips late on the fast start of the drawn divider, VOUT peaks at 1.27 to 1.36 V, and the overshoot clamp pulls it back but not exactly into the window by the end of the release delay. Nine attempts are kept in the design failure note on the light-load release. |
-| enable_light_release (own) | 1.1499 V at ff_hot and 1.1529 V at tt after EN is low for 8 us. It is the same overshoot, because every rise of EN runs the start phase. |
-| power_up_release (own) | 27 releases from 1.1743 to 1.2187 V, the three outside at 1 uA. Every release at 10 and 100 uA lies within 1.1822 to 1.2163 V. |
-| slow_power_up_release (own) | Testbench. At ff_hot, 1 uA and 5.0 V the 50 ns step of the row throws the bias into a false state at 345 us and no release follows. With a 10 ns step the same point releases at 1.2013 V. The other 26 releases lie within 1.1996 to 1.2013 V. |
-| sag_release (own) | 1.0984 V at tt, 1 uA after the rail sinks to 1.5 V. VOUT is first charged to 1.38 V while PGATE follows the falling rail, and the overshoot clamp stays on about 0.5 us too long on the way back. |
-| steady_load_window, falling_rail_window (own) | 1.264 us at ff_hot and 0.509 us at tt, both at 1 uA, and 0 at every other point. The time follows the release after the light-load start overshoot. VOUT no longer drifts through the window afterwards. |
+| light_load_release (own) | 1.0904 V at ss_cold, 5.0 V, 1 uA and 1.2360 V at ff_hot, 5.0 V, against 1.182 to 1.218 V. Power good trips late on the fast start of the drawn divider, VOUT peaks at 1.32 to 1.39 V, and the overshoot clamp and output sink pull it back, but not into the window by the end of the release delay. The attempts are kept in the design failure note on the light-load release. |
+| enable_light_release (own) | 1.1473 V at ss_cold after EN is low for 8 us. It is the same overshoot, because every rise of EN runs the start phase. |
+| power_up_release (own) | 27 releases from 1.0904 to 1.2360 V, the ten outside at 1 uA and one at 10 uA. Every release at 100 uA lies within 1.1996 to 1.2064 V. |
+| sag_release (own) | 1.1031 V at tt, 1 uA after the rail sinks to 1.5 V. VOUT is first charged to about 1.38 V while PGATE follows the falling rail, and the clamp and sink pull it back below the window before the release. |
+| load_step_down_recovery (own) | No figure at tt and ss_cold, 2.5 V, where VOUT is still above the window 15 us after the 100 to 1 uA step, and 14.32 us at tt, 5.0 V. The clamp holds VOUT near its trip, 20 to 26 mV above 1.2 V, and the rest drains only as the main pair moves the Cc node. |
+| steady_load_window, falling_rail_window (own) | 5.236 and 6.417 us at ss_cold, 1 uA, up to 5.697 us at 10 uA, and 0 at 100 uA at every corner. The time follows the release after the light-load start overshoot. VOUT no longer drifts through the window afterwards. |
 | Planted fault rect_stage2_aux_to_vss | Listed miss. With the auxiliary capacitors of stage 2 on VSS the rect testbench still gives 37.6% at tt, 39.0% at ss_cold and 34.0% at ff_hot, because the limiter clamps the rail. The design is kept as it is. |
 
-The rows brown_out_release, load_step_up_reset, load_step_up_recovery, load_step_down_reset and load_step_down_recovery are met at every corner in the same run. After the brown-out RESET_N rises with VOUT at 1.196 to 1.2064 V. No load step between 1 and 100 uA makes RESET_N fall at 2.5 or 5.0 V, and VOUT is back in the window within 6.20 us of a step up and 5.81 us of a step down.
+The rows brown_out_release, slow_power_up_release, load_step_up_reset, load_step_up_recovery and load_step_down_reset are met at every corner in the same run. After the brown-out RESET_N rises with VOUT at 1.1965 to 1.2036 V, and on the 1 ms ramps every release lies within 1.1996 to 1.2013 V. No load step between 1 and 100 uA makes RESET_N fall at 2.5 or 5.0 V, and VOUT is back in the window within 6.80 us of a step up.
 
 ## 9. Model
 

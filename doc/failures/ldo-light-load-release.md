@@ -32,4 +32,4 @@ Four further changes were tried on the extracted core against that design, each 
 | 8 | As 6 without the clamp, output sink up to 20 uA | 1.1702 to 1.3211 | 16.70 |
 | 9 | As 8 with the 20 uA clamp only while tracking | 1.2011 to 1.3081 | 10.36 |
 
-In attempt 6 VOUT settled into an oscillation of 1.195 to 1.23 V with a period of 1.8 us, because UP sat in its linear range at the regulation point and the clamp closed a second loop of high gain through the nanoamp comparator. Attempts 7 to 9 left the overshoot to the slower sink and released high. A UP trip moved out to 1.4 and 1.5 times gave 1.1663 to 1.2272 V and up to 9.77 us outside. The design stands with the first form, which keeps the light-load rows open with the figures of `signoff/pending`. What remains is the late power good of the drawn divider on a fast start, which the redrawn divider is to remove.
+In attempt 6 VOUT settled into an oscillation of 1.195 to 1.23 V with a period of 1.8 us, because UP sat in its linear range at the regulation point and the clamp closed a second loop of high gain through the nanoamp comparator. Attempts 7 to 9 left the overshoot to the slower sink and released high. A UP trip moved out to 1.4 and 1.5 times gave 1.1663 to 1.2272 V and up to 9.77 us outside. The first form was kept, but at ff_hot, 5.0 V and 1 uA its UP comparator stood partly on in regulation and the loop testbench gave 10.7 degrees of phase margin (design failure note on the chattering slew paths). The clamp's trip was therefore moved to 1.5 times (9.4 to 13.2 mV at FB) and the output sink's copy to 1/5 of the pass transistor, which restores 57.5 degrees and leaves VOUT at release from 1.0904 to 1.2360 V over the 1 uA points (`signoff sim signoff/oletagsupply.toml ldo_sequence --corner tt,ss_cold,ff_hot`, extracted core), with the lowest at ss_cold and 5.0 V. The light-load rows stay open with the figures of `signoff/pending`. What remains is the late power good of the drawn divider on a fast start, which the redrawn divider is to remove.
