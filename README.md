@@ -22,7 +22,7 @@ The chain is built from the leaf cells below, connected by the parents `cells/ld
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own rows as judged by the whole sign-off run `signoff run signoff/oletagsupply.toml -j 8` of 2026-12-23 on commit 5762811 (the design as it stands, before the enable testbench's step was cut to 2 ns), at tt, ss_cold and ff_hot. Rows that the later changes of the design or of their testbench can reach were run again at the three corners on the extracted core, and their figures are marked: [A] `signoff sim signoff/oletagsupply.toml trim --corner tt` with hold points that check their operating point first (ss_cold and ff_hot from the whole run), [B] `signoff sim signoff/oletagsupply.toml chain --corner C` at each corner and `signoff sim signoff/oletagsupply.toml bor enable iq` with the release delay timed by an RC discharge, [C] `signoff sim signoff/oletagsupply.toml gap --corner C` at each corner with the gap testbench started from a checked regulating state, [D] `signoff sim signoff/oletagsupply.toml ldo_sequence` with that release delay, [E] `signoff sim signoff/oletagsupply.toml model --corner C` and `signoff sim signoff/oletagsupply.toml rect --corner C` at each corner with the model testbench and the rect testbench's 2.5 us run, [F] `signoff sim signoff/oletagsupply.toml ldo_sequence --corner C -j 2` at each corner on commit 7d0098d, whose post script judges every rise of RESET_N. Worst is taken over the corners, samples and `at` points of the row. The view column says whether the testbench simulated the capacitance-only extraction of the drawn divider, error amplifier and pass device (extracted) or holds only cells that are not drawn (schematic). Rows that are not met stand in `signoff/pending` with what was tried.
+The table below gives every row of the specification and the project's own rows as judged by the sign-off run of `.ci/run` on a fresh clone of commit @COMMIT@ with an empty HOME (2026-12-24), at tt, ss_cold and ff_hot. Worst is taken over the corners, samples and `at` points of the row, and the range follows where a row has more than one value. The view column says whether the testbench simulated the capacitance-only extraction of the drawn divider, error amplifier and pass device (extracted), only cells that are not drawn (schematic), or the Python model. Rows that are not met stand in `signoff/pending` with what was tried.
 
 | Row | Testbench figure | Limit | Worst (where) | View | Status |
 |---|---|---|---|---|---|
@@ -71,11 +71,13 @@ The table below gives every row of the specification and the project's own rows 
 | enable_recovery (own) | enable.recover_us | at most 20 us | 1.56 (ss_cold vdd=3.3) [B] | extracted | met |
 | model_release_chain (own) | model.release_us | 3.0 to 4.0 us | 3.519 (tt) [E] | model | met |
 
-The chain testbench (8 us of field-on from empty capacitors at +7 dBm) took 41.9 minutes of CPU at tt on the extracted core in that run, 38.8 at ss_cold and 24.6 at ff_hot, against 17 minutes at tt on the schematic before the core was drawn. The whole run took 54 minutes on 8 cores and 310 minutes of CPU. It was held up by two trim samples at tt that ran past the testbench's limit, which the hold points now avoid by checking their operating point first. `.ci/run` on a fresh clone of commit 8403e71 with an empty HOME took 40 minutes on 8 cores and 296 minutes of CPU, and its figures agree with the table, except bias_startup at ss_cold (0.3766 us against 0.3808 us in the whole run). `.ci/run` on a fresh clone of commit bbfef2d (the model testbench, the planted pump-capacitor fault and the 2.5 us rect run added, the design unchanged) with an empty HOME took 49 minutes on 8 cores and ended with SIGNOFF PASS for the three drawn cells and SIGNOFF OPEN for the supply chain, whose only failed items are light_load_release, enable_light_release and the listed fault miss rect_stage2_aux_to_vss, all in `signoff/pending`. Both entries of the pump-capacitor fault failed their rows. Every figure of that run equals the run of 8403e71 except the rows that the change reaches, which are the [E] figures of the table. That is more than the 30 minutes aimed at. The extraction adds about 1,100 coupling capacitors and the finger devices of the pass device to every netlist that holds the core. The chain at tt is the longest single job, so it sets the CI time. A 0.3 us profile of its deck (ngspice `rusage all`) took 8.9 Newton iterations a time point on the extracted core and 8.4 on the schematic, and the rectifier and limiter alone at 915 MHz take 12.3, so the time goes into the whole core being solved about nine times at each of some 160,000 RF time points. The extraction adds 36 percent to the time of each iteration.
+@CITIME@ The chain at tt on the extracted core is the longest single job and sets that time. A 0.3 us profile of its deck (ngspice `rusage all`) took 8.9 Newton iterations a time point on the extracted core and 8.4 on the schematic, and the rectifier and limiter alone at 915 MHz take 12.3, so the time goes into the whole core being solved about nine times at each of some 160,000 RF time points. The extraction adds 36 percent to the time of each iteration.
 
-The own rows on the ldo_sequence testbench hold RESET_N to its promise that VOUT lies within 1.182 to 1.218 V. They judge VOUT at every rise of RESET_N (power-up on 1 us and 1 ms ramps, after EN is low for 8 us, after a brown-out and after a sag to 1.5 V), count the falls of RESET_N after a load step and time VOUT's return to the window, and add up the time VOUT spends outside the window while RESET_N is high, with the rail held and falling. A run that stops early or misses an expected edge of RESET_N prints no figure and fails. The 1 ms ramps run with a 50 ns maximum step, which moves VOUT at release by 0.2 mV against a 10 ns step at tt, 1 uA and 3.3 V. The 29 points that these rows add to light_load_release and enable_light_release took 15.5 CPU minutes at tt, about 10 of them in the nine 1 ms ramps, and 14.7 and 14.3 minutes at ss_cold and ff_hot.
+The regulator has a large-signal path beside its five-transistor amplifier (doc/design_review.rst, RV-10 and RV-11). Error comparators on a replica of the input pair raise UP about 11 mV and DN about 15 mV from balance at FB. DN switches 4 uA onto the Cc node once tracking has ended, so a wake-up step from 1 to 100 uA no longer drops power good or RESET_N. UP clamps VOUT with about 20 uA through an output sink in the pass device, and the sink also parks PGATE near the pass transistor's turn-on, so VOUT no longer drifts through the window for tens of microseconds after a light-load start. The path adds 0.24 uA to the quiescent current at tt (7.78 uA against 7.54 uA, iq testbench, extracted core). The release delay of bor is now restarted by every reset cause, so a brown-out that power good rides through is followed by the whole delay (RV-9). The light-load rows stay open. Power good trips late on the fast start of the drawn divider, the start overshoot reaches 1.32 to 1.39 V at 1 uA, and the pull-back leaves VOUT outside the window at the release (design failure notes on the light-load release and on the chattering slew paths). The start-up network of the pass device is unchanged, because none of it could be removed while that start is open.
 
-chain_release_window was missed at ff_hot in the whole run, where RESET_N rose during a dip after the start-up overshoot. The dip comes from the drawn divider, whose wiring couples FB to the climbing rail, and the release delay of bor now waits it out at every corner (doc/design_review.rst, RD-3).
+The own rows on the ldo_sequence testbench hold RESET_N to its promise that VOUT lies within 1.182 to 1.218 V. They judge VOUT at every rise of RESET_N (power-up on 1 us and 1 ms ramps, after EN is low for 8 us, after a brown-out and after a sag to 1.5 V), count the falls of RESET_N after a load step and time VOUT's return to the window, and add up the time VOUT spends outside the window while RESET_N is high, with the rail held and falling. A run that stops early or misses an expected edge of RESET_N prints no figure and fails. The 1 ms ramps run with a 50 ns maximum step, which moves VOUT at release by 0.2 mV against a 10 ns step at tt, 1 uA and 3.3 V. In `signoff sim signoff/oletagsupply.toml ldo_sequence --corner C -j 2` on commit 7d0098d, the 29 points that these rows add to light_load_release and enable_light_release took 15.5 CPU minutes at tt, about 10 of them in the nine 1 ms ramps, and 14.7 and 14.3 minutes at ss_cold and ff_hot.
+
+chain_release_window rests on the release delay of bor, which waits out the dip that the drawn divider's wiring couples from the climbing rail into FB (doc/design_review.rst, RD-3).
 
 The rows reset_time, model_agreement and output_noise come from the Python model (`oletagsupply/model.py`), which the model testbench feeds with block runs at the same corner: the rectifier's current on forced rails, bias and regulator start on the modelled rail, the reset path, a follower of the error amplifier and pass device, the regulator at code 8 on transistors and a .noise of the regulator with a noise copy of every poly body (datasheet, section 9). Its release time agrees with the chain testbench's within 1% at every corner. The planted fault of the model, both pump capacitors of the rectifier's stage 1 with a side of 2.7 um in place of 27 um, is run against reset_time and rectifier_efficiency. It was first written into stage 2, where neither testbench finished within its limit (design failure note on the pump-capacitor fault).
 
