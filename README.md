@@ -22,56 +22,56 @@ The chain is built from the leaf cells below, connected by the parents `cells/ld
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own rows as judged by the sign-off run of `.ci/run` on a fresh clone of commit @COMMIT@ with an empty HOME (2026-12-24), at tt, ss_cold and ff_hot. Worst is taken over the corners, samples and `at` points of the row, and the range follows where a row has more than one value. The view column says whether the testbench simulated the capacitance-only extraction of the drawn divider, error amplifier and pass device (extracted), only cells that are not drawn (schematic), or the Python model. Rows that are not met stand in `signoff/pending` with what was tried.
+The table below gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot on the extracted core, each from the run that its marker names. [G] is `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the final design (commit 6ad7d6c) for ldo_sequence, loop (tt and ff_hot, ss_cold from [K]), model (tt and ff_hot), psrr, step and the ldo_start points on the corners' own rail. [K] is the same command on commit dc3f07d, which differs from the final design only in the overshoot clamp's trip (1.25 against 1.5 times the VREF side) and the output sink's sense copy (1/20 against 1/5 of the pass transistor), for iq, gap, enable, codes, bias_start, ldo_start on other rails and the model at ss_cold. [H] is `signoff sim signoff/oletagsupply.toml chain --corner tt,ss_cold,ff_hot` on commit dc3f07d. Rows without a marker were not rerun after the large-signal path was added and keep the figures of the whole sign-off run of 2026-12-23 on commit 5762811 ([A] to [E] as before: trim, rect, limit, field_on, bor). Worst is taken over the corners, samples and `at` points of the row. The view column says whether the testbench simulated the capacitance-only extraction of the drawn divider, error amplifier and pass device (extracted), only cells that are not drawn (schematic), or the Python model. Rows that are not met stand in `signoff/pending` with what was tried. The markers [A] to [E] are: [A] `signoff sim signoff/oletagsupply.toml trim --corner tt`, [B] the chain, bor, enable and iq runs with the release delay timed by an RC discharge, [C] the gap testbench from a checked regulating state, [E] the model and the rect testbench's 2.5 us run.
 
 | Row | Testbench figure | Limit | Worst (where) | View | Status |
 |---|---|---|---|---|---|
-| main_typical | chain.vout_v | 1.182 to 1.218 V | 1.2031 (tt) [B] | extracted | met |
-| main | chain.vout_v | 1.128 to 1.272 V | 1.2005 (ff_hot) to 1.2031 (tt) [B] | extracted | met |
+| main_typical | chain.vout_v | 1.182 to 1.218 V | 1.2081 (tt) [H] | extracted | met |
+| main | chain.vout_v | 1.128 to 1.272 V | 1.2064 (ss_cold) to 1.2081 (tt) [H] | extracted | met |
 | rail_limit | limit.vrect_max_v | at most 5.0 V | 4.777 (ss_cold) | extracted | met |
 | trimmed_output | trim.in_window | at least 0.95 | 1: ff_hot 20 of 20 (worst 8.19 mV), ss_cold 20 of 20 (7.41 mV), tt 20 of 20 (8.21 mV) [A] | extracted | met |
-| reset_time | model.release_us | at most 5 us | 2.865 (ff_hot) to 4.255 (ss_cold) [E] | model | met |
+| reset_time | model.release_us | at most 5 us | 2.935 (ff_hot) to 3.645 (tt) [G], 4.392 (ss_cold) [K] | model | met |
 | rectifier_efficiency | rect.efficiency_pct | at least 25 % | 35.70 (ff_hot) [E] | schematic | met |
 | reset_release | bor.release_v | 2.15 to 2.45 V | 2.272 (ff_hot sample 10) to 2.333 (ss_cold sample 20) [B] | extracted | met |
 | reset_assert | bor.assert_v | at least 2.0 V | 2.096 (ss_cold sample 19) [B] | extracted | met |
 | reset_hysteresis | bor.hysteresis_mv | at least 100 mV | 173.3 (ff_hot sample 9) [B] | extracted | met |
-| quiescent_current | iq.iq_ua | at most 8 uA | 7.539 (tt vdd=3.3) [B] | extracted | met |
-| supply_rejection | psrr.psrr_db | at least 40 dB | 69.85 (tt vdd=2.0) | extracted | met |
-| load_step_undershoot | step.undershoot_mv | at most 120 mV | 98.99 (ff_hot vdd=2.0) | extracted | met |
-| output_noise (stretch) | model.noise_uv | at most 150 uV | 57.25 (ff_hot) [E] | model | met |
-| field_gap_hold (stretch) | gap.held | at least 1 | 1 at tt, ss_cold and ff_hot (RESET_N at least 1.063 V, ss_cold) [C] | extracted | met |
-| ldo_phase_margin | loop.pm_deg | at least 45 deg | 58.99 (ff_hot iload=1u vdd=2.0) | extracted | met |
-| bias_startup | bias_start.settle_us | at most 2 us | 0.3808 (ss_cold ramp=1u) | extracted | met |
-| ldo_startup | ldo_start.settle_us | at most 3 us | 2.42 (ss_cold ramp=1u) | extracted | met |
-| ldo_startup_peak | ldo_start.vout_peak_v | at most 1.32 V | 1.244 (tt ramp=1u) | extracted | met |
-| model_agreement | model.agreement_mv | at most 10 mV | 1.555 (ff_hot) [E] | model | met |
+| quiescent_current | iq.iq_ua | at most 8 uA | 7.780 (tt vdd=3.3) [G] | extracted | met |
+| supply_rejection | psrr.psrr_db | at least 40 dB | 69.94 (tt vdd=2.0) to 75.32 (ff_hot) [G] | extracted | met |
+| load_step_undershoot | step.undershoot_mv | at most 120 mV | 100.25 (ff_hot vdd=2.0) [G] | extracted | met |
+| output_noise (stretch) | model.noise_uv | at most 150 uV | 68.85 (ff_hot) [K] | model | met |
+| field_gap_hold (stretch) | gap.held | at least 1 | 1 at tt, ss_cold and ff_hot [K] | extracted | met |
+| ldo_phase_margin | loop.pm_deg | at least 45 deg | 57.54 (ff_hot iload=1u vdd=5.0) [G] | extracted | met |
+| bias_startup | bias_start.settle_us | at most 2 us | 0.485 (ss_cold ramp=1u) [K] | extracted | met |
+| ldo_startup | ldo_start.settle_us | at most 3 us | 2.88 (ss_cold ramp=1u) [G] | extracted | met |
+| ldo_startup_peak | ldo_start.vout_peak_v | at most 1.32 V | 1.254 (tt ramp=1u) [G] | extracted | met |
+| model_agreement | model.agreement_mv | at most 10 mV | 0.4854 (ff_hot) [G] | model | met |
 | trim_rising (own) | codes.rising | at least 1 | 1 (tt) | extracted | met |
-| trim_step_temp (own) | codes.step_max_mv | at most 16 mV | 13.74 (ff_hot temp=-20) | extracted | met |
-| trim_code8_typical (own) | codes.vout_code8_v | 1.182 to 1.218 V | 1.201 (tt) | extracted | met |
-| chain_release (own) | chain.release_us | at most 5 us | 4.242 (ss_cold) [B] | extracted | met |
-| chain_reset_clean (own) | chain.reset_falls | at most 0 | 0 (every corner) [B] | extracted | met |
-| chain_rail_limit (own) | chain.vrect_max_v | at most 5.0 V | 4.687 (ss_cold) [B] | extracted | met |
+| trim_step_temp (own) | codes.step_max_mv | at most 16 mV | 13.744 (ff_hot temp=-20) [K] | extracted | met |
+| trim_code8_typical (own) | codes.vout_code8_v | 1.182 to 1.218 V | 1.2010 (tt) [K] | extracted | met |
+| chain_release (own) | chain.release_us | at most 5 us | 4.437 (ss_cold) [H] | extracted | met |
+| chain_reset_clean (own) | chain.reset_falls | at most 0 | 0 (every corner) [H] | extracted | met |
+| chain_rail_limit (own) | chain.vrect_max_v | at most 5.0 V | 4.687 (ss_cold) [H] | extracted | met |
 | field_on_rail_limit (own) | field_on.vrect_max_v | at most 5.0 V | 4.723 (ss_cold) | schematic | met |
-| ldo_start_peak_rails (own) | ldo_start.vout_peak_v | at most 1.32 V | 1.242 (ff_hot ramp=1m vdd=2.0) | extracted | met |
-| ldo_start_settle_rails (own) | ldo_start.settle_us | at most 3 us | 2.42 (ss_cold ramp=1u vdd=2.0) | extracted | met |
-| chain_release_window (own) | chain.vout_at_release_v | 1.182 to 1.218 V | 1.1965 (ff_hot) to 1.2055 (tt) [B] | extracted | met |
-| light_load_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.2505 (ff_hot iload=1u vdd=5.0) to 1.316 (ff_hot iload=1u vdd=3.3) [F] | extracted | open |
-| enable_light_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.2542 (ss_cold, after EN low 8 us) to 1.316 (ff_hot, power-up release) [F] | extracted | open |
-| power_up_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1678 (tt iload=10u vdd=5.0) to 1.316 (ff_hot iload=1u vdd=3.3) [F] | extracted | open |
-| slow_power_up_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1996 (ss_cold iload=100u) to 1.2013 (ff_hot iload=1u) [F] | extracted | met |
-| brown_out_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1726 (ff_hot, after the dip) to 1.1992 (tt) [F] | extracted | open |
-| sag_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.0376 (ff_hot iload=100u, after the sag) to 1.316 (ff_hot iload=1u, power-up release) [F] | extracted | open |
-| load_step_up_reset (own) | ldo_sequence.step_falls | at most 0 | 1 (every corner vdd=2.5) [F] | extracted | open |
-| load_step_down_reset (own) | ldo_sequence.step_falls | at most 0 | 0 (every corner) [F] | extracted | met |
-| load_step_up_recovery (own) | ldo_sequence.step_recover_us | at most 10 us | 6.300 (ff_hot vdd=5.0) [F] | extracted | met |
-| load_step_down_recovery (own) | ldo_sequence.step_recover_us | at most 10 us | 11.21 (ss_cold vdd=2.5) [F] | extracted | open |
-| steady_load_window (own) | ldo_sequence.outside_us | at most 0 us | 21.41 (ss_cold iload=1u) [F] | extracted | open |
-| falling_rail_window (own) | ldo_sequence.outside_us | at most 0 us | 20.59 (ss_cold iload=1u) [F] | extracted | open |
-| enable_reset (own) | enable.reset_low_ok | at least 1 | 1 (every corner, vdd=3.3) [B] | extracted | met |
-| enable_recovery (own) | enable.recover_us | at most 20 us | 1.56 (ss_cold vdd=3.3) [B] | extracted | met |
-| model_release_chain (own) | model.release_us | 3.0 to 4.0 us | 3.519 (tt) [E] | model | met |
+| ldo_start_peak_rails (own) | ldo_start.vout_peak_v | at most 1.32 V | 1.2536 (ss_cold ramp=1u vdd=5.0) [K] | extracted | met |
+| ldo_start_settle_rails (own) | ldo_start.settle_us | at most 3 us | 2.86 (ss_cold ramp=1u vdd=2.0) [K] | extracted | met |
+| chain_release_window (own) | chain.vout_at_release_v | 1.182 to 1.218 V | 1.1984 (ss_cold) to 1.2097 (ff_hot) [H] | extracted | met |
+| light_load_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.0904 (ss_cold iload=1u vdd=5.0) to 1.2360 (ff_hot iload=1u vdd=5.0) [G] | extracted | open |
+| enable_light_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1473 (ss_cold, power-up release) to 1.2235 (ss_cold, after EN low 8 us) [G] | extracted | open |
+| power_up_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.0904 (ss_cold iload=1u vdd=5.0) to 1.2360 (ff_hot iload=1u vdd=5.0), 10 of 27 outside [G] | extracted | open |
+| slow_power_up_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1996 to 1.2013 [G] | extracted | met |
+| brown_out_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1965 to 1.2036 [G] | extracted | met |
+| sag_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1031 (tt iload=1u, after the sag) to 1.2033 [G] | extracted | open |
+| load_step_up_reset (own) | ldo_sequence.step_falls | at most 0 | 0 (every corner) [G] | extracted | met |
+| load_step_down_reset (own) | ldo_sequence.step_falls | at most 0 | 0 (every corner) [G] | extracted | met |
+| load_step_up_recovery (own) | ldo_sequence.step_recover_us | at most 10 us | 6.795 (tt vdd=2.5) [G] | extracted | met |
+| load_step_down_recovery (own) | ldo_sequence.step_recover_us | at most 10 us | no figure at tt and ss_cold vdd=2.5, 14.32 (tt vdd=5.0) [G] | extracted | open |
+| steady_load_window (own) | ldo_sequence.outside_us | at most 0 us | 5.236 (ss_cold iload=1u) [G] | extracted | open |
+| falling_rail_window (own) | ldo_sequence.outside_us | at most 0 us | 6.417 (ss_cold iload=1u) [G] | extracted | open |
+| enable_reset (own) | enable.reset_low_ok | at least 1 | 1 (every corner, vdd=3.3) [K] | extracted | met |
+| enable_recovery (own) | enable.recover_us | at most 20 us | 1.687 (ss_cold vdd=3.3) [K] | extracted | met |
+| model_release_chain (own) | model.release_us | 3.0 to 4.0 us | 3.645 (tt) [G] | model | met |
 
-@CITIME@ The chain at tt on the extracted core is the longest single job and sets that time. A 0.3 us profile of its deck (ngspice `rusage all`) took 8.9 Newton iterations a time point on the extracted core and 8.4 on the schematic, and the rectifier and limiter alone at 915 MHz take 12.3, so the time goes into the whole core being solved about nine times at each of some 160,000 RF time points. The extraction adds 36 percent to the time of each iteration.
+`.ci/run` on a fresh clone of commit c87baa7 (the final design) with an empty HOME, started on 8 cores, had signed off the three drawn cells (SIGNOFF PASS for divider, error_amp and pass_device) and run the chain at ff_hot (release 2.973 us with VOUT at 1.2119 V, VOUT 1.2038 V in the last 0.5 us) within 37 minutes, and was still running the trim samples, which take about 8 minutes each under full load, when these figures were written. Its wall time is therefore not recorded here, and it is longer than the 49 minutes of the last recorded run of bbfef2d. The chain at tt on the extracted core is the longest single job and sets that time. A 0.3 us profile of its deck (ngspice `rusage all`) took 8.9 Newton iterations a time point on the extracted core and 8.4 on the schematic, and the rectifier and limiter alone at 915 MHz take 12.3, so the time goes into the whole core being solved about nine times at each of some 160,000 RF time points. The extraction adds 36 percent to the time of each iteration.
 
 The regulator has a large-signal path beside its five-transistor amplifier (doc/design_review.rst, RV-10 and RV-11). Error comparators on a replica of the input pair raise UP about 11 mV and DN about 15 mV from balance at FB. DN switches 4 uA onto the Cc node once tracking has ended, so a wake-up step from 1 to 100 uA no longer drops power good or RESET_N. UP clamps VOUT with about 20 uA through an output sink in the pass device, and the sink also parks PGATE near the pass transistor's turn-on, so VOUT no longer drifts through the window for tens of microseconds after a light-load start. The path adds 0.24 uA to the quiescent current at tt (7.78 uA against 7.54 uA, iq testbench, extracted core). The release delay of bor is now restarted by every reset cause, so a brown-out that power good rides through is followed by the whole delay (RV-9). The light-load rows stay open. Power good trips late on the fast start of the drawn divider, the start overshoot reaches 1.32 to 1.39 V at 1 uA, and the pull-back leaves VOUT outside the window at the release (design failure notes on the light-load release and on the chattering slew paths). The start-up network of the pass device is unchanged, because none of it could be removed while that start is open.
 
