@@ -165,7 +165,11 @@ wrdata reset.txt v(vrect) v(xbor.railok) v(pg) v(reset_n)
 # high as in regulation. Each point is an operating point checked by 2 us of
 # fine-step transient, which a false operating point does not survive. C_out
 # stays on VOUT, because without it the follower rang at 1 uA at ss_cold.
+# itl1=500: at ss_cold, 3.3 V, 10 uA the operating point needs more than the
+# default 100 Newton steps; ngspice's gmin and source stepping then fail and
+# its transient fallback settles on VOUT at the rail with PGATE below ground.
 FOLLOWER = """.param vrail=3.3 rload=60k
+.options itl1=500
 Vrail  supply 0     {{vrail}}
 Rrail  supply vrect 2
 {ties}
