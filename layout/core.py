@@ -125,7 +125,7 @@ def terminals(layout, cell, kind):
 class Row:
     """Devices in one row, every terminal taken up to a met2 track of its net."""
 
-    def __init__(self, name, devices):
+    def __init__(self, name, devices, below=()):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
@@ -147,6 +147,8 @@ class Row:
         self.x = 0.0
         self.groups = []        # [kind, box]
         self.straps = []        # (net, x, bottom)
+        self.sinks = []         # (net, x, top), straps down to the lower field
+        self.below = set(below)
         self.metal = []         # (layer, box)
 
     def draw(self, layer, left, bottom, right, top):
@@ -192,7 +194,10 @@ class Row:
             bottom = min(box.bottom for box in pins[pin]) + dy
             top = bottom + 0.23 if pin == "g" else bottom + 0.30
             self.draw(MET1, left, bottom, column + STRAP / 2, top)
-            self.straps.append((net, column, bottom))
+            if pin == "g" and net in self.below:
+                self.sinks.append((net, column, top))
+            else:
+                self.straps.append((net, column, bottom))
         self.x = right
 
     def stack(self, net, x, plate, edge):
@@ -274,13 +279,19 @@ class Row:
         """Contact on the left side of the device's guard ring."""
         self.draw(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         self.draw(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
-        self.straps.append((net, x, y - 0.145))
+        if net in self.below:
+            self.sinks.append((net, x, y + 0.145))
+        else:
+            self.straps.append((net, x, y - 0.145))
 
     def finish(self, ports, quiet=()):
         """Tracks, straps, vias and port pins.
 
         Tracks of moving nets lie nearest the devices and quiet nets above
-        them, so that the straps of taps and feedback nodes stay short.
+        them, so that the straps of taps and feedback nodes stay short. Gates
+        and wells of the nets in below take tracks under the row instead, so
+        that their straps cross no track above. A net with tracks in both
+        fields is joined by a met3 riser right of the row.
         """
         # one thick-oxide area over each run of transistors and one well over
         # each run of pfets, to avoid the spacing rules between the devices' own
@@ -295,22 +306,41 @@ class Row:
         for mos, box in runs:
             if mos:
                 self.draw(HVI, box.left, box.bottom, box.right, box.top)
-        floor = max(inst.dbbox().top for inst in self.top.each_inst()) + 2.5
+        instances = [inst.dbbox() for inst in self.top.each_inst()]
+        floor = max(box.top for box in instances) + 2.5
         nets = list(dict.fromkeys(net for net, _, _ in self.straps))
         nets.sort(key=lambda net: net in quiet)
         level = {net: floor + index * PITCH for index, net in enumerate(nets)}
-        for net in nets:
-            xs = [x for name, x, _ in self.straps if name == net]
-            y = level[net]
-            self.draw(MET2, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
-            if net in ports:
-                self.draw(MET2_PIN, min(xs) - 0.3, y - TRACK / 2, min(xs) + 0.3, y + TRACK / 2)
-                pin = self.layout.layer(*MET2_PIN)
-                self.top.shapes(pin).insert(db.DText(net, db.DTrans(min(xs), y)))
+
+        # lower field under every device but the long resistor pieces
+        ground = min(box.bottom for box in instances if box.height() < 30) - 2.5
+        sunk = list(dict.fromkeys(net for net, _, _ in self.sinks))
+        low = {net: ground - index * PITCH for index, net in enumerate(sunk)}
+        right = max(box.right for box in instances)
+        risers = {net: right + 2.0 + index * 1.2 for index, net in enumerate(net for net in sunk if net in level)}
+
+        pins = set()
+        for field, straps in ((level, self.straps), (low, self.sinks)):
+            for net, y in field.items():
+                xs = [x for name, x, _ in straps if name == net] + ([risers[net]] if net in risers else [])
+                self.draw(MET2, min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+                if net in ports and net not in pins:
+                    pins.add(net)
+                    self.draw(MET2_PIN, min(xs) - 0.3, y - TRACK / 2, min(xs) + 0.3, y + TRACK / 2)
+                    pin = self.layout.layer(*MET2_PIN)
+                    self.top.shapes(pin).insert(db.DText(net, db.DTrans(min(xs), y)))
         for net, x, bottom in self.straps:
             y = level[net]
             self.draw(MET1, x - STRAP / 2, bottom, x + STRAP / 2, y + 0.16)
             self.draw(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        for net, x, top in self.sinks:
+            y = low[net]
+            self.draw(MET1, x - STRAP / 2, y - 0.16, x + STRAP / 2, top)
+            self.draw(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        for net, x in risers.items():
+            self.draw(MET3, x - 0.2, low[net] - 0.2, x + 0.2, level[net] + 0.2)
+            for y in (low[net], level[net]):
+                self.draw(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         for layer, box in self.metal:
             self.top.shapes(self.layout.layer(*layer)).insert(box)
         for layer in (MET1, MET2):
@@ -333,7 +363,8 @@ def draw_divider():
     devices.update(ntg=mos("nfet_g5v0d10v5", 0.84, 0.5), ptg=mos("pfet_g5v0d10v5", 0.84, 0.5),
                    ninv=mos("nfet_g5v0d10v5", 0.42, 0.5), pinv=mos("pfet_g5v0d10v5", 1.0, 0.5),
                    cff=mim(divider.FEEDFORWARD_SIDE_UM), cffpg=mim(divider.FEEDFORWARD_PG_SIDE_UM))
-    row = Row("divider", generate(devices))
+    trims = [f"TRIM{bit}" for bit in range(4)] + [f"TRIM{bit}_N" for bit in range(4)]
+    row = Row("divider", generate(devices), below=trims + ["VRECT"])
 
     def piece(bottom, top):
         row.place(f"rd{top - bottom}", {"top": node(top), "bottom": node(bottom), "b": "VSS"})
@@ -376,7 +407,6 @@ def draw_divider():
     for bit in range(4):
         row.place("pinv", {"s": "VRECT", "g": f"TRIM{bit}", "d": f"TRIM{bit}_N", "b": "VRECT"})
 
-    trims = [f"TRIM{bit}" for bit in range(4)] + [f"TRIM{bit}_N" for bit in range(4)]
     row.finish(["VOUT", "FB", "FB_PG", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "VRECT", "VSS"],
                quiet=trims + ["VRECT", "VSS"])
 
@@ -501,6 +531,20 @@ def draw_pass_device():
 
 CELLS = {"divider": draw_divider, "error_amp": draw_error_amp, "pass_device": draw_pass_device}
 
+# ----------------------------------------------------------------------------
+# Abstract views
+# ----------------------------------------------------------------------------
+
+def write_lef(name):
+    """LEF abstract from Magic, pins as labelled and every other shape an obstruction."""
+    script = [f"gds read {name}.gds", f"load {name}", f"lef write {name}.lef -hide", "quit -noprompt"]
+    (BUILD / f"{name}_lef.tcl").write_text("\n".join(script) + "\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), f"{name}_lef.tcl"],
+                   cwd=BUILD, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+                   stdin=subprocess.DEVNULL)
+
+
 if __name__ == "__main__":
     for name in sys.argv[1:] or CELLS:
         CELLS[name]()
+        write_lef(name)
