@@ -6,7 +6,8 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/oletagsupply.toml
 CORNER  ?= tt
-DRAWN   := signoff/divider.toml signoff/error_amp.toml signoff/pass_device.toml
+DRAWN   := signoff/divider.toml signoff/error_amp.toml signoff/pass_device.toml \
+           signoff/limiter.toml signoff/mim_200p.toml
 
 # The layout script needs the klayout module, which the EDA Python holds.
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -23,7 +24,7 @@ cells/divider.spice: tools/gen_divider.py oletagsupply/divider.py
 
 # Layout of the regulator core, written to build/layout
 layout: netlists
-	$(LAYOUT_PYTHON) layout/core.py divider error_amp pass_device
+	$(LAYOUT_PYTHON) layout/core.py divider error_amp pass_device limiter mim_200p
 
 # Cell pictures for doc/layout.md
 pictures: layout

@@ -40,13 +40,4 @@ XSH2 VRECT GATE  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=150 l=1  ad=43.5  as
 XSH3 VRECT GATE  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=150 l=1  ad=43.5  as=43.5  pd=300.58 ps=300.58
 XSH4 VRECT GATE  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=150 l=1  ad=43.5  as=43.5  pd=300.58 ps=300.58
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-CWS1    S1    VSS 2f
-CWSENSE SENSE VSS 5f
-CWPD    PD    VSS 3f
-CWGATE  GATE  VSS 10f
-
 .ends limiter

@@ -36,8 +36,10 @@ VIA2     = (69, 44)
 MET3     = (70, 20)
 VIA3     = (70, 44)
 MET4     = (71, 20)
+MET4_PIN = (71, 16)
 VIA4     = (71, 44)
 MET5     = (72, 20)
+MET5_PIN = (72, 16)
 CAPM     = (89, 44)
 CAPM2    = (97, 44)
 
@@ -499,7 +501,126 @@ def draw_pass_device():
     row.finish(["VRECT", "PGATE", "VOUT", "EN", "PG", "NBIAS", "DN", "UP", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
 
 
-CELLS = {"divider": draw_divider, "error_amp": draw_error_amp, "pass_device": draw_pass_device}
+# ----------------------------------------------------------------------------
+# Limiter
+# ----------------------------------------------------------------------------
+
+SHUNT_RAIL = 4.0    # met3 rails across the shunt and met4 spines joining them
+RAILS      = 8      # rails down the shunt, VRECT and VSS in turn
+
+
+def pin(row, layer, net, box):
+    """Port label on a wide rail or bus."""
+    row.draw(layer, box.left, box.bottom, box.right, box.top)
+    row.top.shapes(row.layout.layer(*layer)).insert(db.DText(net, db.DTrans(box.center().x, box.center().y)))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def grid(row, layer, box, size, pitch):
+    """Cuts of one size at a pitch, centred in a box."""
+    columns, rows = int((box.width() - size) / pitch) + 1, int((box.height() - size) / pitch) + 1
+    x0 = snap(box.center().x - (columns - 1) * pitch / 2)
+    y0 = snap(box.center().y - (rows - 1) * pitch / 2)
+    for column in range(columns):
+        for line in range(rows):
+            x, y = x0 + column * pitch, y0 + line * pitch
+            row.draw(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def draw_limiter():
+    # Every transistor is drawn as one finger, because the extraction gives
+    # each finger its own device and the 600 um shunt in 10 um fingers made
+    # the field_on testbench three times slower.
+    devices, placed = {}, []
+    for _, nets, model, sizes in schematic("limiter"):
+        width, length = float(sizes["w"]), float(sizes["l"])
+        device = f"{model[0]}lim_{width:g}_{length:g}".replace(".", "p")
+        if model == "res_xhigh_po":
+            devices[device] = res(f"{width:g}".replace(".", "p").rjust(4, "0"), length)
+            placed.insert(0, (device, dict(zip(("top", "bottom", "b"), nets))))
+        else:
+            devices[device] = mos(model, width, length)
+            placed.append((device, dict(zip(("d", "g", "s", "b"), nets))))
+    row = Row("limiter", generate(devices))
+
+    # sense resistor, sense stack, copy, mirror, gate diode, then the shunt
+    strips = {"VRECT": [], "VSS": []}
+    for device, nets in placed:
+        row.place(device, nets)
+        if nets.get("d") == "VRECT" and nets.get("g") == "GATE":
+            _, _, boundary, pins = row.devices[device]
+            dx, dy = row.x - boundary.right, -boundary.top
+            for terminal in ("d", "s"):
+                strips[nets[terminal]] += [box.moved(dx, dy) for box in pins[terminal]]
+
+    # The shunt current leaves on met3 rails across the fingers, VRECT and
+    # VSS in turn, joined by a met4 spine of either net at the ends, which
+    # carry the port labels. No strip carries more than a rail's share, and
+    # the 0.3 um tracks of the channel carry none of it.
+    every = strips["VRECT"] + strips["VSS"]
+    left, right = min(box.left for box in every) - 4.5, max(box.right for box in every) + 4.5
+    top, bottom = every[0].top - 0.3, every[0].bottom + 0.3
+    slot = (top - bottom) / RAILS
+    spines = {"VRECT": db.DBox(right - SHUNT_RAIL, bottom, right, top),
+              "VSS": db.DBox(left, bottom, left + SHUNT_RAIL, top)}
+    for index in range(RAILS):
+        net = ("VRECT", "VSS")[index % 2]
+        centre = snap(top - (index + 0.5) * slot)
+        rail = db.DBox(left, centre - SHUNT_RAIL / 2, right, centre + SHUNT_RAIL / 2)
+        row.draw(MET3, rail.left, rail.bottom, rail.right, rail.top)
+        grid(row, VIA3, rail & spines[net].enlarged(-0.1, 0), 0.2, 0.6)
+        for strip in strips[net]:
+            x = strip.center().x
+            row.draw(MET2, x - 0.185, rail.bottom, x + 0.185, rail.top)
+            grid(row, VIA1, db.DBox(x - 0.1, rail.bottom + 0.2, x + 0.1, rail.top - 0.2), 0.15, 0.6)
+            grid(row, VIA2, db.DBox(x - 0.1, rail.bottom + 0.2, x + 0.1, rail.top - 0.2), 0.2, 0.6)
+    for net, spine in spines.items():
+        row.draw(MET4, spine.left, spine.bottom, spine.right, spine.top)
+        pin(row, MET4_PIN, net, spine)
+
+    row.finish(["VRECT", "VSS"], quiet=["VRECT", "VSS"])
+
+
+# ----------------------------------------------------------------------------
+# 200 pF capacitor
+# ----------------------------------------------------------------------------
+
+PLATE_BUS = 10.0    # met4 and met5 buses across the column straps
+
+
+def draw_mim_200p():
+    units = [(nets, float(sizes["w"])) for _, nets, model, sizes in schematic("mim_200p")
+             if model == "cap_mim_m3_1"]
+    (top, bottom), side = units[0]
+    count = round(len(units) ** 0.5)
+    devices = dict(mimlow=mim(side, "cap_mim_m3_1", "stack"), mimhigh=mim(side, "cap_mim_m3_2", "stack"))
+    row = Row("mim_200p", generate(devices))
+    row.place_stacked("mimlow", "mimhigh", count, top, bottom)
+
+    # Both plates leave on wide met4 and met5 buses above the columns instead
+    # of the channel. Its 0.3 um tracks would put tens of ohms in series with
+    # the far columns, and its first track lies at the height of the column
+    # stacks, where it shorts them.
+    columns = [x for net, x, _ in row.straps if net == top]
+    level = row.straps[0][2] + 0.3
+    row.straps.clear()
+    bus = db.DBox(min(columns) - 1, level + 1.5, max(columns) + 19, level + 1.5 + PLATE_BUS)
+    for x in columns:
+        row.draw(MET4, x - 1, level, x + 1, bus.bottom + 1)
+        row.draw(MET5, x + 15, level, x + 19, bus.bottom + 1)
+    row.draw(MET4, bus.left, bus.bottom, bus.right, bus.top)
+    row.draw(MET5, bus.left, bus.bottom, bus.right, bus.top)
+    pin(row, MET4_PIN, top, bus)
+    pin(row, MET5_PIN, bottom, bus)
+
+    row.finish([])
+
+
+CELLS = {"divider": draw_divider, "error_amp": draw_error_amp, "pass_device": draw_pass_device,
+         "limiter": draw_limiter, "mim_200p": draw_mim_200p}
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or CELLS:
