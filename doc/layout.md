@@ -2,17 +2,19 @@
 
 ## 1. Construction
 
-The divider, the error amplifier and the pass device are drawn by one script, `layout/core.py`, which `make layout` runs with the EDA Python (it needs the klayout module) for all three cells. Every device comes from the PDK's own Magic generators, run in batch in a separate Magic for each size, so the devices carry the PDK's guard rings, implants and thick-oxide layers. The script then places the devices of a cell in one row and reads the metal of each terminal back from the generated cells. Every terminal is taken up by a met1 strap to a met2 track of its own net in a channel above the row, with one track for each net. Gates and the lower heads of resistors leave sideways into the gap beside their device, and each guard ring is contacted on its left side. The tops of all devices are in line, so that the straps stay short. Tracks of moving nets (taps, selector nodes, FB, PGATE) lie nearest the devices and quiet nets (supplies, trim pins, NBIAS) above them.
+The divider, the error amplifier, the pass device, the shunt limiter and the 200 pF capacitor (mim_200p) are drawn by one script, `layout/core.py`, which `make layout` runs with the EDA Python (it needs the klayout module) for all five cells. Every device comes from the PDK's own Magic generators, run in batch in a separate Magic for each size, so the devices carry the PDK's guard rings, implants and thick-oxide layers. The script then places the devices of a cell in one row and reads the metal of each terminal back from the generated cells. Every terminal is taken up by a met1 strap to a met2 track of its own net in a channel above the row, with one track for each net. Gates and the lower heads of resistors leave sideways into the gap beside their device, and each guard ring is contacted on its left side. The tops of all devices are in line, so that the straps stay short. Tracks of moving nets (taps, selector nodes, FB, PGATE) lie nearest the devices and quiet nets (supplies, trim pins, NBIAS) above them.
 
-The cells are written to `build/layout/CELL.gds`, which is never committed. Ports are labelled on met2 in the top cell. The table below gives the drawn cells as extracted by `signoff run signoff/divider.toml`, `signoff run signoff/error_amp.toml` and `signoff run signoff/pass_device.toml` (capacitance only).
+The cells are written to `build/layout/CELL.gds`, which is never committed. Ports are labelled on met2 in the top cell, and the limiter and the capacitor also carry them on their wide supply metal (sections 7 and 8). The table below gives the drawn cells as extracted by `signoff run signoff/CELL.toml` for each cell (capacitance only).
 
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---|---|---|
 | divider | 367.8 x 173.0 | 63,651 | 91 | 1,358 |
 | error_amp | 254.6 x 137.2 | 34,936 | 29 | 350 |
 | pass_device | 496.0 x 139.7 | 69,305 | 91 | 3,139 |
+| limiter | 86.9 x 262.6 | 22,830 | 11 | 373 |
+| mim_200p | 274.9 x 265.2 | 72,900 | 128 | 9,947 |
 
-Figures 1 to 3 show the cells. They are drawn by `tools/draw_cells.py` (`make pictures`) from the built GDS with the PDK's KLayout layer colours, and the PNG files are committed with that script.
+Figures 1 to 5 show the cells. They are drawn by `tools/draw_cells.py` (`make pictures`) from the built GDS with the PDK's KLayout layer colours, and the PNG files are committed with that script.
 
 ![divider](img/divider.png)
 
@@ -40,19 +42,21 @@ The divider holds a 12 x 12 um cap_mim_m3_1 (about 0.3 pF) from VOUT to FB, with
 
 ## 4. Sign-off of the drawn cells
 
-Each cell has its own configuration of kind analog, with the three corners of the supply chain and one own row on its own testbench. The three runs below ended in SIGNOFF PASS (zero DRC errors in the KLayout deck and in Magic's full rules, LVS match, extraction, the row at every corner). Mismatch is not simulated there.
+Each cell has its own configuration of kind analog, with the three corners of the supply chain and one own row on its own testbench. The five runs below ended in SIGNOFF PASS (zero DRC errors in the KLayout deck and in Magic's full rules, LVS match, extraction, the row at every corner). Mismatch is not simulated there.
 
 | Cell | Row | Testbench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | divider | divider_code8_ratio | divider_ratio.ratio_code8 | 0.4975 to 0.5025 | 0.500093 | 0.500088 | 0.500108 |
 | error_amp | amp_offset | amp_offset.offset_mv | -5 to 5 mV | 0.528 | 0.437 | 1.115 |
 | pass_device | pass_dropout | pass_dropout.dropout_v | at most 0.4 V | 0.0477 | 0.0581 | 0.0421 |
+| limiter | limiter_clamp_1ma | limiter_clamp.vrect_1ma_v | 4.0 to 4.9 V | 4.6826 | 4.8081 | 4.5458 |
+| mim_200p | mim_200p_capacitance | mim_cap.capacitance_pf | 175 to 238 pF | 208.97 | 233.48 | 185.76 |
 
-The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. The amp_offset testbench closes the amplifier around a pass pfet (W/L 50/0.5 um) with FB tied to VOUT at 10 uA and reads VOUT less VREF. The pass_dropout testbench runs the pass device at 2.0 V at every corner with its gate held at 0.55 V through 10 kOhm, EN high and PG rising at 1 us, and a 100 uA sink on VOUT that collapses below about 0.3 V. It reads VRECT less VOUT 7 us later, when the tracking timer has ended the start-up phase. The gate is held above the error amplifier's floor rather than at VSS. With FB only 5 mV below VREF the amplifier already pulls PGATE to 0.37 to 0.50 V at 2.0 V (error_amp schematic, all three corners), so in dropout the pass device has at least this drive. The limit leaves half of the 0.8 V between a 2.0 V rail and a 1.2 V output, so that in regulation PGATE stays clear of the amplifier's floor. The divider configuration also holds the planted layout fault: the layout script exchanges the taps of codes 8 and 11 at the leaves, and lvs on the divider fails.
+The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. The amp_offset testbench closes the amplifier around a pass pfet (W/L 50/0.5 um) with FB tied to VOUT at 10 uA and reads VOUT less VREF. The pass_dropout testbench runs the pass device at 2.0 V at every corner with its gate held at 0.55 V through 10 kOhm, EN high and PG rising at 1 us, and a 100 uA sink on VOUT that collapses below about 0.3 V. It reads VRECT less VOUT 7 us later, when the tracking timer has ended the start-up phase. The gate is held above the error amplifier's floor rather than at VSS. With FB only 5 mV below VREF the amplifier already pulls PGATE to 0.37 to 0.50 V at 2.0 V (error_amp schematic, all three corners), so in dropout the pass device has at least this drive. The limit leaves half of the 0.8 V between a 2.0 V rail and a 1.2 V output, so that in regulation PGATE stays clear of the amplifier's floor. The limiter_clamp testbench forces a current into VRECT of the limiter alone, decoupled by a 30 x 30 um cap_mim_m3_1, with 1 us edges to 10 uA and then to 1 mA, and reads VRECT over the last microsecond of each step. The upper bound is the limiter window of the architecture (at most 4.9 V at 1 mA at slow and cold). The lower bound keeps 1 mA out of the 4.0 V rail that the rectifier is sized to give into 10 kOhm. The mim_cap testbench drives TOP from vdd through 1 kOhm with BOT on VSS and reads the capacitance from the admittance at 1 MHz. The kit's MIM corners move the schematic's 200 pF to 176.7 pF (ff_hot) and 224.3 pF (ss_cold), and no run has shown the chain with less, so the lower bound is 175 pF. Above 238 pF, charging C_store and C_out at slow and cold would use more than half of the 1.15 us margin of the field-on to release budget (Architecture, section 4.3), which sets the upper bound. The divider configuration also holds the planted layout fault: the layout script exchanges the taps of codes 8 and 11 at the leaves, and lvs on the divider fails.
 
 ## 5. Extracted core in the chain
 
-With the `layout` keys in the supply chain's configuration, every testbench that holds a drawn cell (all except rect and field_on) simulates the capacitance-only extraction of the divider, the error amplifier and the pass device. The README gives every row from the whole sign-off run on the extracted core. The table below compares some of those figures at tt with a run of the same testbenches on the schematics (`signoff sim signoff/oletagsupply.toml codes ldo_start loop step psrr iq --corner tt --schematic`).
+With the `layout` keys in the supply chain's configuration, every testbench that holds a drawn cell simulates its capacitance-only extraction. Since the limiter and mim_200p are drawn, that is every testbench of the chain, and the rectifier, bias and bor remain schematics. The README gives every row from the whole sign-off run on the extracted divider, error amplifier and pass device, made before the limiter and the capacitor were drawn, and those runs were not repeated with them. The first table below compares some of those figures at tt with a run of the same testbenches on the schematics (`signoff sim signoff/oletagsupply.toml codes ldo_start loop step psrr iq --corner tt --schematic`).
 
 | Testbench | Point and figure | Extracted (whole run) | Schematic |
 |---|---|---|---|
@@ -67,6 +71,19 @@ With the `layout` keys in the supply chain's configuration, every testbench that
 | iq | 3.3 V: iq_ua | 7.54 uA | 7.53 uA |
 
 The extraction lowers the phase margin at 100 uA most, through the tap wiring of RD-1 that the feed-forward capacitor only partly restores, and raises the start-up peak through the late power-good trip of RD-2. Every figure still holds its row.
+
+The limit, rect and field_on testbenches were run with the drawn limiter and capacitor at the three corners (`signoff sim signoff/oletagsupply.toml limit rect field_on --corner tt,ss_cold,ff_hot -j 2`, extracted) and again on the schematics (the same command with `--schematic`). Note that limit holds the whole chain, so its extracted run also carries the drawn divider, error amplifier and pass device, while rect and field_on hold only the rectifier (schematic), the limiter and C_store. The chain, ldo_sequence and the other testbenches were not run with the new cells. The table below gives the figures.
+
+| Testbench | Figure | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic |
+|---|---|---|---|---|---|---|---|
+| limit | vrect_max_v (V) | 4.7532 | 4.7503 | 4.7780 | 4.7768 | 4.7224 | 4.7171 |
+| limit | vrect_v (V) | 4.5217 | 4.5548 | 4.6896 | 4.7026 | 4.3180 | 4.3807 |
+| rect | efficiency_pct (%) | 39.002 | 39.002 | 41.154 | 41.154 | 35.706 | 35.704 |
+| rect | vrect_drift_mv (mV) | 0.012 | -0.034 | 0.049 | -0.022 | 0.105 | -0.113 |
+| field_on | vrect_max_v (V) | 4.5552 | 4.5612 | 4.7083 | 4.7275 | 4.3764 | 4.3754 |
+| field_on | vrect_end_v (V) | 4.5461 | 4.5462 | 4.6881 | 4.6883 | 4.3732 | 4.3729 |
+
+The rows rail_limit, rectifier_efficiency and field_on_rail_limit hold in both. The settled rails do not move, because the limiter's devices are drawn exactly as in the schematic and its wiring only adds capacitance. On field-on the rail rises more slowly with the extracted capacitor, which is 9 pF larger (section 8), and at ss_cold the peak falls from 4.7275 V at 1.643 us to 4.7083 V at 1.723 us, while GATE follows the same course in both waveforms (0.94 V at the peak, 0.9455 V settled). The limit testbench's vrect_v is the mean of the last 50 ns of a 200 ns run from a 4.8 V precharge, so the rail is still moving there. At ff_hot it reads 63 mV lower on the extracted cells. A run with only the limiter and the capacitor extracted (the same command with a copy of the configuration holding only their `layout` keys, ff_hot) gave 4.3647 V, so 16 mV of the difference comes from the new cells and the rest from the drawn core.
 
 ## 6. Pass device
 
@@ -86,3 +103,39 @@ The schematic lists XCC2 with VRECT on its top plate, as drawn, and holds no est
 | TIMER | 58 | 3 | adds 39% to the 0.15 pF of XCT, so the tracking phase lasts longer |
 | TRACK | 53 | 3 | 15 fF to TIMER |
 | REPA | 51 | 5 | |
+
+## 7. Limiter
+
+The limiter is drawn from its schematic in one row: the 1.4 MOhm sense resistor (0.35 x 250 um) at the left, the sense stack (XD1, XD2), the 2/1 copy XMF, the pfet mirror (XMPA, XMPB), the gate diode XMG and the four parts of the shunt (XSH1 to XSH4). Every transistor is a single finger, so each shunt part is one 150 um wide device. Magic extracts every finger as its own transistor, and the shunt in 10 um fingers made the field_on testbench about three times slower (design failure note on the limiter's fingers). The resistor stays one straight device for the same reason, and its length sets the height of the cell. The cell is 86.9 x 262.6 um (22,830 um2), and Figure 4 shows it.
+
+![limiter](img/limiter.png)
+
+Figure 4. limiter. Sense resistor at the left, the short transistors at the top, the shunt at the right under its met3 rails.
+
+The gate diode stands next to the first shunt part, with the same length (1 um) and orientation, and the two mirror pfets (L = 2 um) stand side by side. Neither pair is common-centroid. The knee is set by the sense stack and resistor, and between 10 uA and 1 mA the clamp rises by about 0.3 V a decade at tt, so a 10 percent error in the current gain of 600 moves the 1 mA point by about 12 mV.
+
+The shunt current leaves on eight met3 rails, 4 um wide, across the four parts, VRECT and VSS in turn. Each rail is tied to its own strips by via1 and via2 columns and to a 4 um met4 spine of its net at one end of the rails. The spines carry the VRECT and VSS port labels beside those on met2, so the upper level connects there and the 0.3 um tracks of the channel carry none of the shunt current. The PDK gives no current density rule. No strip segment carries more than a fifth of its part's current, and a spine carries 0.25 mA per um of width at a 1 mA clamp.
+
+`signoff run signoff/limiter.toml` gives zero DRC errors (KLayout deck and Magic's full rules) and an LVS match of 11 devices and 2 ports. The extraction gives 373 fF of wiring, which replaces the estimated wire loads that the schematic held. The table below lists the nets.
+
+| Net | Extracted (fF) | Former estimate (fF) | Remark |
+|---|---|---|---|
+| GATE | 180 | 10 | 108 fF to VSS, 70 fF to VRECT |
+| S1 | 14 | 2 | |
+| PD | 12 | 3 | |
+| SENSE | 10 | 5 | |
+| VRECT to VSS | 163 | | in parallel with C_store |
+
+The generator contacts each gate at the bottom of its finger, so each GATE strap runs 150 um up beside the drain strip of its part, and most of the GATE wiring lies there. It adds about 12 percent to the 1.5 pF of shunt gate. The field_on figures in section 5 show no slower clamp from it, because GATE follows the same course in the extracted and the schematic waveforms.
+
+## 8. 200 pF capacitor
+
+mim_200p is an 8 x 8 array of stacked pairs of 27.80 um squares, the largest that the PDK's MIM generator draws being 30 um. Each pair is a cap_mim_m3_1 with BOT on its met3 plate and TOP on its met4 plate, and above it a mirrored cap_mim_m3_2 with TOP on its met4 plate and BOT on its met5 plate. The stack is drawn by the method that draws Cc in the pass device. Both outer plates are BOT, which is VSS for C_store and C_out, so the plate that faces the substrate carries no signal. The schematic lists the 128 devices as drawn, the upper ones with BOT first because a MIM's top plate comes first. It gives 199.99 pF at tt (`signoff sim signoff/mim_200p.toml mim_cap --corner tt --schematic`). The cell is 274.9 x 265.2 um (72,900 um2), and Figure 5 shows it. No device needs matching.
+
+![mim_200p](img/mim_200p.png)
+
+Figure 5. mim_200p. The array with the met4 and met5 buses along the top.
+
+The met3 plates are joined across the array and the met4 and met5 plates within each column. Every column then runs up to a met4 bus (TOP) and a met5 bus (BOT), both 10 um wide, which carry the port labels. The cell draws no channel (design failure note on the capacitor's channel track). From the PDK's sheet resistances the buses measure about 1.3 ohm (met4) and 0.8 ohm (met5) end to end, and a column about 1 ohm from its lowest pair to the bus, against about 110 ohm for a 0.3 um met2 track across the array. These are estimates, because the extraction holds capacitance only.
+
+`signoff run signoff/mim_200p.toml` gives zero DRC errors and an LVS match of 128 devices and 2 ports. The extraction gives 9,947 fF of wiring: 8,791 fF from TOP to BOT, 968 fF from BOT to the substrate and 188 fF from TOP to the substrate. The 8.79 pF between the plates is 144 fF for each pair, and Magic finds 68 fF and 58 fF between the plates of a single generated cap_mim_m3_1 and cap_mim_m3_2 of this size extracted alone. It comes from met4 over met3 and met5 over met4 across the plates, where the MIM's own top plate lies between the two metals, so it is probably counted a second time beside the model's capacitance. The simulations carry it as extracted, which puts the capacitor 4.5 percent high (208.97 pF at tt, section 4). Cc in the pass device carries the same share (section 6).
