@@ -533,7 +533,7 @@ def grid(row, layer, box, size, pitch):
 def draw_limiter():
     # Every transistor is drawn as one finger, because the extraction gives
     # each finger its own device and the 600 um shunt in 10 um fingers made
-    # the field_on testbench three times slower.
+    # the field_on testbench more than three times slower.
     devices, placed = {}, []
     for _, nets, model, sizes in schematic("limiter"):
         width, length = float(sizes["w"]), float(sizes["l"])
@@ -547,19 +547,31 @@ def draw_limiter():
     row = Row("limiter", generate(devices))
 
     # sense resistor, sense stack, copy, mirror, gate diode, then the shunt
-    strips = {"VRECT": [], "VSS": []}
+    strips, gates = {"VRECT": [], "VSS": []}, []
     for device, nets in placed:
-        row.place(device, nets)
-        if nets.get("d") == "VRECT" and nets.get("g") == "GATE":
+        shunt = nets.get("d") == "VRECT" and nets.get("g") == "GATE"
+        row.place(device, {terminal: net for terminal, net in nets.items() if not (shunt and terminal == "g")})
+        if nets.get("d") == nets.get("g") == "GATE":
+            column = row.x + COLUMN
+            diode = row.devices[device][3]["g"][0].moved(0, -row.devices[device][2].top)
+        if shunt:
             _, _, boundary, pins = row.devices[device]
             dx, dy = row.x - boundary.right, -boundary.top
+            gates += [box.moved(dx, dy) for box in pins["g"]]
             for terminal in ("d", "s"):
                 strips[nets[terminal]] += [box.moved(dx, dy) for box in pins[terminal]]
 
+    # The generator contacts each shunt gate at the bottom of its 150 um
+    # finger. One bar joins them there and rises once, beside the gate diode,
+    # into the diode's own gate strap, instead of four straps up the shunt.
+    base = gates[0].bottom
+    row.draw(MET1, column - STRAP / 2, base, gates[-1].right, base + 0.23)
+    row.draw(MET1, column - STRAP / 2, base, column + STRAP / 2, diode.bottom + 0.23)
+
     # The shunt current leaves on met3 rails across the fingers, VRECT and
     # VSS in turn, joined by a met4 spine of either net at the ends, which
-    # carry the port labels. No strip carries more than a rail's share, and
-    # the 0.3 um tracks of the channel carry none of it.
+    # carry the port labels. No strip segment carries more than a fifth of
+    # its part's current, and the 0.3 um tracks of the channel carry none.
     every = strips["VRECT"] + strips["VSS"]
     left, right = min(box.left for box in every) - 4.5, max(box.right for box in every) + 4.5
     top, bottom = every[0].top - 0.3, every[0].bottom + 0.3

@@ -11,7 +11,7 @@ The cells are written to `build/layout/CELL.gds`, which is never committed. Port
 | divider | 367.8 x 173.0 | 63,651 | 91 | 1,358 |
 | error_amp | 254.6 x 137.2 | 34,936 | 29 | 350 |
 | pass_device | 496.0 x 139.7 | 69,305 | 91 | 3,139 |
-| limiter | 86.9 x 262.6 | 22,830 | 11 | 373 |
+| limiter | 86.9 x 262.6 | 22,830 | 11 | 321 |
 | mim_200p | 274.9 x 265.2 | 72,900 | 128 | 9,947 |
 
 Figures 1 to 5 show the cells. They are drawn by `tools/draw_cells.py` (`make pictures`) from the built GDS with the PDK's KLayout layer colours, and the PNG files are committed with that script.
@@ -52,7 +52,7 @@ Each cell has its own configuration of kind analog, with the three corners of th
 | limiter | limiter_clamp_1ma | limiter_clamp.vrect_1ma_v | 4.0 to 4.9 V | 4.6826 | 4.8081 | 4.5458 |
 | mim_200p | mim_200p_capacitance | mim_cap.capacitance_pf | 175 to 238 pF | 208.97 | 233.48 | 185.76 |
 
-The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. The amp_offset testbench closes the amplifier around a pass pfet (W/L 50/0.5 um) with FB tied to VOUT at 10 uA and reads VOUT less VREF. The pass_dropout testbench runs the pass device at 2.0 V at every corner with its gate held at 0.55 V through 10 kOhm, EN high and PG rising at 1 us, and a 100 uA sink on VOUT that collapses below about 0.3 V. It reads VRECT less VOUT 7 us later, when the tracking timer has ended the start-up phase. The gate is held above the error amplifier's floor rather than at VSS. With FB only 5 mV below VREF the amplifier already pulls PGATE to 0.37 to 0.50 V at 2.0 V (error_amp schematic, all three corners), so in dropout the pass device has at least this drive. The limit leaves half of the 0.8 V between a 2.0 V rail and a 1.2 V output, so that in regulation PGATE stays clear of the amplifier's floor. The limiter_clamp testbench forces a current into VRECT of the limiter alone, decoupled by a 30 x 30 um cap_mim_m3_1, with 1 us edges to 10 uA and then to 1 mA, and reads VRECT over the last microsecond of each step. The upper bound is the limiter window of the architecture (at most 4.9 V at 1 mA at slow and cold). The lower bound keeps 1 mA out of the 4.0 V rail that the rectifier is sized to give into 10 kOhm. The mim_cap testbench drives TOP from vdd through 1 kOhm with BOT on VSS and reads the capacitance from the admittance at 1 MHz. The kit's MIM corners move the schematic's 200 pF to 176.7 pF (ff_hot) and 224.3 pF (ss_cold), and no run has shown the chain with less, so the lower bound is 175 pF. Above 238 pF, charging C_store and C_out at slow and cold would use more than half of the 1.15 us margin of the field-on to release budget (Architecture, section 4.3), which sets the upper bound. The divider configuration also holds the planted layout fault: the layout script exchanges the taps of codes 8 and 11 at the leaves, and lvs on the divider fails.
+The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. The amp_offset testbench closes the amplifier around a pass pfet (W/L 50/0.5 um) with FB tied to VOUT at 10 uA and reads VOUT less VREF. The pass_dropout testbench runs the pass device at 2.0 V at every corner with its gate held at 0.55 V through 10 kOhm, EN high and PG rising at 1 us, and a 100 uA sink on VOUT that collapses below about 0.3 V. It reads VRECT less VOUT 7 us later, when the tracking timer has ended the start-up phase. The gate is held above the error amplifier's floor rather than at VSS. With FB only 5 mV below VREF the amplifier already pulls PGATE to 0.37 to 0.50 V at 2.0 V (error_amp schematic, all three corners), so in dropout the pass device has at least this drive. The limit leaves half of the 0.8 V between a 2.0 V rail and a 1.2 V output, so that in regulation PGATE stays clear of the amplifier's floor. The limiter_clamp testbench forces a current into VRECT of the limiter alone, decoupled by a 30 x 30 um cap_mim_m3_1, with 1 us edges to 10 uA and then to 1 mA, and reads VRECT over the last microsecond of each step. The upper bound is the limiter window of the oletagsupply architecture (section 4.5), at most 4.9 V at 1 mA at slow and cold. The lower bound keeps 1 mA out of the 4.0 V rail that the rectifier is sized to give into 10 kOhm. The same run prints the rail at 10 uA (4.0876 V at tt, 4.3476 V at ss_cold, 3.8070 V at ff_hot), which keeps the other side of that window (under 10 uA at 3.7 V at fast and hot) without a row of its own. The mim_cap testbench drives TOP from vdd through 1 kOhm with BOT on VSS and reads the capacitance from the admittance at 1 MHz. The kit's MIM corners move the schematic's 200 pF to 176.7 pF (ff_hot) and 224.3 pF (ss_cold), and no run has shown the chain with less, so the lower bound is 175 pF. Above 238 pF, charging C_store and C_out at slow and cold would use more than half of the 1.15 us margin of the field-on to release budget (oletagsupply architecture, section 4.3), which sets the upper bound. The divider configuration also holds the planted layout fault: the layout script exchanges the taps of codes 8 and 11 at the leaves, and lvs on the divider fails.
 
 ## 5. Extracted core in the chain
 
@@ -76,14 +76,14 @@ The limit, rect and field_on testbenches were run with the drawn limiter and cap
 
 | Testbench | Figure | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic |
 |---|---|---|---|---|---|---|---|
-| limit | vrect_max_v (V) | 4.7532 | 4.7503 | 4.7780 | 4.7768 | 4.7224 | 4.7171 |
-| limit | vrect_v (V) | 4.5217 | 4.5548 | 4.6896 | 4.7026 | 4.3180 | 4.3807 |
-| rect | efficiency_pct (%) | 39.002 | 39.002 | 41.154 | 41.154 | 35.706 | 35.704 |
-| rect | vrect_drift_mv (mV) | 0.012 | -0.034 | 0.049 | -0.022 | 0.105 | -0.113 |
-| field_on | vrect_max_v (V) | 4.5552 | 4.5612 | 4.7083 | 4.7275 | 4.3764 | 4.3754 |
-| field_on | vrect_end_v (V) | 4.5461 | 4.5462 | 4.6881 | 4.6883 | 4.3732 | 4.3729 |
+| limit | vrect_max_v (V) | 4.7531 | 4.7503 | 4.7780 | 4.7768 | 4.7223 | 4.7171 |
+| limit | vrect_v (V) | 4.5220 | 4.5548 | 4.6898 | 4.7026 | 4.3185 | 4.3807 |
+| rect | efficiency_pct (%) | 39.001 | 39.002 | 41.155 | 41.154 | 35.706 | 35.704 |
+| rect | vrect_drift_mv (mV) | -0.060 | -0.034 | 0.019 | -0.022 | 0.025 | -0.113 |
+| field_on | vrect_max_v (V) | 4.5561 | 4.5612 | 4.7117 | 4.7275 | 4.3764 | 4.3754 |
+| field_on | vrect_end_v (V) | 4.5461 | 4.5462 | 4.6881 | 4.6883 | 4.3728 | 4.3729 |
 
-The rows rail_limit, rectifier_efficiency and field_on_rail_limit hold in both. The settled rails do not move, because the limiter's devices are drawn exactly as in the schematic and its wiring only adds capacitance. On field-on the rail rises more slowly with the extracted capacitor, which is 9 pF larger (section 8), and at ss_cold the peak falls from 4.7275 V at 1.643 us to 4.7083 V at 1.723 us, while GATE follows the same course in both waveforms (0.94 V at the peak, 0.9455 V settled). The limit testbench's vrect_v is the mean of the last 50 ns of a 200 ns run from a 4.8 V precharge, so the rail is still moving there. At ff_hot it reads 63 mV lower on the extracted cells. A run with only the limiter and the capacitor extracted (the same command with a copy of the configuration holding only their `layout` keys, ff_hot) gave 4.3647 V, so 16 mV of the difference comes from the new cells and the rest from the drawn core.
+The rows rail_limit, rectifier_efficiency and field_on_rail_limit hold in both. The settled rails do not move, because the limiter's devices are drawn exactly as in the schematic and its wiring only adds capacitance. On field-on the rail rises more slowly with the extracted capacitor, which is 9 pF larger (section 8), and at ss_cold the peak falls from 4.7275 V at 1.643 us to 4.7117 V at 1.717 us, while GATE follows the same course in both waveforms (0.94 V at the peak, 0.945 V settled). The limit testbench's vrect_v is the mean of the last 50 ns of a 200 ns run from a 4.8 V precharge, so the rail is still moving there. At ff_hot it reads 62 mV lower on the extracted cells. A run with only the limiter and the capacitor extracted (the same command at ff_hot with a copy of the configuration that holds only their `layout` keys) gave 4.3651 V, so 16 mV of the difference comes from the new cells and the rest from the drawn core.
 
 ## 6. Pass device
 
@@ -116,17 +116,17 @@ The gate diode stands next to the first shunt part, with the same length (1 um) 
 
 The shunt current leaves on eight met3 rails, 4 um wide, across the four parts, VRECT and VSS in turn. Each rail is tied to its own strips by via1 and via2 columns and to a 4 um met4 spine of its net at one end of the rails. The spines carry the VRECT and VSS port labels beside those on met2, so the upper level connects there and the 0.3 um tracks of the channel carry none of the shunt current. The PDK gives no current density rule. No strip segment carries more than a fifth of its part's current, and a spine carries 0.25 mA per um of width at a 1 mA clamp.
 
-`signoff run signoff/limiter.toml` gives zero DRC errors (KLayout deck and Magic's full rules) and an LVS match of 11 devices and 2 ports. The extraction gives 373 fF of wiring, which replaces the estimated wire loads that the schematic held. The table below lists the nets.
+`signoff run signoff/limiter.toml` gives zero DRC errors (KLayout deck and Magic's full rules) and an LVS match of 11 devices and 2 ports. The extraction gives 321 fF of wiring, which replaces the estimated wire loads that the schematic held. The table below lists the nets.
 
 | Net | Extracted (fF) | Former estimate (fF) | Remark |
 |---|---|---|---|
-| GATE | 180 | 10 | 108 fF to VSS, 70 fF to VRECT |
+| GATE | 108 | 10 | 65 fF to VSS, 41 fF to VRECT |
 | S1 | 14 | 2 | |
 | PD | 12 | 3 | |
 | SENSE | 10 | 5 | |
-| VRECT to VSS | 163 | | in parallel with C_store |
+| VRECT to VSS | 184 | | in parallel with C_store |
 
-The generator contacts each gate at the bottom of its finger, so each GATE strap runs 150 um up beside the drain strip of its part, and most of the GATE wiring lies there. It adds about 12 percent to the 1.5 pF of shunt gate. The field_on figures in section 5 show no slower clamp from it, because GATE follows the same course in the extracted and the schematic waveforms.
+The generator contacts each gate at the bottom of its finger, 150 um from the channel. One met1 bar joins the four gate contacts there and rises once, in the gap beside the gate diode, into the diode's own gate strap. Four straps up the shunt, as the row draws them, gave 180 fF on GATE. The remaining 108 fF add about 7 percent to the 1.5 pF of shunt gate, and GATE follows the same course in the extracted and the schematic field_on waveforms (section 5).
 
 ## 8. 200 pF capacitor
 
