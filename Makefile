@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/oletagsupply.toml
 CORNER  ?= tt
-DRAWN   := signoff/divider.toml signoff/error_amp.toml signoff/pass_device.toml
+DRAWN   := signoff/divider.toml signoff/error_amp.toml signoff/pass_device.toml signoff/rectifier.toml
 
 # The layout script needs the klayout module, which the EDA Python holds.
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -21,9 +21,9 @@ netlists: cells/divider.spice
 cells/divider.spice: tools/gen_divider.py oletagsupply/divider.py
 	$(PYTHON) tools/gen_divider.py
 
-# Layout of the regulator core, written to build/layout
+# Layout of the regulator core and the rectifier, written to build/layout
 layout: netlists
-	$(LAYOUT_PYTHON) layout/core.py divider error_amp pass_device
+	$(LAYOUT_PYTHON) layout/core.py divider error_amp pass_device rectifier
 
 # Cell pictures for doc/layout.md
 pictures: layout

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# core.py    layout of the regulator core cells
+# core.py    layout of the regulator core cells and rectifier
 # ----------------------------------------------------------------------------
 
 import os
@@ -40,6 +40,14 @@ VIA4     = (71, 44)
 MET5     = (72, 20)
 CAPM     = (89, 44)
 CAPM2    = (97, 44)
+DNWELL   = (64, 18)
+TAP      = (65, 44)
+NSDM     = (93, 44)
+PSDM     = (94, 20)
+LICON    = (66, 44)
+LI       = (67, 20)
+MET2_TEXT = (69, 5)
+MET3_PIN = (70, 16)
 
 STRAP    = 0.26     # met1 column, encloses via1 by 0.055
 TRACK    = 0.30     # met2 track
@@ -499,7 +507,314 @@ def draw_pass_device():
     row.finish(["VRECT", "PGATE", "VOUT", "EN", "PG", "NBIAS", "DN", "UP", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
 
 
-CELLS = {"divider": draw_divider, "error_amp": draw_error_amp, "pass_device": draw_pass_device}
+# ----------------------------------------------------------------------------
+# Rectifier, mirrored about the axis between its RFP and RFN halves
+# ----------------------------------------------------------------------------
+
+WELL_MARGIN = 1.5     # guard ring to the inner edge of the n-well ring
+WELL_RING   = 2.0     # n-well ring, 0.5 um of it outside the deep n-well
+WELL_SPACE  = 4.7     # deep n-well to an n-well of another net (nwell.7)
+PUMP_BAR    = (-3.2, -0.4)
+RISER       = 3.0
+CAP_GAP     = 3.5
+FLOOR       = 3.0     # device tops to the lowest track
+
+
+class Mirrored(Row):
+    """Right half drawn in its own frame, then again mirrored as the left half.
+
+    Devices hang below y = 0 with the tracks above them, and the RF
+    capacitors lie in a row above the tracks.
+    """
+
+    def __init__(self, name, devices):
+        super().__init__(name, devices)
+        self.mirror = db.DTrans()
+        self.risers = []        # (net, x, half width)
+        self.texts = []         # (layer, net, x, y)
+        self.level = {}
+
+    def side(self, mirrored):
+        self.mirror = db.DTrans(db.DTrans.M90) if mirrored else db.DTrans()
+
+    def draw(self, layer, left, bottom, right, top):
+        self.metal.append((layer, db.DBox(left, bottom, right, top).transformed(self.mirror)))
+
+    def square(self, layer, x, y, half):
+        self.draw(layer, x - half, y - half, x + half, y + half)
+
+    def strap(self, net, x, bottom):
+        point = self.mirror * db.DPoint(x, bottom)
+        self.straps.append((net, point.x, point.y))
+
+    def text(self, layer, net, x, y):
+        point = self.mirror * db.DPoint(x, y)
+        self.texts.append((layer, net, point.x, point.y))
+
+    def put(self, device, x, y=0.0):
+        """Instance with its left edge at x and its top at y, in this half's frame."""
+        _, cell, _, pins = self.devices[device]
+        extent = cell.dbbox() if self.devices[device][0] == "cap" else self.devices[device][2]
+        shift = db.DTrans(x - extent.left, y - extent.top)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), self.mirror * shift))
+        return extent.transformed(shift), {pin: [box.transformed(shift) for box in boxes]
+                                           for pin, boxes in pins.items()}
+
+    def ring(self, net, x, y):
+        self.square(MCON, x, y, 0.085)
+        self.draw(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+        self.strap(net, x, y - 0.145)
+
+    def transistor(self, device, nets, x, bars):
+        boundary, pins = self.put(device, x)
+        for pin in ("s", "d"):
+            for strip in pins[pin]:
+                if nets[pin] in bars:
+                    self.pump(strip, bars[nets[pin]])
+                else:
+                    self.strap(nets[pin], strip.center().x, strip.bottom)
+
+        # gate pads joined and taken sideways
+        gates = pins["g"]
+        column = boundary.right + COLUMN
+        bottom = min(box.bottom for box in gates)
+        self.draw(MET1, min(box.left for box in gates), bottom, column + STRAP / 2, bottom + 0.23)
+        self.strap(nets["g"], column, bottom)
+        self.ring(nets["b"], boundary.left, boundary.center().y)
+        return boundary
+
+    def pump(self, strip, bar):
+        """Via stack from a drain strip to the met4 bar of its pump node."""
+        x = strip.center().x
+        self.draw(MET1, x - STRAP / 2, -2.3, x + STRAP / 2, -0.7)
+        self.draw(MET2, x - 0.15, -2.3, x + 0.15, -0.7)
+        self.draw(MET3, x - 0.2, -2.3, x + 0.2, -0.7)
+        for y in (-2.0, -1.5, -1.0):
+            self.square(VIA1, x, y, 0.075)
+        for y in (-1.9, -1.1):
+            self.square(VIA2, x, y, 0.1)
+            self.square(VIA3, x, y, 0.1)
+        bar.append(x)
+
+    def capacitor(self, device, nets, x):
+        """C_aux in the device row, each plate taken up by a via stack."""
+        extent, pins = self.put(device, x)
+        for pin, net in nets.items():
+            box = pins[pin][0]
+            centre, y = box.center().x, extent.top + 1.6
+            self.draw(MET4, centre - 0.25, box.top - 0.5, centre + 0.25, y + 0.25)
+            for layer in (MET3, MET2, MET1):
+                self.square(layer, centre, y, 0.25)
+            self.square(VIA3, centre, y, 0.1)
+            self.square(VIA2, centre, y, 0.1)
+            self.square(VIA1, centre, y, 0.075)
+            self.strap(net, centre, y - 0.25)
+        return extent
+
+    def tap_line(self, layer_implant, left, bottom, right, top):
+        """Tap of 0.29 um along a centre line, with its implant, li and contacts."""
+        for layer, half in ((TAP, 0.145), (layer_implant, 0.27), (LI, 0.085)):
+            self.draw(layer, left - half, bottom - half, right + half, top + half)
+        if top - bottom > right - left:
+            steps = int((top - bottom - 0.34) / 0.34)
+            for index in range(steps):
+                self.square(LICON, left, bottom + 0.34 * (index + 1), 0.085)
+        else:
+            start = left if left > 0 else 0.0
+            steps = int((right - start - 0.34) / 0.34)
+            for index in range(steps):
+                self.square(LICON, start + 0.34 * (index + 1), bottom, 0.085)
+
+    def deep_well(self, core, axis=False):
+        """Deep n-well under an nfet and its guard ring, with an n-well ring on VRECT.
+
+        On the axis only the right half is drawn, and the mirror closes it.
+        """
+        inner = core.enlarged(WELL_MARGIN, WELL_MARGIN)
+        outer = inner.enlarged(WELL_RING, WELL_RING)
+        deep = outer.enlarged(-0.5, -0.5)
+        line = inner.enlarged(WELL_RING / 2, WELL_RING / 2)
+        left = 0.0 if axis else outer.left
+        self.draw(DNWELL, 0.0 if axis else deep.left, deep.bottom, deep.right, deep.top)
+        self.draw(NWELL, left, inner.top, outer.right, outer.top)
+        self.draw(NWELL, left, outer.bottom, outer.right, inner.bottom)
+        self.draw(NWELL, inner.right, outer.bottom, outer.right, outer.top)
+        start = 0.0 if axis else line.left
+        self.tap_line(NSDM, start, line.top, line.right, line.top)
+        self.tap_line(NSDM, start, line.bottom, line.right, line.bottom)
+        self.tap_line(NSDM, line.right, line.bottom, line.right, line.top)
+        if not axis:
+            self.draw(NWELL, outer.left, outer.bottom, inner.left, outer.top)
+            self.tap_line(NSDM, line.left, line.bottom, line.left, line.top)
+        self.ring("VRECT", line.right, line.center().y)
+        return outer
+
+    def pfets(self, placed, x, bars):
+        """pfets side by side in one n-well, from x outward"""
+        well = db.DBox()
+        for device, nets in placed:
+            boundary = self.transistor(device, nets, x + 0.475, bars)
+            well += boundary
+            x = boundary.right + GAP - 0.475
+        well = well.enlarged(0.475, 0.475)
+        self.draw(NWELL, well.left, well.bottom, well.right, well.top)
+        return well
+
+    def channel(self, ports, quiet):
+        """Track levels above the devices, quiet nets furthest up; returns the top."""
+        nets = list(dict.fromkeys(net for net, _, _ in self.straps))
+        nets.sort(key=lambda net: net in quiet)
+        self.level = {net: FLOOR + index * PITCH for index, net in enumerate(nets)}
+        self.ports = ports
+        return FLOOR + len(nets) * PITCH
+
+    def finish(self, labels):
+        for net, y in self.level.items():
+            xs = [x for name, x, _ in self.straps if name == net]
+            xs += [x + side * half for name, x, half in self.risers if name == net for side in (-1, 1)]
+            self.metal.append((MET2, db.DBox(min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)))
+            if net in self.ports:
+                self.metal.append((MET2_PIN, db.DBox(min(xs) - 0.3, y - TRACK / 2, min(xs) + 0.3, y + TRACK / 2)))
+                self.texts.append((MET2_PIN, net, min(xs), y))
+            elif net in labels:
+                self.texts.append((MET2_TEXT, net, min(xs), y))
+        for net, x, bottom in self.straps:
+            y = self.level[net]
+            self.metal.append((MET1, db.DBox(x - STRAP / 2, bottom, x + STRAP / 2, y + 0.16)))
+            self.metal.append((VIA1, db.DBox(x - 0.075, y - 0.075, x + 0.075, y + 0.075)))
+
+        # pump risers meet their own track
+        for net, x, half in self.risers:
+            y, reach = self.level[net], min(half, 1.0)
+            self.metal.append((MET3, db.DBox(x - reach, y - 0.25, x + reach, y + 0.25)))
+            for offset in (offset for offset in (-0.8, 0.0, 0.8) if abs(offset) + 0.2 <= reach):
+                for layer in (VIA2, VIA3):
+                    self.metal.append((layer, db.DBox(x + offset - 0.1, y - 0.1, x + offset + 0.1, y + 0.1)))
+
+        for layer, box in self.metal:
+            self.top.shapes(self.layout.layer(*layer)).insert(box)
+        for layer in (MET1, MET2, MET3, MET4, NWELL, DNWELL, TAP, NSDM, PSDM, LI, HVI):
+            index = self.layout.layer(*layer)
+            merged = db.Region(self.top.shapes(index)).merged()
+            self.top.shapes(index).clear()
+            self.top.shapes(index).insert(merged)
+        for layer, net, x, y in self.texts:
+            self.top.shapes(self.layout.layer(*layer)).insert(db.DText(net, db.DTrans(x, y)))
+        self.layout.write(str(BUILD / f"{self.top.name}.gds"))
+
+
+def draw_rectifier():
+    instances = {name: (nets, model, sizes) for name, nets, model, sizes in schematic("rectifier")}
+    devices, keys = {}, {}
+    for name, (nets, model, sizes) in instances.items():
+        width, length = float(sizes["w"]), float(sizes["l"])
+        key = f"{model.split('_')[0]}{model.split('_')[1]}_{width:g}_{length:g}".replace(".", "p")
+        if model.startswith("cap_mim"):
+            devices[key] = mim(width, model)
+        else:
+            fingers = max(1, round(width / FINGER_UM + 0.49))
+            devices[key] = mos(model, round(width / fingers, 3), length, nf=fingers)
+        keys[name] = key
+    row = Mirrored("rectifier", generate(devices))
+
+    def nets(name):
+        pins = ("top", "bottom") if instances[name][1].startswith("cap_mim") else ("d", "g", "s", "b")
+        return dict(zip(pins, instances[name][0]))
+
+    # The pump capacitors' top plates are the pump nodes, drawn as met4 bars
+    # over the transistors. Each half lists RF capacitors from the axis out.
+    halves = {}
+    for half in "BA":
+        x, caps = CAP_GAP / 2, []
+        for name in (f"XCIN{half}", f"XCP1{half}", f"XCP2{half}"):
+            extent = row.devices[keys[name]][1].dbbox()
+            caps.append((name, x))
+            x += extent.width() + CAP_GAP
+        halves[half] = caps
+
+    # riser of each pump node, at the near edge of its capacitor's top plate
+    risers = {}
+    for half, caps in halves.items():
+        for name, x in caps[1:]:
+            _, cell, _, pins = row.devices[keys[name]]
+            plate = pins["top"][0].moved(x - cell.dbbox().left, 0)
+            width = min(RISER, plate.width() - 0.4)
+            risers[name] = (plate.left + 0.2, plate.left + 0.2 + width)
+
+    # devices of each half, stage 1 next to the axis
+    bars = {}
+    for mirrored, half in ((False, "B"), (True, "A")):
+        row.side(mirrored)
+        pump = {nets(f"XCP{stage}{half}")["top"]: [] for stage in (1, 2)}
+        first = row.transistor(keys[f"XMN1{half}"], nets(f"XMN1{half}"), 0.7, pump)
+        outer = row.deep_well(first, axis=True)
+        well = row.pfets([(keys[f"XMP1{half}"], nets(f"XMP1{half}")), (keys[f"XMX1{half}"], nets(f"XMX1{half}"))],
+                         outer.right - 0.5 + WELL_SPACE, pump)
+        left = well.right + WELL_SPACE + WELL_MARGIN + WELL_RING - 0.5
+        second = row.transistor(keys[f"XMN2{half}"], nets(f"XMN2{half}"), left, pump)
+        outer = row.deep_well(second)
+        well = row.pfets([(keys[f"XMP2{half}"], nets(f"XMP2{half}")), (keys[f"XMX2{half}"], nets(f"XMX2{half}"))],
+                         outer.right - 0.5 + WELL_SPACE, pump)
+
+        # C_aux beyond the second pump bar, then a substrate tap on VSS
+        x = max(well.right, risers[f"XCP2{half}"][1]) + KIND_GAP
+        for stage in (1, 2):
+            extent = row.capacitor(keys[f"XCX{stage}{half}"], nets(f"XCX{stage}{half}"), x)
+            x = extent.right + KIND_GAP
+        row.tap_line(PSDM, x, -2.0, x, -0.5)
+        row.ring("VSS", x, -1.25)
+        row.draw(HVI, 0.0, outer.bottom - 0.5, x + 1.0, outer.top + 0.5)
+        bars[half] = pump
+
+    # tracks, then the RF capacitors above them
+    base = row.channel(["VRECT", "VSS"], quiet=["VRECT", "VSS", "MID"]) + 2.5
+    inputs = {}
+    for mirrored, half in ((False, "B"), (True, "A")):
+        row.side(mirrored)
+        previous = None
+        for name, x in halves[half]:
+            extent, pins = row.put(keys[name], x, base + row.devices[keys[name]][1].dbbox().height())
+            top, bottom = nets(name)["top"], nets(name)["bottom"]
+            plate = pins["top"][0]
+            if previous is not None:
+                height = min(previous.height(), extent.height())
+                row.draw(MET3, previous.right, extent.bottom, extent.left, extent.bottom + height)
+            previous = extent
+            if name.startswith("XCIN"):
+                inputs[half] = (plate.transformed(row.mirror), extent.transformed(row.mirror))
+                continue
+
+            # riser from the pump bar into the top plate
+            left, right = risers[name]
+            row.draw(MET4, left, PUMP_BAR[0], right, plate.bottom + 1.0)
+            xs = bars[half][top] + [left, right]
+            row.draw(MET4, min(xs) - 0.5, PUMP_BAR[0], max(xs) + 0.5, PUMP_BAR[1])
+            row.risers.append((top, (row.mirror * db.DPoint((left + right) / 2, 0)).x, (right - left) / 2))
+
+        # RF pin on the outer edge of the outermost plate
+        row.draw(MET3_PIN, extent.right - 1.5, extent.center().y - 0.5, extent.right - 0.5, extent.center().y + 0.5)
+        row.text(MET3_PIN, bottom, extent.right - 1.0, extent.center().y)
+
+    # Each half of the input capacitor has its top plate on the far input.
+    # The two top plates cross the axis at different heights.
+    row.side(False)
+    height = max(extent.top for _, extent in inputs.values())
+    for near, far, y in (("B", "A", height + 3.0), ("A", "B", height + 5.0)):
+        plate, far = inputs[near][0], inputs[far][1]
+        centre = plate.center().x
+        land = far.right - 1.0 if far.center().x < 0 else far.left + 1.0
+        row.draw(MET4, centre - 0.5, plate.top - 0.5, centre + 0.5, y + 0.5)
+        row.draw(MET4, min(centre, land) - 0.5, y - 0.5, max(centre, land) + 0.5, y + 0.5)
+        row.draw(MET3, land - 0.5, far.top - 0.5, land + 0.5, y + 0.5)
+        for dx in (-0.2, 0.2):
+            for dy in (-0.2, 0.2):
+                row.square(VIA3, land + dx, y + dy, 0.1)
+
+    row.finish(["MID", "A1", "B1", "A2", "B2", "GA1", "GB1", "GA2", "GB2"])
+
+
+CELLS = {"divider": draw_divider, "error_amp": draw_error_amp, "pass_device": draw_pass_device,
+         "rectifier": draw_rectifier}
 
 if __name__ == "__main__":
     for name in sys.argv[1:] or CELLS:

@@ -10,7 +10,7 @@ import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LAYERS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-CELLS = {"divider": (1600, 700), "error_amp": (1200, 800), "pass_device": (1600, 560)}
+CELLS = {"divider": (1600, 700), "error_amp": (1200, 800), "pass_device": (1600, 560), "rectifier": (1600, 800)}
 
 for cell, (width, height) in CELLS.items():
     view = lay.LayoutView()
