@@ -19,7 +19,7 @@
 * Tuning capacitor, sets the shunt C of the L-match with the stage inputs.
 * It is split into two antiparallel halves, so that each input carries one
 * bottom plate and both inputs see the same capacitance. The drawn inputs add
-* about 34 fF each to VSS and 22 fF between them, so the halves are 9.8 um
+* about 34 fF each to VSS and 20 fF between them, so the halves are 9.8 um
 * squares (0.40 pF together) in place of the 0.46 pF that the schematic alone
 * needed.
 XCINA RFN RFP sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8

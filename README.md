@@ -92,7 +92,7 @@ python3 -m pip install pytest
 make test
 ```
 
-`make layout` draws the divider, the error amplifier and the pass device into `build/layout/` with KLayout's Python module and the kit's Magic device generators (doc/layout.md). `make chain` runs the whole chain at tt and prints its figures, `make sweeps` runs the trim-code, load and rail sweeps at tt and `make rect-power` the rectifier's power sweep, and both write to `runs/`. `make datasheet` needs matplotlib (`python3 -m pip install matplotlib`), which the tests do not. `python3 -m oletagsupply.trim VOUT_AT_CODE_8` prints the trim code for a VOUT measured at code 8, 27 C, 3.3 V and 10 uA (datasheet, section 5).
+`make layout` draws the divider, the error amplifier, the pass device and the rectifier into `build/layout/` with KLayout's Python module and the kit's Magic device generators (doc/layout.md). `make chain` runs the whole chain at tt and prints its figures, `make sweeps` runs the trim-code, load and rail sweeps at tt and `make rect-power` the rectifier's power sweep, and both write to `runs/`. `make datasheet` needs matplotlib (`python3 -m pip install matplotlib`), which the tests do not. `python3 -m oletagsupply.trim VOUT_AT_CODE_8` prints the trim code for a VOUT measured at code 8, 27 C, 3.3 V and 10 uA (datasheet, section 5).
 
 ## 4. Sign-off
 

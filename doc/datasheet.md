@@ -4,7 +4,7 @@
 
 oletagsupply is the power front end of a battery-free sensor patch on SKY130. A two-stage threshold-compensated rectifier turns a 915 MHz reader field into the rectified rail VRECT on an internal 200 pF storage capacitor, and a shunt limiter holds VRECT below 5.0 V. A low-dropout regulator with a subthreshold error amplifier makes the 1.2 V rail VOUT on an internal 200 pF output capacitor, and its 16-tap feedback divider trims VOUT in steps of about 1%. A beta-multiplier bias feeds the error amplifier and the comparators. A hysteretic brown-out comparator on VRECT and a power-good comparator on VOUT release RESET_N only when the rails can carry the load.
 
-Every transistor is a 5 V device of the g5v0d10v5 family, resistors are res_xhigh_po and capacitors are the PDK's MIM devices. The IP holds no logic. Trim and enable are static pins. The divider, the error amplifier and the pass device are drawn (section 7), and the other blocks are schematics.
+Every transistor is a 5 V device of the g5v0d10v5 family, resistors are res_xhigh_po and capacitors are the PDK's MIM devices. The IP holds no logic. Trim and enable are static pins. The divider, the error amplifier, the pass device and the rectifier are drawn (section 7), and the other blocks are schematics.
 
 The block diagram below shows the leaf cells and the nets between them.
 
@@ -243,13 +243,14 @@ Figure 6. VRECT, VOUT and RESET_N after field-on at tt, +7 dBm, 12 kOhm, chain t
 
 ## 7. Layout
 
-The divider, the error amplifier and the pass device are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench except rect and field_on simulates their capacitance-only extraction. The table below gives the drawn cells as extracted (Layout of the regulator core, section 1). The drawn core covers 167,892 um2. The rectifier, limiter, bias, bor and the 200 pF capacitors are not drawn.
+The divider, the error amplifier, the pass device and the rectifier are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench that holds them simulates their capacitance-only extraction. The table below gives the drawn cells as extracted (Layout of the regulator core, sections 1 and 7). The drawn regulator core covers 167,892 um2. The limiter, bias, bor and the 200 pF capacitors are not drawn. Every run in section 4 was made before the rectifier was drawn, with its schematic, and Rectifier and limiter, section 7, gives the rectifier's figures on the extracted layout.
 
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---:|---:|---:|
 | divider | 367.8 x 173.0 | 63,651 | 91 | 1,358 |
 | error_amp | 254.6 x 137.2 | 34,936 | 29 | 350 |
 | pass_device | 496.0 x 139.7 | 69,305 | 91 | 3,139 |
+| rectifier | 160.2 x 57.3 | 9,181 | 22 | 741 |
 
 The divider is common-centroid about its tap units, and the input pair and the mirror of the error amplifier are interdigitated A B B A with dummies at both ends.
 

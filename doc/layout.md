@@ -2,7 +2,7 @@
 
 ## 1. Construction
 
-The divider, the error amplifier and the pass device are drawn by one script, `layout/core.py`, which `make layout` runs with the EDA Python (it needs the klayout module) for all three cells. Every device comes from the PDK's own Magic generators, run in batch in a separate Magic for each size, so the devices carry the PDK's guard rings, implants and thick-oxide layers. The script then places the devices of a cell in one row and reads the metal of each terminal back from the generated cells. Every terminal is taken up by a met1 strap to a met2 track of its own net in a channel above the row, with one track for each net. Gates and the lower heads of resistors leave sideways into the gap beside their device, and each guard ring is contacted on its left side. The tops of all devices are in line, so that the straps stay short. Tracks of moving nets (taps, selector nodes, FB, PGATE) lie nearest the devices and quiet nets (supplies, trim pins, NBIAS) above them.
+The divider, the error amplifier and the pass device are drawn by one script, `layout/core.py`, which `make layout` runs with the EDA Python (it needs the klayout module) for these three cells and the rectifier (Section 7). Every device comes from the PDK's own Magic generators, run in batch in a separate Magic for each size, so the devices carry the PDK's guard rings, implants and thick-oxide layers. The script then places the devices of a cell in one row and reads the metal of each terminal back from the generated cells. Every terminal is taken up by a met1 strap to a met2 track of its own net in a channel above the row, with one track for each net. Gates and the lower heads of resistors leave sideways into the gap beside their device, and each guard ring is contacted on its left side. The tops of all devices are in line, so that the straps stay short. Tracks of moving nets (taps, selector nodes, FB, PGATE) lie nearest the devices and quiet nets (supplies, trim pins, NBIAS) above them.
 
 The cells are written to `build/layout/CELL.gds`, which is never committed. Ports are labelled on met2 in the top cell. The table below gives the drawn cells as extracted by `signoff run signoff/divider.toml`, `signoff run signoff/error_amp.toml` and `signoff run signoff/pass_device.toml` (capacitance only).
 
@@ -40,19 +40,20 @@ The divider holds a 12 x 12 um cap_mim_m3_1 (about 0.3 pF) from VOUT to FB, with
 
 ## 4. Sign-off of the drawn cells
 
-Each cell has its own configuration of kind analog, with the three corners of the supply chain and one own row on its own testbench. The three runs below ended in SIGNOFF PASS (zero DRC errors in the KLayout deck and in Magic's full rules, LVS match, extraction, the row at every corner). Mismatch is not simulated there.
+Each cell has its own configuration of kind analog, with the three corners of the supply chain and one own row on its own testbench. The four runs below ended in SIGNOFF PASS (zero DRC errors in the KLayout deck and in Magic's full rules, LVS match, extraction, the row at every corner). Mismatch is not simulated there.
 
 | Cell | Row | Testbench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | divider | divider_code8_ratio | divider_ratio.ratio_code8 | 0.4975 to 0.5025 | 0.500093 | 0.500088 | 0.500108 |
 | error_amp | amp_offset | amp_offset.offset_mv | -5 to 5 mV | 0.528 | 0.437 | 1.115 |
 | pass_device | pass_dropout | pass_dropout.dropout_v | at most 0.4 V | 0.0477 | 0.0581 | 0.0421 |
+| rectifier | rectifier_drive_efficiency | rectifier_drive.efficiency_pct | at least 33% | 46.37 | 45.20 | 43.10 |
 
 The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. The amp_offset testbench closes the amplifier around a pass pfet (W/L 50/0.5 um) with FB tied to VOUT at 10 uA and reads VOUT less VREF. The pass_dropout testbench runs the pass device at 2.0 V at every corner with its gate held at 0.55 V through 10 kOhm, EN high and PG rising at 1 us, and a 100 uA sink on VOUT that collapses below about 0.3 V. It reads VRECT less VOUT 7 us later, when the tracking timer has ended the start-up phase. The gate is held above the error amplifier's floor rather than at VSS. With FB only 5 mV below VREF the amplifier already pulls PGATE to 0.37 to 0.50 V at 2.0 V (error_amp schematic, all three corners), so in dropout the pass device has at least this drive. The limit leaves half of the 0.8 V between a 2.0 V rail and a 1.2 V output, so that in regulation PGATE stays clear of the amplifier's floor. The divider configuration also holds the planted layout fault: the layout script exchanges the taps of codes 8 and 11 at the leaves, and lvs on the divider fails.
 
 ## 5. Extracted core in the chain
 
-With the `layout` keys in the supply chain's configuration, every testbench that holds a drawn cell (all except rect and field_on) simulates the capacitance-only extraction of the divider, the error amplifier and the pass device. The README gives every row from the whole sign-off run on the extracted core. The table below compares some of those figures at tt with a run of the same testbenches on the schematics (`signoff sim signoff/oletagsupply.toml codes ldo_start loop step psrr iq --corner tt --schematic`).
+With the `layout` keys in the supply chain's configuration, every testbench that holds a drawn cell simulates its capacitance-only extraction. The comparison in this section was made with the divider, the error amplifier and the pass device drawn, before the rectifier was (Section 7 and the rectifier document, section 7). The README gives every row from the whole sign-off run on the extracted core. The table below compares some of those figures at tt with a run of the same testbenches on the schematics (`signoff sim signoff/oletagsupply.toml codes ldo_start loop step psrr iq --corner tt --schematic`).
 
 | Testbench | Point and figure | Extracted (whole run) | Schematic |
 |---|---|---|---|
@@ -86,3 +87,61 @@ The schematic lists XCC2 with VRECT on its top plate, as drawn, and holds no est
 | TIMER | 58 | 3 | adds 39% to the 0.15 pF of XCT, so the tracking phase lasts longer |
 | TRACK | 53 | 3 | 15 fF to TIMER |
 | REPA | 51 | 5 | |
+
+## 7. Rectifier
+
+### 7.1 Placement
+
+The same script draws the rectifier from its schematic, which gives every device, size and net. The RFN half (the instances ending in B) is drawn in its own frame, and the RFP half is the same drawing mirrored about the vertical axis between the two inputs. Every device therefore has its mirrored twin at the same distance from the axis: the cross-coupled nfets and main pfets, the auxiliary pfets, C_aux and the pump capacitor of each stage, and the two halves of the tuning capacitor. Only the nets differ between the halves. The met2 tracks that cross the axis and the crossing of the tuning capacitor's plates are the only parts drawn once.
+
+The device row holds, from the axis outward, the stage 1 nfet, the stage 1 main and auxiliary pfets in one n-well on MID, the stage 2 nfet, the stage 2 pfets in one n-well on VRECT, both C_aux and a substrate tap on VSS. Gates, bodies, sources and C_aux plates are strapped to a channel of met2 tracks above the row, as in the other cells (Section 1). The RF capacitors lie in a row above the channel, with the tuning capacitor halves at the axis and then the stage 1 and stage 2 pump capacitors, each above its own stage.
+
+Each pump node is a met4 bar 2.8 um high over the tops of its stage's nfet and main pfet, with a via stack (three via1, two via2, two via3) on every drain strip, and a 3 um met4 riser runs from the bar straight into the top plate of the pump capacitor. Where the riser crosses the track of its own net, three via2 and via3 join them, and the track carries the node to the opposite nfet gate, the auxiliary pfet gate and the opposite C_aux. The RF nets stay on met3. The bottom plates of each half are joined across the gaps between the capacitors, and the pins RFP and RFN lie on the outer edges of the outermost plates.
+
+The internal nets MID, A1, B1, A2, B2, GA1, GB1, GA2 and GB2 are labelled on their met2 tracks, so that the initial conditions and probes of the testbenches (v(Xrect.MID) in rect and in the power sweep, v(X1.Xrect.MID) in limit) reach them in the extracted netlist.
+
+### 7.2 Plate orientation
+
+The top plate of a cap_mim_m3_1 is met4 and its bottom plate met3, which carries the larger capacitance to the substrate. The orientation of each capacitor is given below, and the schematic lists the top plate first.
+
+| Capacitors | Top plate (met4) | Bottom plate (met3) | Reason |
+|---|---|---|---|
+| XCP1A, XCP1B, XCP2A, XCP2B (pump) | A1, B1, A2, B2 | RFP, RFN | About 15 fF to the substrate on the input only adds to the shunt capacitance of the match. On the pump node it would divide the pumped swing and be charged and discharged every cycle. |
+| XCX1A, XCX1B, XCX2A, XCX2B (C_aux) | GA1, GB1, GA2, GB2 | B1, A1, B2, A2 | The gate swing is set by C_aux against the gate capacitance alone, so the substrate capacitance goes on the pump node, which the 1.5 pF pump capacitor drives. |
+| XCINA, XCINB (tuning) | RFN, RFP | RFP, RFN | Two antiparallel halves give each input one bottom plate. |
+
+The schematic had both the pump capacitors and C_aux the other way round and was changed to the drawn order. The tuning capacitor was one 15 um square across the inputs. Its halves are 9.8 um squares, smaller than the schematic needed, because the drawn inputs add about 34 fF each to VSS and 20 fF between them (design failure note on the detuned input match).
+
+### 7.3 Wells
+
+The stage 1 nfets stand side by side across the axis in one deep n-well, whose isolated p-well their guard rings tie to VSS. Each stage 2 nfet has its own deep n-well, with the p-well on MID. Every deep n-well is ringed by a 2 um n-well, which overlaps it by 1.5 um inside and 0.5 um outside and carries an n-tap on VRECT along its centre line. The pfet n-wells keep 4.7 um from every deep n-well (nwell.7 asks for 4.5 um). A substrate tap at each end of the row ties the substrate to VSS, so that the extracted capacitances to the substrate land on VSS.
+
+Magic extracts no junction diode from a deep n-well (its rules for the PDK have one only under the photodiode marker), so LVS cannot match the pw2dn and ps2dn instances that the schematic carried. They were taken out of the schematic, which says so, and the well junctions are in neither the schematic nor the extracted netlist.
+
+### 7.4 Size and extraction
+
+The rectifier as extracted by `signoff run signoff/rectifier.toml` (capacitance only) is summarised below.
+
+| Size (um) | Area (um2) | Devices in LVS | Ports | Wiring capacitance (fF) |
+|---|---|---|---|---|
+| 160.2 x 57.3 | 9,181 | 22 | 4 | 741 |
+
+The mirrored pairs carry nearly the same wiring capacitance, as the table below shows (total capacitance of each net in the extraction). The gate nodes differ by up to 1.8 fF, because their tracks lie at different heights in the channel.
+
+| Net pair | Total (fF) | To VSS (fF) |
+|---|---|---|
+| RFP, RFN | 184.5, 185.0 | 33.4, 33.9 |
+| A1, B1 | 103.0, 104.4 | 15.1, 15.0 |
+| A2, B2 | 110.6, 109.5 | 11.2, 13.6 |
+| GA1, GB1 | 20.3, 18.5 | 3.7, 2.2 |
+| GA2, GB2 | 17.9, 16.8 | 4.2, 2.6 |
+
+Of the input's total, 65 to 66 fF lie between each input and each of its two pump nodes, mostly where the met4 risers pass over the margins of the bottom plates. They are in parallel with the 1.47 pF pump capacitors. The two inputs couple by 19.7 fF, in parallel with the tuning capacitor.
+
+![rectifier](img/rectifier.png)
+
+Figure 4. rectifier. The RF capacitors are in the upper row (tuning halves at the axis, stage 1 and stage 2 pump capacitors outward), the tracks in the middle and the devices below, with the deep n-well rings of the stage 1 pair at the axis and of each stage 2 nfet further out.
+
+### 7.5 Sign-off
+
+`signoff run signoff/rectifier.toml` ended in SIGNOFF PASS with zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, the extraction, the row of Section 4 at every corner and the planted fault. The rectifier_drive testbench drives the rectifier alone, with an ideal 200 pF storage capacitor and 10 kOhm, from the RF source and matching inductor of the RF testbenches at +6.9 dBm, from a rail precharged to 4.7 V for 2.5 us. It reads the efficiency as the rect testbench does. The row asks for 33%, the 4.0 V into 10 kOhm of the rail budget in the architecture, because the limiter only takes current from the rail. The planted fault draws every C_aux with its plates exchanged, and lvs on the rectifier fails.

@@ -8,24 +8,22 @@ Threshold compensation follows the auxiliary arrangement of Design and Performan
 
 A MIM capacitor across RFP and RFN sets the shunt capacitance of the L-match. Behind the 1.5 pF pump capacitors the stage inputs look almost resistive, so without it the series inductor had to be about 130 nH, and its own Q = 20 loss then took most of the power.
 
-The nfets sit in isolated p-wells over a deep n-well, with each p-well tied to its stage floor. The deep n-well is tied to VRECT. The schematic carries both p-well junctions and the deep n-well junction to the substrate with the PDK's parasitic diode models (pw2dn and ps2dn). The n-well junctions of the pfets to the substrate are not modelled.
+The nfets sit in isolated p-wells over deep n-well, with each p-well tied to its stage floor. The deep n-well is tied to VRECT. The well junctions (p-well to deep n-well, deep n-well to substrate) and the n-well junctions of the pfets to the substrate are not in the schematic, because Magic extracts no deep n-well diode from the drawn wells and LVS could not match them (Section 7). They stay reverse biased in operation.
 
 The limiter senses VRECT with two diode-connected nfet_g5v0d10v5 devices in series into a 1.4 MOhm res_xhigh_po resistor to VSS. The stack devices are long and narrow (0.7/20 um) so that at the knee, about 0.55 uA, they run near the zero-temperature-coefficient current density. The resistor voltage (SENSE) drives a 2/1 um copy of the shunt, a 1:10 pfet mirror returns ten times the copy current into a 20/1 um diode (GATE), and the 600/1 um shunt nfet from VRECT to VSS mirrors that diode. The current gain from SENSE to the shunt is 600, as if SENSE drove the shunt directly, but SENSE carries only the small copy and GATE is charged and discharged by the mirror and the diode, so the shunt follows the rail on the field-on edge.
 
 ## 2. Sizes
 
-The device sizes of both cells are listed below. Capacitances include the 0.15 um edge growth of the MIM model.
+The device sizes of both cells are listed below. Capacitances include the 0.15 um edge growth of the MIM model. Each pump capacitor has its top plate on the pump node and each C_aux its top plate on the main pfet gate (Section 7).
 
 | Cell | Device | Type | Size | Value |
 |---|---|---|---|---|
-| rectifier | XCIN | cap_mim_m3_1 | 15 x 15 um | 0.46 pF |
+| rectifier | XCINA, XCINB (tuning, antiparallel) | cap_mim_m3_1 | 9.8 x 9.8 um each | 0.40 pF together |
 | rectifier | XCP1A, XCP1B, XCP2A, XCP2B (pump) | cap_mim_m3_1 | 27 x 27 um | 1.47 pF |
 | rectifier | XMN1A, XMN1B, XMN2A, XMN2B | nfet_g5v0d10v5 | W/L = 20/0.5 um | |
 | rectifier | XMP1A, XMP1B, XMP2A, XMP2B (main) | pfet_g5v0d10v5 | W/L = 40/0.5 um | |
 | rectifier | XMX1A, XMX1B, XMX2A, XMX2B (auxiliary) | pfet_g5v0d10v5 | W/L = 2/0.5 um | |
 | rectifier | XCX1A, XCX1B, XCX2A, XCX2B (C_aux) | cap_mim_m3_1 | 6 x 6 um | 76 fF |
-| rectifier | XDW1, XDW2 (p-well to deep n-well) | diode_pw2dn | 150 um2, 50 um | |
-| rectifier | XDS (deep n-well to substrate) | diode_ps2dn | 450 um2, 90 um | |
 | limiter | XD1, XD2 (sense stack) | nfet_g5v0d10v5 | W/L = 0.7/20 um | |
 | limiter | XR (sense resistor) | res_xhigh_po | 0.35 x 250 um | 1.4 MOhm |
 | limiter | XMF (shunt copy) | nfet_g5v0d10v5 | W/L = 2/1 um | |
@@ -37,7 +35,7 @@ The device sizes of both cells are listed below. Capacitances include the 0.15 u
 
 The RF testbenches drive the input from two antiphase 0.7 V peak sources behind 25 Ohm each (4.9 mW available) through a series inductor of L = 48 nH, split as 24 nH a leg with 6.90 Ohm each for Q = 20 at 915 MHz. L was chosen at tt with 10 kOhm on the rail as the value that gives the most power into the load with the limiter left out. Short runs of 150 ns with a 10 pF store in place of C_store gave 39.1, 44.6, 45.2, 45.1, 44.8 and 40.7% at 40, 45, 47, 49, 50 and 55 nH. Every RF testbench must use the same value.
 
-The rect testbench loads the rectifier, limiter and C_store with 10 kOhm, starts from a rail precharged to 4.36 V, and runs 330 ns (about 300 carrier cycles). The efficiency is the DC power in the load over the last 55 ns, divided by 4.9 mW, and the drift is the change of the mean rail between the last two 55 ns windows. The results below are from the schematic.
+The rect testbench loads the rectifier, limiter and C_store with 10 kOhm, starts from a rail precharged to 4.36 V, and runs 330 ns (about 300 carrier cycles). The efficiency is the DC power in the load over the last 55 ns, divided by 4.9 mW, and the drift is the change of the mean rail between the last two 55 ns windows. The results below are from the schematic as it was before the rectifier was drawn, with one 15 um tuning capacitor, the well diodes and estimated wire loads. Section 7 gives the drawn rectifier.
 
 | Corner | efficiency_pct | vrect_v (V) | vrect_drift_mv |
 |---|---|---|---|
@@ -86,3 +84,35 @@ Every node of the limiter lies between VSS and VRECT, so no device of the cell s
 ## 6. Simulation time
 
 The rect testbench takes 14 s of CPU at tt. The limit testbench takes 200 to 220 s at each corner, most of it in the regulator and reset blocks of the chain. The field_on testbench takes 44 s at ss_cold.
+
+## 7. Drawn rectifier
+
+The rectifier is drawn (Layout of the regulator core, section 7), and every testbench that holds it (rect, limit, field_on, chain, gap, iq and model) simulates its capacitance-only extraction. Drawing it changed the schematic in three ways. The tuning capacitor is two antiparallel halves of 9.8 um (about 0.40 pF together), the pump capacitors and C_aux have their top plates on the pump node and on the gate, and the well diodes and estimated wire loads are gone.
+
+The rect testbench now runs 2.5 us from the 4.36 V precharge, and its efficiency and drift come from the last two 100 ns windows. The table below gives it at each corner from the schematic and from the extracted layout. The schematic columns come from `signoff sim signoff/oletagsupply.toml rect --corner tt,ss_cold,ff_hot --schematic`, the extracted ones from the same command without `--schematic` after `make layout`. The drift of every run lay within 0.002 mV.
+
+| Corner | Schematic efficiency_pct | Schematic vrect_v (V) | Extracted efficiency_pct | Extracted vrect_v (V) |
+|---|---|---|---|---|
+| tt | 38.49 | 4.343 | 39.03 | 4.373 |
+| ss_cold | 42.09 | 4.541 | 41.45 | 4.507 |
+| ff_hot | 33.63 | 4.060 | 35.65 | 4.180 |
+
+The rectifier_drive testbench of the rectifier's own configuration drives the rectifier alone into an ideal 200 pF capacitor and 10 kOhm, from a 4.7 V precharge for 2.5 us, and reads the efficiency in the same way. Its figures are given below, from `signoff sim signoff/rectifier.toml rectifier_drive --corner tt,ss_cold,ff_hot` with and without `--schematic`.
+
+| Corner | Schematic efficiency_pct | Extracted efficiency_pct | Extracted vrect_v (V) |
+|---|---|---|---|
+| tt | 43.59 | 46.37 | 4.767 |
+| ss_cold | 47.18 | 45.20 | 4.706 |
+| ff_hot | 36.53 | 43.10 | 4.596 |
+
+The schematic now falls below the extraction at tt and ff_hot, because the tuning capacitor was sized with the capacitance of the drawn inputs, about 34 fF from each input to VSS and 20 fF between them (design failure note on the detuned input match). With the limiter in place the rail is clamped, so the extraction gains less in the rect testbench than the rectifier alone gains.
+
+The field_on testbench on the extracted rectifier gives the figures below (`signoff sim signoff/oletagsupply.toml field_on --corner tt,ss_cold,ff_hot`). They lie within 6 mV of the schematic figures of Section 5, and the own row field_on_rail_limit holds at every corner. At ss_cold the rail rises at about 3.5 V/us in the first microsecond and peaks at 1.63 us.
+
+| Corner | vrect_max_v (V) | vrect_end_v (V) |
+|---|---|---|
+| tt | 4.560 | 4.547 |
+| ss_cold | 4.727 | 4.691 |
+| ff_hot | 4.382 | 4.379 |
+
+The limit and iq testbenches at tt on the extracted rectifier gave a highest VRECT of 4.751 V (4.532 V at the end) and a quiescent current of 7.765 uA, of which the rectifier's reverse leakage is 0.045 nA (`signoff sim signoff/oletagsupply.toml iq limit --corner tt`). The chain testbench was not run on the extracted rectifier.
