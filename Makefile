@@ -48,7 +48,8 @@ signoff: netlists layout
 sweeps: netlists
 	$(PYTHON) tools/sweeps.py --corner $(CORNER)
 
-rect-power: netlists
+rect-power: netlists layout
+	$(SIGNOFF) extract signoff/rectifier.toml rectifier
 	$(PYTHON) tools/rect_power.py --corner $(CORNER)
 
 # Datasheet plots from recorded runs, with a python3 that has matplotlib

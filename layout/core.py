@@ -533,6 +533,7 @@ class Mirrored(Row):
         self.risers = []        # (net, x, half width)
         self.texts = []         # (layer, net, x, y)
         self.level = {}
+        self.ports = []
 
     def side(self, mirrored):
         self.mirror = db.DTrans(db.DTrans.M90) if mirrored else db.DTrans()

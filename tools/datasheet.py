@@ -128,7 +128,7 @@ def rectifier(record):
     right.set_ylabel("VRECT (V)", color="tab:red")
     right.set_ylim(0, 6)
     left.grid(True, alpha=0.3)
-    left.set_title("Rectifier into 10 kOhm at tt (make rect-power, schematic)", fontsize=10)
+    left.set_title("Rectifier into 10 kOhm at tt (make rect-power, extracted rectifier)", fontsize=10)
     save(fig, "rect_power")
 
 

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import sweeps  # noqa: E402
 from oletagsupply import waveform  # noqa: E402
 
+EXTRACTED = ROOT / "build" / "extracted" / "rectifier.spice"
 POWERS_DBM = [float(dbm) for dbm in range(-2, 11)]
 DEFAULT_AMPLITUDE_V = 0.7
 LOAD_OHM = 10e3
@@ -218,7 +219,8 @@ def record(corner, results, rerun):
     return "\n".join([
         f"# Rectifier efficiency against input power at {corner}",
         "",
-        f"Made by `make rect-power CORNER={corner}` (tools/rect_power.py) on {stamp}, schematic netlists.",
+        f"Made by `make rect-power CORNER={corner}` (tools/rect_power.py) on {stamp}, extracted rectifier",
+        "(capacitance only, from `signoff extract signoff/rectifier.toml rectifier`), schematic limiter.",
         "The rectifier, limiter and C_store drive 10 kOhm from the RF source and matching inductor of the RF",
         "testbenches, with the amplitude of the two sources set for each available power. The +6.90 dBm row is",
         "the default amplitude of 0.7 V. Efficiency is the DC power into 10 kOhm over the available power, with",
@@ -242,7 +244,11 @@ def main():
 
     folder = ROOT / "build" / "rect_power" / args.corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(sweeps.header(entry) + "\n")
+    # the rectifier as drawn, in place of its schematic
+    if not EXTRACTED.exists():
+        raise SystemExit(f"rect_power: {EXTRACTED.relative_to(ROOT)} is missing, make rect-power extracts it")
+    header = sweeps.header(entry).replace(f"{ROOT}/cells/rectifier.spice", str(EXTRACTED))
+    (folder / "header.spice").write_text(header + "\n")
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
     # sweep points and the default amplitude

@@ -122,7 +122,7 @@ The quiescent current is specified at typical only. At the crossing of ff at 70 
 
 ### 4.1 Rectifier against input power
 
-Figure 1 shows the efficiency and the rail of the rectifier, limiter and storage capacitor into 10 kOhm from -2 to +10 dBm available. The efficiency peaks at 46.9% near +4 dBm and falls above +5 dBm, where the limiter begins to clamp the rail (4.59 V at +10 dBm) and carries the extra current. It falls below 25% near +9 dBm into this load. The rect testbench's figure at +6.9 dBm (39.01% at tt) agrees with this sweep's point.
+Figure 1 shows the efficiency and the rail of the rectifier, limiter and storage capacitor into 10 kOhm from -2 to +10 dBm available, with the extracted rectifier and the schematic limiter (`make rect-power`, tt, recorded in Rectifier efficiency against input power at tt). The efficiency peaks at 46.3% near +5 dBm and falls above it, where the limiter begins to clamp the rail (4.59 V at +10 dBm) and carries the extra current. It falls below 25% near +9 dBm into this load. The rect testbench's figure on the extracted rectifier at +6.9 dBm (39.03% at tt, Rectifier and limiter, section 7) agrees with this sweep's point.
 
 ![Rectifier efficiency and VRECT against available power](img/rect_power.png)
 
@@ -243,7 +243,7 @@ Figure 6. VRECT, VOUT and RESET_N after field-on at tt, +7 dBm, 12 kOhm, chain t
 
 ## 7. Layout
 
-The divider, the error amplifier, the pass device and the rectifier are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench that holds them simulates their capacitance-only extraction. The table below gives the drawn cells as extracted (Layout of the regulator core, sections 1 and 7). The drawn regulator core covers 167,892 um2. The limiter, bias, bor and the 200 pF capacitors are not drawn. Every run in section 4 was made before the rectifier was drawn, with its schematic, and Rectifier and limiter, section 7, gives the rectifier's figures on the extracted layout.
+The divider, the error amplifier, the pass device and the rectifier are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench that holds them simulates their capacitance-only extraction. The table below gives the drawn cells as extracted (Layout of the regulator core, sections 1 and 7). The drawn regulator core covers 167,892 um2. The limiter, bias, bor and the 200 pF capacitors are not drawn. Apart from Figure 1, every run in section 4 was made before the rectifier was drawn, with its schematic, and Rectifier and limiter, section 7, gives the rectifier's figures on the extracted layout.
 
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---:|---:|---:|
@@ -344,4 +344,4 @@ The input pair of the error amplifier (native devices, flicker noise) and the di
 
 ### 9.4 Planted fault
 
-The model testbench is checked by a planted fault, a pump capacitor of the rectifier with its side in the wrong unit (2.7 um in place of 27 um in both pump capacitors of stage 1). It is run twice, against reset_time and against rectifier_efficiency. In runs of each testbench at each corner on a patched copy, the model's release time was 3.99 us at tt, 4.79 us at ss_cold and 5.08 us at ff_hot, and the efficiency 12.9%, 14.1% and 8.4%, so reset_time fails at ff_hot and rectifier_efficiency at every corner. The same slip in stage 2 could not be simulated within the testbenches' time limits (design failure note on the pump-capacitor fault).
+The model testbench is checked by a planted fault, a pump capacitor of the rectifier with its side in the wrong unit (2.7 um in place of 27 um in both pump capacitors of stage 1). It is run twice, against reset_time and against rectifier_efficiency. In runs of each testbench at each corner on a patched copy, the model's release time was 3.99 us at tt, 4.79 us at ss_cold and 5.08 us at ff_hot, and the efficiency 12.9%, 14.1% and 8.4%, so reset_time fails at ff_hot and rectifier_efficiency at every corner. The same slip in stage 2 could not be simulated within the testbenches' time limits (design failure note on the pump-capacitor fault). Since the rectifier is drawn, the fault is drawn and extracted too, and the model's release time on that extraction is 5.590 us at tt and 5.022 us at ss_cold, while at ff_hot the loaded rail stays below the release threshold and no release is found (design failure note on the pump-capacitor fault).

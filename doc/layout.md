@@ -92,7 +92,7 @@ The schematic lists XCC2 with VRECT on its top plate, as drawn, and holds no est
 
 ### 7.1 Placement
 
-The same script draws the rectifier from its schematic, which gives every device, size and net. The RFN half (the instances ending in B) is drawn in its own frame, and the RFP half is the same drawing mirrored about the vertical axis between the two inputs. Every device therefore has its mirrored twin at the same distance from the axis: the cross-coupled nfets and main pfets, the auxiliary pfets, C_aux and the pump capacitor of each stage, and the two halves of the tuning capacitor. Only the nets differ between the halves. The met2 tracks that cross the axis and the crossing of the tuning capacitor's plates are the only parts drawn once.
+The same script draws the rectifier from its schematic, which gives every device, size and net. The RFN half (the instances ending in B) is drawn in its own frame, and the RFP half is the same drawing mirrored about the vertical axis between the two inputs. Every device therefore has its mirrored twin at the same distance from the axis: the cross-coupled nfets and main pfets, the auxiliary pfets, C_aux and the pump capacitor of each stage, and the two halves of the tuning capacitor. Only the nets differ between the halves. The met2 tracks, one for each net at its own height, and the crossing of the tuning capacitor's plates are drawn once for both halves.
 
 The device row holds, from the axis outward, the stage 1 nfet, the stage 1 main and auxiliary pfets in one n-well on MID, the stage 2 nfet, the stage 2 pfets in one n-well on VRECT, both C_aux and a substrate tap on VSS. Gates, bodies, sources and C_aux plates are strapped to a channel of met2 tracks above the row, as in the other cells (Section 1). The RF capacitors lie in a row above the channel, with the tuning capacitor halves at the axis and then the stage 1 and stage 2 pump capacitors, each above its own stage.
 

@@ -115,4 +115,12 @@ The field_on testbench on the extracted rectifier gives the figures below (`sign
 | ss_cold | 4.727 | 4.691 |
 | ff_hot | 4.382 | 4.379 |
 
-The limit and iq testbenches at tt on the extracted rectifier gave a highest VRECT of 4.751 V (4.532 V at the end) and a quiescent current of 7.765 uA, of which the rectifier's reverse leakage is 0.045 nA (`signoff sim signoff/oletagsupply.toml iq limit --corner tt`). The chain testbench was not run on the extracted rectifier.
+The other testbenches that hold the rectifier were run at tt alone on the extracted rectifier, with the figures below (`signoff sim signoff/oletagsupply.toml BENCH --corner tt`). The limit testbench reaches the rectifier's MID through its initial condition, as rect does. The chain testbench was not run on the extracted rectifier.
+
+| Testbench | Figures at tt |
+|---|---|
+| limit | vrect_max_v 4.751 V, vrect_v 4.532 V |
+| iq | iq_ua 7.765 uA, of which the rectifier's reverse leakage is 0.045 nA |
+| gap | held 1, lowest VRECT 2.204 V |
+| model | release_us 3.647 us, agreement_mv 0.39 mV |
+

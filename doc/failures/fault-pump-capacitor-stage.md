@@ -5,3 +5,6 @@ The planted fault of the model is a pump capacitor with its side written in the 
 The same slip in stage 1 simulates as fast as the design. It gives an efficiency of 12.9% at tt, 14.1% at ss_cold and 8.4% at ff_hot, and the model's release time is 3.99 us at tt, 4.79 us at ss_cold and 5.08 us at ff_hot, where the loaded rail climbs only to 2.45 V. This version is planted, as two fault entries on the same patch, one on reset_time and one on rectifier_efficiency. It is caught by reset_time at ff_hot alone, by 76 ns.
 
 The same slip in all four pump capacitors was tried as well. The rail then rises by less than a millivolt, the model finds no release at all, and signoff reads the infinite release time as no value, so it was not planted either.
+
+Since the rectifier is drawn, the patched schematic is drawn and extracted before the testbenches run. On that extraction the model's release time is 5.590 us at tt and 5.022 us at ss_cold, so reset_time now fails at both. At ff_hot the loaded rail settles at 2.083 V, below the release threshold of 2.320 V, and the model finds no release at all (`signoff sim signoff/oletagsupply.toml model --corner tt,ss_cold,ff_hot` on a patched copy after `make layout`).
+
