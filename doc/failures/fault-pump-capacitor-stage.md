@@ -6,5 +6,4 @@ The same slip in stage 1 simulates as fast as the design. It gives an efficiency
 
 The same slip in all four pump capacitors was tried as well. The rail then rises by less than a millivolt, the model finds no release at all, and signoff reads the infinite release time as no value, so it was not planted either.
 
-Since the rectifier is drawn, the patched schematic is drawn and extracted before the testbenches run. On that extraction the model's release time is 5.590 us at tt and 5.022 us at ss_cold, so reset_time now fails at both. At ff_hot the loaded rail settles at 2.083 V, below the release threshold of 2.320 V, and the model finds no release at all (`signoff sim signoff/oletagsupply.toml model --corner tt,ss_cold,ff_hot` on a patched copy after `make layout`).
-
+Since the rectifier is drawn, the patched schematic is drawn and extracted before the testbenches run. On that extraction the model's release time is 5.590 us at tt and 5.022 us at ss_cold, so reset_time now fails at both. At ff_hot the loaded rail settles at 2.083 V, below the release threshold of 2.320 V, and the model finds no release at all (`signoff sim signoff/oletagsupply.toml model --corner tt,ss_cold,ff_hot` on a patched copy after `make layout`). The rect testbench on the same extraction gives 10.61% at tt, 13.41% at ss_cold and 6.50% at ff_hot, with the rail still falling by about 7 mV between its last two windows, so rectifier_efficiency fails at every corner.
