@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/oletagsupply.toml
 CORNER  ?= tt
 DRAWN   := signoff/divider.toml signoff/error_amp.toml signoff/pass_device.toml \
-           signoff/limiter.toml signoff/mim_200p.toml
+           signoff/limiter.toml signoff/mim_200p.toml signoff/rectifier.toml
 
 # The layout script needs the klayout module, which the EDA Python holds.
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -22,9 +22,9 @@ netlists: cells/divider.spice
 cells/divider.spice: tools/gen_divider.py oletagsupply/divider.py
 	$(PYTHON) tools/gen_divider.py
 
-# Layout of the regulator core, written to build/layout
+# Layout of the regulator core and the rectifier, written to build/layout
 layout: netlists
-	$(LAYOUT_PYTHON) layout/core.py divider error_amp pass_device limiter mim_200p
+	$(LAYOUT_PYTHON) layout/core.py divider error_amp pass_device limiter mim_200p rectifier
 
 # Cell pictures for doc/layout.md
 pictures: layout
@@ -49,7 +49,8 @@ signoff: netlists layout
 sweeps: netlists
 	$(PYTHON) tools/sweeps.py --corner $(CORNER)
 
-rect-power: netlists
+rect-power: netlists layout
+	$(SIGNOFF) extract signoff/rectifier.toml rectifier
 	$(PYTHON) tools/rect_power.py --corner $(CORNER)
 
 # Datasheet plots from recorded runs, with a python3 that has matplotlib

@@ -4,7 +4,7 @@
 
 oletagsupply is the power front end of a battery-free sensor patch on SKY130. A two-stage threshold-compensated rectifier turns a 915 MHz reader field into the rectified rail VRECT on an internal 200 pF storage capacitor, and a shunt limiter holds VRECT below 5.0 V. A low-dropout regulator with a subthreshold error amplifier makes the 1.2 V rail VOUT on an internal 200 pF output capacitor, and its 16-tap feedback divider trims VOUT in steps of about 1%. A beta-multiplier bias feeds the error amplifier and the comparators. A hysteretic brown-out comparator on VRECT and a power-good comparator on VOUT release RESET_N only when the rails can carry the load.
 
-Every transistor is a 5 V device of the g5v0d10v5 family, resistors are res_xhigh_po and capacitors are the PDK's MIM devices. The IP holds no logic. Trim and enable are static pins. The divider, the error amplifier and the pass device are drawn (section 7), and the other blocks are schematics.
+Every transistor is a 5 V device of the g5v0d10v5 family, resistors are res_xhigh_po and capacitors are the PDK's MIM devices. The IP holds no logic. Trim and enable are static pins. The divider, the error amplifier, the pass device and the rectifier are drawn (section 7), and the other blocks are schematics.
 
 The block diagram below shows the leaf cells and the nets between them.
 
@@ -122,7 +122,7 @@ The quiescent current is specified at typical only. At the crossing of ff at 70 
 
 ### 4.1 Rectifier against input power
 
-Figure 1 shows the efficiency and the rail of the rectifier, limiter and storage capacitor into 10 kOhm from -2 to +10 dBm available. The efficiency peaks at 46.9% near +4 dBm and falls above +5 dBm, where the limiter begins to clamp the rail (4.59 V at +10 dBm) and carries the extra current. It falls below 25% near +9 dBm into this load. The rect testbench's figure at +6.9 dBm (39.01% at tt) agrees with this sweep's point.
+Figure 1 shows the efficiency and the rail of the rectifier, limiter and storage capacitor into 10 kOhm from -2 to +10 dBm available, with the extracted rectifier and the schematic limiter (`make rect-power`, tt, recorded in Rectifier efficiency against input power at tt). The efficiency peaks at 46.3% near +5 dBm and falls above it, where the limiter begins to clamp the rail (4.59 V at +10 dBm) and carries the extra current. It falls below 25% near +9 dBm into this load. The rect testbench's figure on the extracted rectifier at +6.9 dBm (39.03% at tt, Rectifier and limiter, section 7) agrees with this sweep's point.
 
 ![Rectifier efficiency and VRECT against available power](img/rect_power.png)
 
@@ -243,13 +243,14 @@ Figure 6. VRECT, VOUT and RESET_N after field-on at tt, +7 dBm, 12 kOhm, chain t
 
 ## 7. Layout
 
-The divider, the error amplifier and the pass device are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench except rect and field_on simulates their capacitance-only extraction. The table below gives the drawn cells as extracted (Layout of the regulator core, section 1). The drawn core covers 167,892 um2. The rectifier, limiter, bias, bor and the 200 pF capacitors are not drawn.
+The divider, the error amplifier, the pass device and the rectifier are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench that holds them simulates their capacitance-only extraction. The table below gives the drawn cells as extracted (Layout of the regulator core, sections 1 and 7). The drawn regulator core covers 167,892 um2. The limiter, bias, bor and the 200 pF capacitors are not drawn. Apart from Figure 1, every run in section 4 was made before the rectifier was drawn, with its schematic, and Rectifier and limiter, section 7, gives the rectifier's figures on the extracted layout.
 
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---:|---:|---:|
 | divider | 367.8 x 173.0 | 63,651 | 91 | 1,358 |
 | error_amp | 254.6 x 137.2 | 34,936 | 29 | 350 |
 | pass_device | 496.0 x 139.7 | 69,305 | 91 | 3,139 |
+| rectifier | 160.2 x 57.3 | 9,181 | 22 | 741 |
 
 The divider is common-centroid about its tap units, and the input pair and the mirror of the error amplifier are interdigitated A B B A with dummies at both ends.
 
@@ -343,4 +344,4 @@ The input pair of the error amplifier (native devices, flicker noise) and the di
 
 ### 9.4 Planted fault
 
-The model testbench is checked by a planted fault, a pump capacitor of the rectifier with its side in the wrong unit (2.7 um in place of 27 um in both pump capacitors of stage 1). It is run twice, against reset_time and against rectifier_efficiency. In runs of each testbench at each corner on a patched copy, the model's release time was 3.99 us at tt, 4.79 us at ss_cold and 5.08 us at ff_hot, and the efficiency 12.9%, 14.1% and 8.4%, so reset_time fails at ff_hot and rectifier_efficiency at every corner. The same slip in stage 2 could not be simulated within the testbenches' time limits (design failure note on the pump-capacitor fault).
+The model testbench is checked by a planted fault, a pump capacitor of the rectifier with its side in the wrong unit (2.7 um in place of 27 um in both pump capacitors of stage 1). It is run twice, against reset_time and against rectifier_efficiency. In runs of each testbench at each corner on a patched copy, the model's release time was 3.99 us at tt, 4.79 us at ss_cold and 5.08 us at ff_hot, and the efficiency 12.9%, 14.1% and 8.4%, so reset_time fails at ff_hot and rectifier_efficiency at every corner. The same slip in stage 2 could not be simulated within the testbenches' time limits (design failure note on the pump-capacitor fault). Since the rectifier is drawn, the fault is drawn and extracted too, and the model's release time on that extraction is 5.590 us at tt and 5.022 us at ss_cold, while at ff_hot the loaded rail stays below the release threshold and no release is found (design failure note on the pump-capacitor fault).
