@@ -25,6 +25,7 @@ X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
 set wr_singlescale
 set wr_vecnames
 run
+rusage time totiter traniter tranpoints accept rejected
 wrdata chain.txt v(vout) v(reset_n) v(vrect)
 .endc
 .end
