@@ -175,43 +175,105 @@ def test_enable_bad_file_prints_nothing(tmp_path, monkeypatch, capsys, damage):
 
 
 # ----------------------------------------------------------------------------
-# Chain and gap
+# Chain
 # ----------------------------------------------------------------------------
 
-def chain_columns(stop):
+# RESET_N rises through 0.6 V at 3.55 us
+RESET_RISE = [(0, 0), (3.5 * US, 0), (3.6 * US, 1.2)]
+
+# VOUT creeps from 1.20 to 1.21 V between 4 and 8 us
+VOUT_CREEP = [(0, 0), (2 * US, 1.2), (4 * US, 1.2), (8 * US, 1.21)]
+
+
+def chain_columns(stop=8 * US, reset=RESET_RISE, vout=VOUT_CREEP):
     time, vrect = sampled([(0, 0), (2 * US, 4.6), (3 * US, 4.1), (5 * US, 4.4), (stop, 4.4)], stop)
     return {
         "time": time,
-        "v(vout)": sampled([(0, 0), (2 * US, 1.2), (stop, 1.2)], stop)[1],
-        "v(reset_n)": sampled([(0, 0), (3.5 * US, 0), (3.6 * US, 1.2), (stop, 1.2)], stop)[1],
+        "v(vout)": sampled(vout, stop)[1],
+        "v(reset_n)": sampled(reset + [(max(stop, reset[-1][0]), reset[-1][1])], stop)[1],
         "v(vrect)": vrect,
     }
 
 
-def test_chain_full_run_reports(tmp_path, monkeypatch, capsys):
+def test_chain_known_release(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write(tmp_path, "chain.txt", chain_columns(8 * US))
+    write(tmp_path, "chain.txt", chain_columns())
     assert chain_post.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["release_us"]) == pytest.approx(3.55)
-    assert float(printed["vrect_max_v"]) == pytest.approx(4.6)
-    assert float(printed["vout_v"]) == pytest.approx(1.2)
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["release_us"] == pytest.approx(3.55)
+    assert printed["reset_falls"] == 0
+    assert printed["vout_at_release_v"] == pytest.approx(1.2)
+    assert printed["vrect_max_v"] == pytest.approx(4.6)
+    # mean of the creep over 7.5 to 8 us
+    assert printed["vout_v"] == pytest.approx(1.209375, abs=1e-5)
 
 
-def test_chain_stopped_run_prints_nothing(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("stop", [3.0 * US, 6.0 * US, 7.9 * US])
+def test_chain_stopped_run_prints_nothing(tmp_path, monkeypatch, capsys, stop):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write(tmp_path, "chain.txt", chain_columns(6 * US))
+    write(tmp_path, "chain.txt", chain_columns(stop))
     assert chain_post.main() == 1
     assert capsys.readouterr().out == ""
 
 
+def test_chain_without_release_gives_rail_only():
+    result = chain_post.figures(chain_columns(reset=[(0, 0), (1 * US, 0)]))
+    assert result == {"vrect_max_v": pytest.approx(4.6)}
+
+
+def test_chain_swapped_edge_is_no_release():
+    # RESET_N high from the start and falling at 3.55 us
+    falling = [(0, 1.2), (3.5 * US, 1.2), (3.6 * US, 0)]
+    result = chain_post.figures(chain_columns(reset=falling))
+    assert "release_us" not in result and "vout_v" not in result
+
+
+def test_chain_chatter_moves_the_release():
+    # RESET_N falls at 4.55 us and rises again at 5.05 us
+    chatter = RESET_RISE + [(4.5 * US, 1.2), (4.6 * US, 0), (5.0 * US, 0), (5.1 * US, 1.2)]
+    result = chain_post.figures(chain_columns(reset=chatter))
+    assert result["reset_falls"] == 1
+    assert result["release_us"] == pytest.approx(5.05)
+
+
+def test_chain_low_at_the_end_gives_no_settled_output():
+    dropped = RESET_RISE + [(5.0 * US, 1.2), (5.1 * US, 0)]
+    result = chain_post.figures(chain_columns(reset=dropped))
+    assert result["reset_falls"] == 1
+    assert "vout_v" not in result
+
+
 @pytest.mark.parametrize("first, second", [(4.6, 4.8), (4.8, 4.6)])
 def test_chain_highest_rail_in_either_order(first, second):
-    columns = chain_columns(8 * US)
+    columns = chain_columns()
     columns["v(vrect)"] = sampled([(0, 0), (2 * US, first), (3 * US, 4.1), (5 * US, second), (8 * US, 4.4)],
                                   8 * US)[1]
     assert chain_post.figures(columns)["vrect_max_v"] == pytest.approx(4.8)
 
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "column", "reversed"])
+def test_chain_bad_file_prints_nothing(tmp_path, monkeypatch, capsys, damage):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    columns = chain_columns()
+    if damage == "column":
+        del columns["v(reset_n)"]
+    if damage == "reversed":
+        columns["time"] = columns["time"][::-1]
+    if damage != "missing":
+        write(tmp_path, "chain.txt", columns)
+    if damage == "garbled":
+        path = tmp_path / "chain.txt"
+        lines = path.read_text().splitlines()
+        lines[300] = lines[300].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    assert chain_post.main() == 1
+    assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# Gap
+# ----------------------------------------------------------------------------
 
 def gap_columns(stop, reset_dip=1.1):
     time, vrect = sampled([(0, 2.5), (1 * US, 2.2), (1.2 * US, 2.6), (stop, 2.5)], stop)
