@@ -1,4 +1,7 @@
 chain testbench: field on from empty capacitors, +7 dBm, 12 kOhm load
+* ----------------------------------------------------------------------------
+* chain.sp    field-on of the whole supply on transistors
+* ----------------------------------------------------------------------------
 
 .include $ROOT/benches/rf_drive.spice
 .include $ROOT/cells/ldo.spice
@@ -18,8 +21,13 @@ Rload  vout 0 12k
 X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
 
 .save v(vout) v(reset_n) v(vrect)
-.options interp
-.tran 0.25n 8u 0 50p uic
+* run time
+* The carrier sets the step for the whole run. A 100 ps limit with trtol=14
+* lets the truncation error choose the step, which took 57% of the CPU time
+* of the former 50 ps limit at tt and moved release_us by 0.2% and vout_v by
+* 0.5 mV. bypass=1 is left out because it moved release_us by 3%.
+.options interp trtol=14
+.tran   0.25n 8u 0 100p uic
 
 .control
 set wr_singlescale
