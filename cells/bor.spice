@@ -94,12 +94,12 @@ XMDRP NOBIASR BIASOK VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 ad=0.24
 * ----------------------------------------------------------------------------
 
 * RESET_N must wait until the rail has stopped climbing after power good,
-* because a climbing rail lifts FB through the drawn divider and VOUT sags by
-* up to 70 mV. RTIM is held at the rail while PG, EN, RAILOK or BIASOK is
+* because a climbing rail lifts FB through the selector's junctions and the
+* drawn divider's wiring, and VOUT sags. RTIM is held at the rail while PG, EN, RAILOK or BIASOK is
 * low, then discharged through XRRT, and the inverter trips near an nfet
 * threshold. Every reset cause thus restarts the whole delay, so a brown-out
 * that power good rides through still gets it. The delay of
-* RC ln(VRECT / Vtn), about 1.6 us at ff_hot and 2.3 us at ss_cold, does not
+* RC ln(VRECT / Vtn), about 1.2 us at ff_hot and 1.8 us at ss_cold, does not
 * follow the rail after the last cause ends, and the higher resistor at
 * ss_cold is partly offset by its higher threshold. Each cause also opens the
 * discharge stack, so nothing flows through XRRT while RTIM is held, and
@@ -113,7 +113,7 @@ XMRN2 RD1   EN     RD2   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12
 XMRN3 RD2   RAILOK RD3   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMRN4 RD3   BIASOK RD4   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
 XRRT  RD4   VSS    VSS         sky130_fd_pr__res_xhigh_po   w=0.69 l=1700    $ 4.9 MOhm
-XCRT  RTIM  VSS               sky130_fd_pr__cap_mim_m3_1   w=10.5 l=10.5    $ 0.22 pF
+XCRT  RTIM  VSS               sky130_fd_pr__cap_mim_m3_1   w=9   l=9       $ 0.16 pF
 XMRIP PGD   RTIM  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42
 XMRIN PGD   RTIM  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 

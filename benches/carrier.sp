@@ -1,0 +1,66 @@
+carrier testbench: carrier off for 12.5 us at 10 uA and back on
+
+.include $ROOT/benches/rf_drive.spice
+.include $ROOT/cells/ldo.spice
+.include $ROOT/cells/tag_supply.spice
+
+* ----------------------------------------------------------------------------
+* Keyed field, reference and tie-offs
+* ----------------------------------------------------------------------------
+
+* carrier cut in 20 ns at 1.5 us, back at 14 us
+.param toff = 1.5u
+.param ton  = 14u
+Venv   env 0 pwl(0 1 {toff} 1 {toff + 20n} 0 {ton} 0 {ton + 20n} 1)
+Xrf    rfp rfn env rf_drive_keyed
+Vref   refsrc 0 {vref}
+Rref   refsrc vref 10k
+Rt3    vrect trim3 10k
+Rt2    trim2 0 10k
+Rt1    trim1 0 10k
+Rt0    trim0 0 10k
+Ren    vrect en 10k
+Rload  vout 0 120k
+
+X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
+
+* ----------------------------------------------------------------------------
+* Start state
+* ----------------------------------------------------------------------------
+
+.ic v(vrect)=4.5 v(x1.xrect.mid)=2.25
+.nodeset v(vout)=1.2 v(reset_n)=1.2 v(x1.pg)=4.5
++ v(x1.xldo.fb)=0.6 v(x1.fb_pg)=0.66 v(x1.xldo.pgate)=3.4 v(x1.xldo.xpass.cc)=3.4
++ v(x1.xldo.xdiv.u093)=0.558 v(x1.xldo.xdiv.u100)=0.600
++ v(x1.xldo.xpass.low)=0 v(x1.xldo.xpass.low_n)=4.5 v(x1.xldo.xpass.act)=0 v(x1.xldo.xpass.act_n)=4.5
++ v(x1.xldo.xpass.start)=0 v(x1.xldo.xpass.start_n)=4.5 v(x1.xldo.xpass.track)=0
++ v(x1.xldo.xpass.timer)=0 v(x1.xldo.xpass.ready)=4.5
++ v(x1.xbor.railok)=4.5 v(x1.xbor.biasok)=4.5 v(x1.xbor.rtim)=0 v(x1.xbor.pgd)=4.5 v(x1.xbor.notok)=0
+.options noopiter
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.param tstop = 17u
+.save v(vout) v(reset_n) v(vrect) v(x1.pg)
+.options interp
+.tran 0.25n {tstop} 0 50p
+
+.control
+run
+
+* start state, then RESET_N and VOUT from the cut to the end
+let vout_start = v(vout)[0]
+let pg_start   = v(x1.pg)[0]
+echo "start: VOUT $&vout_start V, PG $&pg_start V"
+if (vout_start gt 1.1) & (vout_start lt 1.3) & (pg_start gt 0.5*v(vrect)[0])
+  meas tran reset_min_v min v(reset_n) from={toff} to={tstop}
+  meas tran vout_min_v  min v(vout)    from={toff} to={tstop}
+  meas tran vout_max_v  max v(vout)    from={toff} to={tstop}
+else
+  echo "start not in regulation, no figure"
+end
+.endc
+
+.end

@@ -243,7 +243,7 @@ Figure 6. VRECT, VOUT and RESET_N after field-on at tt, +7 dBm, 12 kOhm, chain t
 
 ## 7. Layout
 
-The divider, the error amplifier, the pass device and the rectifier are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench that holds them simulates their capacitance-only extraction. The table below gives the drawn cells as extracted (Layout of the regulator core, sections 1 and 7). The drawn regulator core covers 167,892 um2. The limiter, bias, bor and the 200 pF capacitors are not drawn. Apart from Figure 1, every run in section 4 was made before the rectifier was drawn, with its schematic, and Rectifier and limiter, section 7, gives the rectifier's figures on the extracted layout.
+The divider, the error amplifier, the pass device and the rectifier are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench that holds them simulates their capacitance-only extraction. The table below gives the drawn cells as extracted (Layout of the regulator core, sections 1 and 9). The drawn regulator core covers 167,892 um2. The limiter, bias, bor and the 200 pF capacitors are not drawn. Apart from Figure 1, every run in section 4 was made before the rectifier was drawn, with its schematic, and Rectifier and limiter, section 7, gives the rectifier's figures on the extracted layout.
 
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---:|---:|---:|

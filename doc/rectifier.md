@@ -87,7 +87,7 @@ The rect testbench takes 14 s of CPU at tt. The limit testbench takes 200 to 220
 
 ## 7. Drawn rectifier
 
-The rectifier is drawn (Layout of the regulator core, section 7), and every testbench that holds it (rect, limit, field_on, chain, gap, iq and model) simulates its capacitance-only extraction. Drawing it changed the schematic in three ways. The tuning capacitor is two antiparallel halves of 9.8 um (about 0.40 pF together), the pump capacitors and C_aux have their top plates on the pump node and on the gate, and the well diodes and estimated wire loads are gone.
+The rectifier is drawn (Layout of the regulator core, section 9), and every testbench that holds it (rect, limit, field_on, chain, gap, iq and model) simulates its capacitance-only extraction. Drawing it changed the schematic in three ways. The tuning capacitor is two antiparallel halves of 9.8 um (about 0.40 pF together), the pump capacitors and C_aux have their top plates on the pump node and on the gate, and the well diodes and estimated wire loads are gone.
 
 The rect testbench now runs 2.5 us from the 4.36 V precharge, and its efficiency and drift come from the last two 100 ns windows. The table below gives it at each corner from the schematic and from the extracted layout. The schematic columns come from `signoff sim signoff/oletagsupply.toml rect --corner tt,ss_cold,ff_hot --schematic`, the extracted ones from the same command without `--schematic` after `make layout`. The drift of every run lay within 0.002 mV.
 
