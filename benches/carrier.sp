@@ -8,9 +8,10 @@ carrier testbench: carrier off for 12.5 us at 10 uA and back on
 * Keyed field, reference and tie-offs
 * ----------------------------------------------------------------------------
 
-* carrier cut in 20 ns at 1.5 us, back at 14 us
-.param toff = 1.5u
-.param ton  = 14u
+* carrier cut in 20 ns at 1 us, back at 13.5 us; the measures below repeat
+* both times, because the control block sees no parameters
+.param toff = 1u
+.param ton  = 13.5u
 Venv   env 0 pwl(0 1 {toff} 1 {toff + 20n} 0 {ton} 0 {ton + 20n} 1)
 Xrf    rfp rfn env rf_drive_keyed
 Vref   refsrc 0 {vref}
@@ -42,7 +43,7 @@ X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
 * Run
 * ----------------------------------------------------------------------------
 
-.param tstop = 17u
+.param tstop = 15.5u
 .save v(vout) v(reset_n) v(vrect) v(x1.pg)
 .options interp
 .tran 0.25n {tstop} 0 50p
@@ -55,9 +56,9 @@ let vout_start = v(vout)[0]
 let pg_start   = v(x1.pg)[0]
 echo "start: VOUT $&vout_start V, PG $&pg_start V"
 if (vout_start gt 1.1) & (vout_start lt 1.3) & (pg_start gt 0.5*v(vrect)[0])
-  meas tran reset_min_v min v(reset_n) from={toff} to={tstop}
-  meas tran vout_min_v  min v(vout)    from={toff} to={tstop}
-  meas tran vout_max_v  max v(vout)    from={toff} to={tstop}
+  meas tran reset_min_v min v(reset_n) from=1u to=15.5u
+  meas tran vout_min_v  min v(vout)    from=1u to=15.5u
+  meas tran vout_max_v  max v(vout)    from=1u to=15.5u
 else
   echo "start not in regulation, no figure"
 end

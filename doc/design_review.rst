@@ -230,6 +230,22 @@ testbench that covers it.
        judges every rise and counts the expected releases and falls. Every
        post script refuses a run that ends before its stop time.
      - tests/test_posts.py, tests/test_sequence.py
+   * - RV-13
+     - Carrier stopping while the chain runs. With the chain in regulation
+       at 10 uA and the carrier cut to zero in 20 ns, the transient on the
+       schematic rectifier stalls once the carrier is gone: the rectifier's
+       MID and pump nodes ring by about 20 mV while the matching inductor
+       rings down, and the time step falls to about 25 fs (5 ns of
+       simulated time in 7 minutes at tt).
+     - high
+     - The stall comes from the p-well to deep n-well diode model on MID
+       (XDW2). A copy of the testbench cut at 50 ns stalls with it and
+       passes the cut in 14 s without it. The drawn rectifier's netlist
+       holds no well diodes, because Magic extracts none, so the testbench
+       now runs on the extracted rectifier. It is slow there (not finished
+       after 14 CPU-minutes at tt), so its rows are listed as not measured.
+     - carrier (carrier_reset_hold, carrier_window_low,
+       carrier_window_high)
    * - RD-1
      - Drawn divider at 100 uA. The wiring of the taps (15 to 30 fF each to
        quiet nets, about 200 kOhm into the string) delayed FB against VOUT
@@ -257,11 +273,14 @@ testbench that covers it.
        0 V the extracted divider gives FB at 0.121 V against 0.037 V on the
        schematic and without those coupling capacitors (ff_hot).
      - medium
-     - The release delay of bor no longer shrinks with the climbing rail
-       (RC discharge to an nfet threshold), so RESET_N rises after the sag.
-       The sag itself remains, and keeping the string and selector wiring
-       away from the VRECT and TRIM tracks was not tried.
-     - chain (chain_release_window) on the extracted core
+     - The trim gates and selector wells are routed in a channel under the
+       row, so that no strap of the rail or a trim line crosses a tap or
+       selector track. On the 5 V/us ramp with VOUT held at 1.2 V, FB rises
+       by 44.7 to 56.6 mV against 116.4 to 144.3 mV before and 34.8 to
+       46.1 mV on the schematic. The release delay of bor (RC discharge to
+       an nfet threshold) was then shortened to 1.2 to 1.8 us.
+     - divider_lift (divider_fb_lift), chain (chain_release_window) on the
+       extracted core
    * - ST-1
      - Start at 1 uA. At power good the pass transistor still carries about
        0.18 mA, the follower left the Cc node short of the light-load gate

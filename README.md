@@ -77,7 +77,7 @@ The regulator has a large-signal path beside its five-transistor amplifier (doc/
 
 The own rows on the ldo_sequence testbench hold RESET_N to its promise that VOUT lies within 1.182 to 1.218 V. They judge VOUT at every rise of RESET_N (power-up on 1 us and 1 ms ramps, after EN is low for 8 us, after a brown-out and after a sag to 1.5 V), count the falls of RESET_N after a load step and time VOUT's return to the window, and add up the time VOUT spends outside the window while RESET_N is high, with the rail held and falling. A run that stops early or misses an expected edge of RESET_N prints no figure and fails. The 1 ms ramps run with a 50 ns maximum step, which moves VOUT at release by 0.2 mV against a 10 ns step at tt, 1 uA and 3.3 V. In `signoff sim signoff/oletagsupply.toml ldo_sequence --corner C -j 2` on commit 7d0098d, the 29 points that these rows add to light_load_release and enable_light_release took 15.5 CPU minutes at tt, about 10 of them in the nine 1 ms ramps, and 14.7 and 14.3 minutes at ss_cold and ff_hot.
 
-chain_release_window rests on the release delay of bor, which waits out the dip that the drawn divider's wiring couples from the climbing rail into FB (doc/design_review.rst, RD-3).
+chain_release_window rests on the release delay of bor, which waits out the lift of FB while the rail climbs (doc/design_review.rst, RD-3). The divider's trim gates and selector wells now run in a channel under the row, which cut the lift on a 5 V/us ramp from 116 to 144 mV to 45 to 57 mV (doc/layout.md, section 10), and the delay was shortened to 1.2 to 1.8 us. The model's release time is then 3.225, 3.877 and 2.609 us at tt, ss_cold and ff_hot (`signoff sim signoff/oletagsupply.toml model --corner tt,ss_cold,ff_hot`, every drawn cell extracted), which meets the goal of at most 4.0 us.
 
 The rows reset_time, model_agreement and output_noise come from the Python model (`oletagsupply/model.py`), which the model testbench feeds with block runs at the same corner: the rectifier's current on forced rails, bias and regulator start on the modelled rail, the reset path, a follower of the error amplifier and pass device, the regulator at code 8 on transistors and a .noise of the regulator with a noise copy of every poly body (datasheet, section 9). Its release time agrees with the chain testbench's within 1% at every corner. The planted fault of the model, both pump capacitors of the rectifier's stage 1 with a side of 2.7 um in place of 27 um, is run against reset_time and rectifier_efficiency. It was first written into stage 2, where neither testbench finished within its limit (design failure note on the pump-capacitor fault).
 
@@ -92,8 +92,8 @@ python3 -m pip install pytest
 make test
 ```
 
-`make layout` draws the divider, the error amplifier, the pass device and the rectifier into `build/layout/` with KLayout's Python module and the kit's Magic device generators (doc/layout.md). `make chain` runs the whole chain at tt and prints its figures, `make sweeps` runs the trim-code, load and rail sweeps at tt and `make rect-power` the rectifier's power sweep, and both write to `runs/`. `make datasheet` needs matplotlib (`python3 -m pip install matplotlib`), which the tests do not. `python3 -m oletagsupply.trim VOUT_AT_CODE_8` prints the trim code for a VOUT measured at code 8, 27 C, 3.3 V and 10 uA (datasheet, section 5).
+`make layout` draws the divider, the error amplifier, the pass device, the limiter, the 200 pF capacitor and the rectifier, with a LEF abstract of each, into `build/layout/` with KLayout's Python module and the kit's Magic device generators (doc/layout.md). `make chain` runs the whole chain at tt and prints its figures, `make sweeps` runs the trim-code, load and rail sweeps at tt and `make rect-power` the rectifier's power sweep, and both write to `runs/`. `make datasheet` needs matplotlib (`python3 -m pip install matplotlib`), which the tests do not. `python3 -m oletagsupply.trim VOUT_AT_CODE_8` prints the trim code for a VOUT measured at code 8, 27 C, 3.3 V and 10 uA (datasheet, section 5).
 
 ## 4. Sign-off
 
-`signoff` is a tool that this project needs and does not contain. `make test` runs the Python tests, draws the core, signs off each drawn cell with its own configuration (`signoff/divider.toml`, `signoff/error_amp.toml`, `signoff/pass_device.toml`: DRC, LVS, capacitance extraction and one own row at the three corners) and then runs `signoff run signoff/oletagsupply.toml`, which simulates every testbench at the three corners of the specification on the extracted core and judges each row. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only rows that are listed in `signoff/pending`, with their best figures and what was tried, and that list also holds every part of the specification that is not built yet.
+`signoff` is a tool that this project needs and does not contain. `make test` runs the Python tests, draws the core, signs off each drawn cell with its own configuration (`signoff/divider.toml`, `signoff/error_amp.toml`, `signoff/pass_device.toml`, `signoff/limiter.toml`, `signoff/mim_200p.toml`, `signoff/rectifier.toml`: DRC, LVS, capacitance extraction, the LEF abstract and an own row at the three corners) and then runs `signoff run signoff/oletagsupply.toml`, which simulates every testbench at the three corners of the specification on the extracted core and judges each row. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only rows that are listed in `signoff/pending`, with their best figures and what was tried, and that list also holds every part of the specification that is not built yet.

@@ -4,7 +4,7 @@
 
 oletagsupply is the power front end of a battery-free sensor patch on SKY130. A two-stage threshold-compensated rectifier turns a 915 MHz reader field into the rectified rail VRECT on an internal 200 pF storage capacitor, and a shunt limiter holds VRECT below 5.0 V. A low-dropout regulator with a subthreshold error amplifier makes the 1.2 V rail VOUT on an internal 200 pF output capacitor, and its 16-tap feedback divider trims VOUT in steps of about 1%. A beta-multiplier bias feeds the error amplifier and the comparators. A hysteretic brown-out comparator on VRECT and a power-good comparator on VOUT release RESET_N only when the rails can carry the load.
 
-Every transistor is a 5 V device of the g5v0d10v5 family, resistors are res_xhigh_po and capacitors are the PDK's MIM devices. The IP holds no logic. Trim and enable are static pins. The divider, the error amplifier, the pass device and the rectifier are drawn (section 7), and the other blocks are schematics.
+Every transistor is a 5 V device of the g5v0d10v5 family, resistors are res_xhigh_po and capacitors are the PDK's MIM devices. The IP holds no logic. Trim and enable are static pins. The divider, the error amplifier, the pass device, the limiter, the 200 pF capacitor and the rectifier are drawn (section 7), and the bias and bor are schematics.
 
 The block diagram below shows the leaf cells and the nets between them.
 
@@ -215,7 +215,7 @@ Figure 5. Untrimmed VOUT against trim code at 3.3 V and 10 uA, `make sweeps CORN
 
 ## 6. Start-up and reset timing
 
-RESET_N rises one release delay after four conditions hold together: VRECT is above the release threshold of the brown-out comparator, power good is high, the bias is present and EN is high. It falls at once when any of them is lost, and the loss of any of them restarts the whole delay. The bor schematic sets power good to rise near VOUT = 1.10 V and to fall near 1.03 V. The release delay is an RC discharge to an nfet threshold, started when the last condition is met, and its design value is about 1.6 us at ff_hot and 2.3 us at ss_cold. It lets the rail stop climbing before reset is released, because a climbing rail pulls FB through the drawn divider and VOUT sags. The same delay follows a brown-out that power good rides through, because VOUT is pulled down while the rail climbs back.
+RESET_N rises one release delay after four conditions hold together: VRECT is above the release threshold of the brown-out comparator, power good is high, the bias is present and EN is high. It falls at once when any of them is lost, and the loss of any of them restarts the whole delay. The bor schematic sets power good to rise near VOUT = 1.10 V and to fall near 1.03 V. The release delay is an RC discharge to an nfet threshold, started when the last condition is met, and its design value is about 1.2 us at ff_hot and 1.8 us at ss_cold (model testbench). It lets the rail stop climbing before reset is released, because a climbing rail pulls FB through the drawn divider and VOUT sags. The same delay follows a brown-out that power good rides through, because VOUT is pulled down while the rail climbs back.
 
 The regulator passes through the states below on every start, whether it follows a rising rail, the return of EN or a rail that has fallen below the hold-off. Signal names are those of the pass device and bor schematics.
 
@@ -243,14 +243,18 @@ Figure 6. VRECT, VOUT and RESET_N after field-on at tt, +7 dBm, 12 kOhm, chain t
 
 ## 7. Layout
 
-The divider, the error amplifier, the pass device and the rectifier are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench that holds them simulates their capacitance-only extraction. The table below gives the drawn cells as extracted (Layout of the regulator core, sections 1 and 9). The drawn regulator core covers 167,892 um2. The limiter, bias, bor and the 200 pF capacitors are not drawn. Apart from Figure 1, every run in section 4 was made before the rectifier was drawn, with its schematic, and Rectifier and limiter, section 7, gives the rectifier's figures on the extracted layout.
+The divider, the error amplifier, the pass device, the limiter, the 200 pF capacitor and the rectifier are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench that holds them simulates their capacitance-only extraction. Only the bias and bor are schematics. The drawn cells cover 272,800 um2. Apart from Figure 1, the runs in section 4 were made before the rectifier, limiter and capacitor were drawn, and Rectifier and limiter, section 7, gives the rectifier's figures on the extracted layout.
 
-| Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
-|---|---|---:|---:|---:|
-| divider | 367.8 x 173.0 | 63,651 | 91 | 1,358 |
-| error_amp | 254.6 x 137.2 | 34,936 | 29 | 350 |
-| pass_device | 496.0 x 139.7 | 69,305 | 91 | 3,139 |
-| rectifier | 160.2 x 57.3 | 9,181 | 22 | 741 |
+The table below gives each drawn cell as extracted (`signoff run signoff/CELL.toml`, capacitance only) with the pins of its LEF abstract and their metal. Every LEF is written by the layout script and passes signoff's lef check (Layout of the regulator core, section 1).
+
+| Cell | Size (um) | Area (um2) | Pins (metal) | Devices in LVS | Wiring capacitance (fF) |
+|---|---|---:|---|---:|---:|
+| divider | 374.7 x 169.9 | 63,648 | VOUT, FB, FB_PG, TRIM3 to TRIM0, VRECT, VSS (met2) | 91 | 1,170 |
+| error_amp | 254.5 x 137.2 | 34,936 | VRECT, VREF, FB, PGATE, NBIAS, DN, UP, VSS (met2) | 32 | 350 |
+| pass_device | 496.0 x 139.7 | 69,305 | VRECT, PGATE, VOUT, EN, PG, NBIAS, DN, UP, VSS (met2) | 88 | 3,141 |
+| limiter | 86.9 x 262.6 | 22,830 | VRECT, VSS (met2 and met4) | 11 | 321 |
+| mim_200p | 274.9 x 265.2 | 72,900 | TOP (met4), BOT (met5) | 128 | 9,947 |
+| rectifier | 158.8 x 56.8 | 9,181 | RFP, RFN (met3), VRECT, VSS (met2) | 22 | 741 |
 
 The divider is common-centroid about its tap units, and the input pair and the mirror of the error amplifier are interdigitated A B B A with dummies at both ends.
 

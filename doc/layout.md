@@ -2,19 +2,22 @@
 
 ## 1. Construction
 
-The divider, the error amplifier, the pass device, the shunt limiter, the 200 pF capacitor (mim_200p) and the rectifier are drawn by one script, `layout/core.py`, which `make layout` runs with the EDA Python (it needs the klayout module) for all six cells. The rectifier has a mirrored placement of its own (section 9). Every device comes from the PDK's own Magic generators, run in batch in a separate Magic for each size, so the devices carry the PDK's guard rings, implants and thick-oxide layers. The script then places the devices of a cell in one row and reads the metal of each terminal back from the generated cells. Every terminal is taken up by a met1 strap to a met2 track of its own net in a channel above the row, with one track for each net. Gates and the lower heads of resistors leave sideways into the gap beside their device, and each guard ring is contacted on its left side. The tops of all devices are in line, so that the straps stay short. Tracks of moving nets (taps, selector nodes, FB, PGATE) lie nearest the devices and quiet nets (supplies, trim pins, NBIAS) above them.
+The divider, the error amplifier, the pass device, the shunt limiter, the 200 pF capacitor (mim_200p) and the rectifier are drawn by one script, `layout/core.py`, which `make layout` runs with the EDA Python (it needs the klayout module) for all six cells. The rectifier has a mirrored placement of its own (section 9). Every device comes from the PDK's own Magic generators, run in batch in a separate Magic for each size, so the devices carry the PDK's guard rings, implants and thick-oxide layers. The script then places the devices of a cell in one row and reads the metal of each terminal back from the generated cells. Every terminal is taken up by a met1 strap to a met2 track of its own net in a channel above the row, with one track for each net. Gates and the lower heads of resistors leave sideways into the gap beside their device, and each guard ring is contacted on its left side. The tops of all devices are in line, so that the straps stay short. Tracks of moving nets (taps, selector nodes, FB, PGATE) lie nearest the devices and quiet nets (supplies, trim pins, NBIAS) above them. In the divider the trim gates and the selector pfet wells take a second channel below the row instead (section 10).
 
 The cells are written to `build/layout/CELL.gds`, which is never committed. Ports are labelled on met2 in the top cell, and the limiter and the capacitor also carry them on their wide supply metal (sections 7 and 8). The table below gives the drawn cells as extracted by `signoff run signoff/CELL.toml` for each cell (capacitance only).
 
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---|---|---|
-| divider | 367.8 x 173.0 | 63,651 | 91 | 1,358 |
-| error_amp | 254.6 x 137.2 | 34,936 | 29 | 350 |
-| pass_device | 496.0 x 139.7 | 69,305 | 91 | 3,139 |
+| divider | 374.7 x 169.9 | 63,648 | 91 | 1,170 |
+| error_amp | 254.5 x 137.2 | 34,936 | 32 | 350 |
+| pass_device | 496.0 x 139.7 | 69,305 | 88 | 3,141 |
 | limiter | 86.9 x 262.6 | 22,830 | 11 | 321 |
 | mim_200p | 274.9 x 265.2 | 72,900 | 128 | 9,947 |
+| rectifier | 158.8 x 56.8 | 9,181 | 22 | 741 |
 
-Figures 1 to 5 show the cells. They are drawn by `tools/draw_cells.py` (`make pictures`) from the built GDS with the PDK's KLayout layer colours, and the PNG files are committed with that script.
+Each cell also gets a LEF abstract, `build/layout/CELL.lef`, which the script has Magic write from the GDS (`lef write -hide`): the pins as labelled and every other shape as an obstruction. The `lef` key of each cell's configuration hands it to signoff's lef check, which passes for all six.
+
+Figures 1 to 6 show the cells. They are drawn by `tools/draw_cells.py` (`make pictures`) from the built GDS with the PDK's KLayout layer colours, and the PNG files are committed with that script.
 
 ![divider](img/divider.png)
 
@@ -42,11 +45,12 @@ The divider holds a 12 x 12 um cap_mim_m3_1 (about 0.3 pF) from VOUT to FB, with
 
 ## 4. Sign-off of the drawn cells
 
-Each cell has its own configuration of kind analog, with the three corners of the supply chain and one own row on its own testbench. The six runs below ended in SIGNOFF PASS (zero DRC errors in the KLayout deck and in Magic's full rules, LVS match, extraction, the row at every corner). Mismatch is not simulated there.
+Each cell has its own configuration of kind analog, with the three corners of the supply chain and one own row on its own testbench (the divider has a second, section 10). The six runs below ended in SIGNOFF PASS (zero DRC errors in the KLayout deck and in Magic's full rules, LVS match, extraction, the row at every corner). Mismatch is not simulated there.
 
 | Cell | Row | Testbench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | divider | divider_code8_ratio | divider_ratio.ratio_code8 | 0.4975 to 0.5025 | 0.500093 | 0.500088 | 0.500108 |
+| divider | divider_fb_lift | divider_lift.fb_lift_mv | at most 60 mV | 51.2 | 56.6 | 44.7 |
 | error_amp | amp_offset | amp_offset.offset_mv | -5 to 5 mV | 0.528 | 0.437 | 1.115 |
 | pass_device | pass_dropout | pass_dropout.dropout_v | at most 0.4 V | 0.0477 | 0.0581 | 0.0421 |
 | limiter | limiter_clamp_1ma | limiter_clamp.vrect_1ma_v | 4.0 to 4.9 V | 4.6826 | 4.8081 | 4.5458 |
@@ -198,3 +202,19 @@ Figure 6. rectifier. The RF capacitors are in the upper row (tuning halves at th
 ### 9.5 Sign-off
 
 `signoff run signoff/rectifier.toml` ended in SIGNOFF PASS with zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, the extraction, the row of section 4 at every corner and the planted fault. The rectifier_drive testbench drives the rectifier alone, with an ideal 200 pF storage capacitor and 10 kOhm, from the RF source and matching inductor of the RF testbenches at +6.9 dBm, from a rail precharged to 4.7 V for 2.5 us. It reads the efficiency as the rect testbench does. The row asks for 33%, the 4.0 V into 10 kOhm of the rail budget in the architecture, because the limiter only takes current from the rail. The planted fault draws every C_aux with its plates exchanged, and lvs on the rectifier fails.
+
+## 10. Divider coupling to the rail
+
+In the first drawing every net of the divider had its track in the channel above the row, with the trim nets and VRECT at the top. The gate strap of each of the 60 selector transistors and the well contact of each selector pfet therefore ran up past every tap and selector track, and each crossing coupled the rail or a trim line that follows it into the string. Magic found about 100 fF from the taps, the selector nodes and FB to VRECT, TRIM3 and TRIM0_N to TRIM2_N at code 8 (60 fF of it to VRECT). While the rail climbed after power good, this current lifted FB above VOUT / 2, and VOUT sagged (RD-3 of the design review).
+
+The trim gates and the pfet wells now leave the devices downward, to a second channel of met2 tracks under the row, so that none of their straps crosses a tap or selector track. The trim inverters at the right end keep their source and drain straps in the upper channel, and each net that has tracks in both channels is joined by a met3 riser beyond the right end of the row. The coupling from the string and selector nodes to VRECT and the trim nets falls to about 14 fF, of which 11 fF is to VRECT, mostly the selector pfets' own metal over their n-well.
+
+The divider_lift testbench (divider configuration) holds VOUT at 1.2 V through 100 Ohm at code 8 and ramps the rail from 2.0 to 5.0 V at 5 V/us, faster than any field-on edge of the chain. It reads the rise of FB and FB_PG above their levels before the ramp. The table below gives `signoff sim signoff/divider.toml divider_lift --corner tt,ss_cold,ff_hot` on the first drawing (commit 1036cf7), on the present drawing and with `--schematic`. The schematic part, which the extraction cannot remove, comes from the selector's own junction and overlap capacitance.
+
+| Corner | FB lift, first drawing (mV) | FB lift, present drawing (mV) | FB lift, schematic (mV) | FB_PG lift, first / present (mV) |
+|---|---|---|---|---|
+| tt | 132.0 | 51.2 | 40.6 | 123.8 / 48.4 |
+| ss_cold | 144.3 | 56.6 | 46.1 | 135.3 / 53.4 |
+| ff_hot | 116.4 | 44.7 | 34.8 | 109.1 / 42.1 |
+
+The own row divider_fb_lift holds the lift to at most 60 mV at every corner. With the smaller lift the release delay of bor was shortened from 0.22 to 0.16 pF of timing capacitance (1.8 us at ss_cold and 1.2 us at ff_hot in the model testbench, against 2.4 and 1.6 us before). The chain then releases at 3.861 us at ss_cold with VOUT at 1.1994 V, and at 2.621 us at ff_hot with VOUT at 1.2050 V (`signoff sim signoff/oletagsupply.toml chain --corner ss_cold,ff_hot`, extracted core, schematic rectifier, limiter and capacitors, 50 ps deck). The model's release time is 3.225, 3.877 and 2.609 us at tt, ss_cold and ff_hot (`signoff sim signoff/oletagsupply.toml model --corner tt,ss_cold,ff_hot`, every drawn cell extracted), which meets the goal of at most 4.0 us. The loop, ldo_start and step testbenches on the rerouted divider gave at least 58.1 degrees of phase margin, a settling of at most 2.61 us and an undershoot of at most 98.7 mV at the three corners, within their rows.
