@@ -54,8 +54,9 @@ run
 * start state, then RESET_N and VOUT from the cut to the end
 let vout_start = v(vout)[0]
 let pg_start   = v(x1.pg)[0]
-echo "start: VOUT $&vout_start V, PG $&pg_start V"
-if (vout_start gt 1.1) & (vout_start lt 1.3) & (pg_start gt 0.5*v(vrect)[0])
+let rail_start = v(vrect)[0]
+echo "start: VOUT $&vout_start V, PG $&pg_start V, VRECT $&rail_start V"
+if (vout_start gt 1.1) & (vout_start lt 1.3) & (pg_start gt 0.5*rail_start)
   meas tran reset_min_v min v(reset_n) from=1u to=15.5u
   meas tran vout_min_v  min v(vout)    from=1u to=15.5u
   meas tran vout_max_v  max v(vout)    from=1u to=15.5u

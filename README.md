@@ -73,6 +73,8 @@ The table below gives every row of the specification and the project's own rows 
 
 `.ci/run` on a fresh clone of commit c87baa7 (the final design) with an empty HOME, started on 8 cores, had signed off the three drawn cells (SIGNOFF PASS for divider, error_amp and pass_device) and run the chain at ff_hot (release 2.973 us with VOUT at 1.2119 V, VOUT 1.2038 V in the last 0.5 us) within 37 minutes, and after 57 minutes had finished 55 of the 60 trim samples, every one in the window (trimmed error from -9.81 to +12.30 mV), while the chain at tt, bor and the remaining testbenches were still running when these figures were written. The chain at ss_cold then ended with the release at 4.422 us, VOUT at 1.1948 V at the release and 1.2015 V in the last 0.5 us, and a highest VRECT of 4.688 V, after 67 minutes. Its wall time is therefore not recorded here, and it is longer than the 49 minutes of the last recorded run of bbfef2d. The chain at tt on the extracted core is the longest single job and sets that time. A 0.3 us profile of its deck (ngspice `rusage all`) took 8.9 Newton iterations a time point on the extracted core and 8.4 on the schematic, and the rectifier and limiter alone at 915 MHz take 12.3, so the time goes into the whole core being solved about nine times at each of some 160,000 RF time points. The extraction adds 36 percent to the time of each iteration. The chain testbench has since run with a 100 ps maximum step and trtol=14 in place of a 50 ps step at the default tolerances. Side by side at tt on the extracted core under the same load, the new deck took 1,659 CPU seconds against 2,907, and moved the release by 0.23 percent and VOUT in the last 0.5 us by 0.45 mV (Run time of the chain testbench, sections 4 and 5).
 
+`.ci/run` on a fresh clone of commit fa1f862 with an empty HOME, on 8 cores, took 4,249 s (71 minutes) and ended in SIGNOFF FAIL. The six drawn cells each ended in SIGNOFF PASS, with their LEF abstracts. In the supply chain every open row failed as listed, but two items were not on the list: three trim samples of tt sample 11 found no true steady state (now listed as trimmed_output, not analysed), and both goals named figures that the run does not have (rect.efficiency_pct and model.release_us, renamed to spec.rectifier_efficiency and spec.reset_time after the run). Those two changes and the carrier testbench's corrected control block were not run through `.ci/run` again. The 30 minute aim is not met: the run took 71 minutes.
+
 The regulator has a large-signal path beside its five-transistor amplifier (doc/design_review.rst, RV-10 and RV-11). Error comparators on a replica of the input pair raise UP about 11 mV and DN about 15 mV from balance at FB. DN switches 4 uA onto the Cc node once tracking has ended, so a wake-up step from 1 to 100 uA no longer drops power good or RESET_N. UP clamps VOUT with about 20 uA through an output sink in the pass device, and the sink also parks PGATE near the pass transistor's turn-on, so VOUT no longer drifts through the window for tens of microseconds after a light-load start. The path adds 0.24 uA to the quiescent current at tt (7.78 uA against 7.54 uA, iq testbench, extracted core). The release delay of bor is now restarted by every reset cause, so a brown-out that power good rides through is followed by the whole delay (RV-9). The light-load rows stay open. Power good trips late on the fast start of the drawn divider, the start overshoot reaches 1.32 to 1.39 V at 1 uA, and the pull-back leaves VOUT outside the window at the release (design failure notes on the light-load release and on the chattering slew paths). The start-up network of the pass device is unchanged, because none of it could be removed while that start is open.
 
 The own rows on the ldo_sequence testbench hold RESET_N to its promise that VOUT lies within 1.182 to 1.218 V. They judge VOUT at every rise of RESET_N (power-up on 1 us and 1 ms ramps, after EN is low for 8 us, after a brown-out and after a sag to 1.5 V), count the falls of RESET_N after a load step and time VOUT's return to the window, and add up the time VOUT spends outside the window while RESET_N is high, with the rail held and falling. A run that stops early or misses an expected edge of RESET_N prints no figure and fails. The 1 ms ramps run with a 50 ns maximum step, which moves VOUT at release by 0.2 mV against a 10 ns step at tt, 1 uA and 3.3 V. In `signoff sim signoff/oletagsupply.toml ldo_sequence --corner C -j 2` on commit 7d0098d, the 29 points that these rows add to light_load_release and enable_light_release took 15.5 CPU minutes at tt, about 10 of them in the nine 1 ms ramps, and 14.7 and 14.3 minutes at ss_cold and ff_hot.

@@ -272,19 +272,21 @@ Figure 9. pass_device. Transistors and resistors on the left, the timer capacito
 
 ## 8. Rows not met
 
-The rows and items below are not met. Each stands in the project's list of open items with its best figure. The ldo_sequence figures come from `signoff sim signoff/oletagsupply.toml ldo_sequence` at tt, ss_cold and ff_hot on commit 6ad7d6c, extracted core.
+The rows and items below are not met. Each stands in the project's list of open items with its best figure. The ldo_sequence figures come from `signoff sim signoff/oletagsupply.toml ldo_sequence --corner tt,ss_cold,ff_hot` on the rerouted divider with the 0.16 pF release delay and the drawn limiter and capacitors, extracted.
 
 | Row or item | Status |
 |---|---|
-| light_load_release (own) | 1.0904 V at ss_cold, 5.0 V, 1 uA and 1.2360 V at ff_hot, 5.0 V, against 1.182 to 1.218 V. Power good trips late on the fast start of the drawn divider, VOUT peaks at 1.32 to 1.39 V, and the overshoot clamp and output sink pull it back, but not into the window by the end of the release delay. The attempts are kept in the design failure note on the light-load release. |
-| enable_light_release (own) | 1.1473 V at ss_cold after EN is low for 8 us. It is the same overshoot, because every rise of EN runs the start phase. |
-| power_up_release (own) | 27 releases from 1.0904 to 1.2360 V, the ten outside at 1 uA and one at 10 uA. Every release at 100 uA lies within 1.1996 to 1.2064 V. |
-| sag_release (own) | 1.1031 V at tt, 1 uA after the rail sinks to 1.5 V. VOUT is first charged to about 1.38 V while PGATE follows the falling rail, and the clamp and sink pull it back below the window before the release. |
-| load_step_down_recovery (own) | No figure at tt and ss_cold, 2.5 V, where VOUT is still above the window 15 us after the 100 to 1 uA step, and 14.32 us at tt, 5.0 V. The clamp holds VOUT near its trip, 20 to 26 mV above 1.2 V, and the rest drains only as the main pair moves the Cc node. |
-| steady_load_window, falling_rail_window (own) | 5.236 and 6.417 us at ss_cold, 1 uA, up to 5.697 us at 10 uA, and 0 at 100 uA at every corner. The time follows the release after the light-load start overshoot. VOUT no longer drifts through the window afterwards. |
-| Planted fault rect_stage2_aux_to_vss | Listed miss. With the auxiliary capacitors of stage 2 on VSS the rect testbench still gives 37.6% at tt, 39.0% at ss_cold and 34.0% at ff_hot, because the limiter clamps the rail. The design is kept as it is. |
+| light_load_release (own) | 1.1301 V at tt, 5.0 V, 1 uA, four of six points outside 1.182 to 1.218 V. Power good trips late on the fast start, VOUT peaks at up to 1.39 V at 1 uA, and the overshoot clamp and output sink do not bring it into the window by the end of the release delay. |
+| enable_light_release (own) | 1.2614 V at ss_cold after EN is low for 8 us. It is the same overshoot, because every rise of EN runs the start phase. |
+| power_up_release (own) | 27 releases from 1.1301 to 1.2362 V, the nine outside all at 1 uA. |
+| sag_release (own) | 1.1312 V at ss_cold, 1 uA after the rail sinks to 1.5 V, five of twelve releases outside. |
+| load_step_down_recovery (own) | No figure at tt and ss_cold, 2.5 V, where VOUT is still above the window 15 us after the 100 to 1 uA step, and 14.34 us at tt, 5.0 V. The clamp holds VOUT near its trip, 20 to 26 mV above 1.2 V. |
+| steady_load_window, falling_rail_window (own) | 7.548 and 8.103 us at ss_cold, 1 uA. The time follows the release after the light-load start overshoot. |
+| carrier_reset_hold, carrier_window_low, carrier_window_high (own) | Not measured. The carrier testbench on the drawn rectifier had not finished after 14 CPU-minutes at tt and stops at 5 minutes. |
+| goal on rect.efficiency_pct (at least 40%) | 39.03% at tt, 41.45% at ss_cold and 35.65% at ff_hot on the extracted rectifier, because the limiter clamps the rail above its knee. |
+| Planted fault rect_stage2_aux_to_vss | Listed miss. With the auxiliary capacitors of stage 2 on VSS the rect testbench still gives 37.9% at tt, 40.1% at ss_cold and 34.1% at ff_hot, because the limiter clamps the rail. The design is kept as it is. |
 
-The rows brown_out_release, slow_power_up_release, load_step_up_reset, load_step_up_recovery and load_step_down_reset are met at every corner in the same run. After the brown-out RESET_N rises with VOUT at 1.1965 to 1.2036 V, and on the 1 ms ramps every release lies within 1.1996 to 1.2013 V. No load step between 1 and 100 uA makes RESET_N fall at 2.5 or 5.0 V, and VOUT is back in the window within 6.80 us of a step up.
+The rows brown_out_release (VOUT at 1.1874 V or more at the second release), slow_power_up_release, load_step_up_reset, load_step_up_recovery and load_step_down_reset are met at every corner in the same run.
 
 ## 9. Model
 
