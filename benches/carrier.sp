@@ -8,8 +8,8 @@ carrier testbench: carrier off for 12.5 us at 10 uA and back on
 * Keyed field, reference and tie-offs
 * ----------------------------------------------------------------------------
 
-* carrier cut in 20 ns at 1 us, back at 13.5 us; the measures below repeat
-* both times, because the control block sees no parameters
+* carrier cut in 20 ns at 1 us, back at 13.5 us; the stops and measures in
+* the control block repeat both times, because it sees no parameters
 .param toff = 1u
 .param ton  = 13.5u
 Venv   env 0 pwl(0 1 {toff} 1 {toff + 20n} 0 {ton} 0 {ton + 20n} 1)
@@ -45,11 +45,39 @@ X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
 
 .param tstop = 15.5u
 .save v(vout) v(reset_n) v(vrect) v(x1.pg)
-.options interp
-.tran 0.25n {tstop} 0 50p
+.options trtol=14
+.tran 100p {tstop}
 
 .control
+* The poly resistors admit false operating points (VOUT at -0.95 V at ss_cold)
+* that node sets on the divider string do not move, so the start is probed
+* with a short run and solved again with other settings until it regulates.
+set plausible = 0
+foreach setting noopiter gmin=1e-14 gmin=1e-15 klu
+  if $plausible = 0
+    option $setting
+    tran 100p 0.1n
+    let vout_probe = v(vout)[0]
+    let pg_probe   = v(x1.pg)[0]
+    let rail_probe = v(vrect)[0]
+    echo "start with $setting: VOUT $&vout_probe V, PG $&pg_probe V, VRECT $&rail_probe V"
+    let plausible = (vout_probe gt 1.1) & (vout_probe lt 1.3) & (pg_probe gt 0.5*rail_probe)
+    set plausible = $&plausible
+  end
+end
+
+* The .tran line gives no maximum step, so ngspice limits the step to the
+* 100 ps print step. With nostepsizelimit set, a resumed run takes tstop/50
+* instead, and the truncation error sets the step from 1.1 to 13.4 us, where
+* the carrier is off. .options interp is left out because it breaks the stops.
+stop when time=1.1u
+stop when time=13.4u
 run
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+rusage time totiter traniter tranpoints accept rejected
 
 * start state, then RESET_N and VOUT from the cut to the end
 let vout_start = v(vout)[0]

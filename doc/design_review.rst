@@ -242,8 +242,11 @@ testbench that covers it.
        (XDW2). A copy of the testbench cut at 50 ns stalls with it and
        passes the cut in 14 s without it. The drawn rectifier's netlist
        holds no well diodes, because Magic extracts none, so the testbench
-       now runs on the extracted rectifier. It is slow there (not finished
-       after 14 CPU-minutes at tt), so its rows are listed as not measured.
+       now runs on the extracted rectifier. It lifts the step limit while
+       the carrier is off and takes 5 to 7 CPU-minutes a corner. RESET_N
+       holds and VOUT stays below 1.218 V, but after the return VOUT falls
+       to 1.1743 to 1.1774 V for about 0.4 us while the climbing rail lifts
+       FB (RD-3), so carrier_window_low is not met.
      - carrier (carrier_reset_hold, carrier_window_low,
        carrier_window_high)
    * - RD-1

@@ -323,9 +323,11 @@ class Row:
         level = {net: floor + index * PITCH for index, net in enumerate(nets)}
 
         # lower field under every device but the long resistor pieces
-        ground = min(box.bottom for box in instances if box.height() < 30) - 2.5
         sunk = list(dict.fromkeys(net for net, _, _ in self.sinks))
-        low = {net: ground - index * PITCH for index, net in enumerate(sunk)}
+        low = {}
+        if sunk:
+            ground = min(box.bottom for box in instances if box.height() < 30) - 2.5
+            low = {net: ground - index * PITCH for index, net in enumerate(sunk)}
         right = max(box.right for box in instances)
         risers = {net: right + 2.0 + index * 1.2 for index, net in enumerate(net for net in sunk if net in level)}
 

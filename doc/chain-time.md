@@ -106,3 +106,38 @@ Every chain row is met at every corner. The CPU time is 27.7, 35.6 and 19.6 minu
 ## 6. Open points
 
 VOUT falls by about 0.9 mV/us at the end of the run at tt, so vout_v is not a settled value and a longer or shorter run moves it. The regulator's slow settling after the release is the cause, not the testbench. The chain still takes more than 20 CPU minutes at tt and ss_cold. A stop after the release saves time only once VOUT settles within 1 mV in about 2 us.
+
+## 7. Carrier testbench
+
+The carrier testbench (benches/carrier.sp) starts the chain in regulation at 10 uA from a precharged rail, cuts the carrier in 20 ns at 1 us, brings it back at 13.5 us and ends at 15.5 us. It prints the lowest RESET_N (reset_min_v) and the lowest and highest VOUT (vout_min_v, vout_max_v) from 1 us to the end. The former deck ran all 15.5 us with a 50 ps maximum step and gave no figure within its 5 minute limit.
+
+While the carrier is off nothing moves at RF, but the former deck still took 50 ps steps there. About 246,000 of its 310,000 time points and 67% of its iterations fell between 1.1 and 13.4 us (run [R] against the pieces of run [S1] below). The present deck gives the .tran line no maximum step, so ngspice limits the step to the 100 ps print step. The control block stops the run at 1.1 and 13.4 us and sets `nostepsizelimit` between the stops, and on resume ngspice then takes tstop/50 as the limit. The truncation error alone sets the step in the gap, which took 56 time points for those 12.3 us. The stops do not work with `.options interp`, which the deck no longer uses. With the carrier on, the deck runs with the 100 ps step and trtol=14 of the chain testbench.
+
+The runs below were made at tt with ngspice directly, on copies of the deck that `signoff sim signoff/oletagsupply.toml carrier --corner tt -j 1 --out /tmp/runs/carrier-base` generated on commit b50dc4d after `make layout`, with only the run section changed. They simulate the extracted rectifier, limiter, capacitors, divider, error amplifier and pass device, and bias and bor from their schematics. Runs [R] and [S1] ran side by side and [S2] followed [S1], on a machine loaded with four to eight simulations. Run [G] is a copy of the deck that the corner run of section 7.2 generated at tt, with its start probe, run with gmin=1e-14 throughout. That is the setting that the probe falls back to at ss_cold (section 7.1). The table below compares their figures and CPU time (Total analysis time).
+
+| Figure | [R] 50 ps throughout | [S1] 50 ps, lifted in the gap | [S2] 100 ps, trtol=14, lifted in the gap | [G] as [S2], gmin=1e-14 |
+|---|---:|---:|---:|---:|
+| reset_min_v (V) | 1.175870 | 1.175852 (-0.02 mV) | 1.175812 (-0.06 mV) | 1.175811 (-0.06 mV) |
+| vout_min_v (V) | 1.175873 | 1.175855 (-0.02 mV) | 1.175816 (-0.06 mV) | 1.175815 (-0.06 mV) |
+| vout_max_v (V) | 1.208103 | 1.208185 (+0.08 mV) | 1.208335 (+0.23 mV) | 1.208409 (+0.31 mV) |
+| CPU time (s) | 1,225 | 405 | 245 | 319 |
+| Time points | 310,026 | 64,081 | 32,078 | 32,137 |
+| Iterations | 730,994 | 239,159 | 140,672 | 140,799 |
+
+Run [R] takes its measures on the 0.25 ns grid of `.options interp`, the others on their time points. Every figure stays within 0.31 mV of run [R]. The deck that `signoff sim signoff/oletagsupply.toml carrier --corner tt -j 1 --out /tmp/runs/carrier-so-tt` ran on commit e626459 gave the figures of run [S2] to the last digit. A shorter start before the cut was not taken. VOUT still rises from 1.1997 V at 0.5 us to 1.2007 V at 1 us in run [R], so an earlier cut would move the start of the gap by about 1 mV, and it would save at most 0.5 of the 3.2 us that run with the carrier on.
+
+### 7.1 Start state
+
+The deck starts from a precharged storage capacitor and node sets, and the operating point goes straight to gmin stepping. At ss_cold that point had VOUT at -0.955 V and FB_PG at -816 V, a false solution of the poly resistor bodies of the divider, and node sets on the whole divider string did not move it. The control block therefore probes the start with a 0.1 ns run and solves it again with gmin=1e-14, gmin=1e-15 and KLU in turn until VOUT lies between 1.1 and 1.3 V with PG high. At tt and ff_hot the first setting holds, and at ss_cold gmin=1e-14 gives VOUT at 1.2007 V.
+
+### 7.2 Corners
+
+The table below gives the CPU time of the present deck at each corner from `signoff sim signoff/oletagsupply.toml carrier --corner tt,ss_cold,ff_hot -j 3 --out /tmp/runs/carrier-corners2` on commit 77e06bd, while the machine carried eight to nine simulations. The times include the start probes.
+
+| Corner | CPU time (s) | Time points | Iterations |
+|---|---:|---:|---:|
+| tt | 306 | 32,137 | 140,788 |
+| ss_cold | 296 | 32,197 | 131,521 |
+| ff_hot | 310 | 32,138 | 148,312 |
+
+The same command into /tmp/runs/carrier-final on commit f84ae19, which changes only comments of the deck, gave the same figures with 421, 393 and 409 s at tt, ss_cold and ff_hot, while the load stood near nine. The CPU time of a corner thus lies between 5 and 7 minutes, against 20 minutes for run [R] at tt, and the bench limit (`minutes` of the carrier bench in the sign-off configuration) is set to 12 minutes.
