@@ -206,7 +206,11 @@ testbench that covers it.
        clamp VOUT with about 20 uA while FB is about 11 mV high (UP) and slew the Cc node down with 4 uA while FB is about 15 mV low
        (DN).
      - ldo_sequence (steady_load_window, falling_rail_window,
-       light_load_release, power_up_release), not met at 1 uA
+       light_load_release, power_up_release), not met at 1 uA; the
+       time outside after the release comes from UP letting the clamp go
+       about 3 us late, and the release windows and UP changes tried
+       against it are in the design failure notes on the release window
+       and on the light-load release
    * - RV-11
      - Wake-up load step from 1 to 100 uA in 1 us at 2.3 V. VOUT fell to
        0.957 V (ss_cold) and 0.976 V (ff_hot), power good fell, RESET_N

@@ -989,7 +989,11 @@ def write_lef(name):
     """LEF abstract from Magic, pins as labelled and every other shape an obstruction."""
     script = [f"gds read {name}.gds", f"load {name}", f"lef write {name}.lef -hide", "quit -noprompt"]
     (BUILD / f"{name}_lef.tcl").write_text("\n".join(script) + "\n")
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), f"{name}_lef.tcl"],
+    # Magic 8.3.629 crashes in 'lef write' on mim_200p in about two runs of
+    # three, at random with the address layout; without address randomization
+    # (setarch -R) it wrote the same cell six times of six. A crash still
+    # stops the build.
+    subprocess.run(["setarch", "-R", "magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), f"{name}_lef.tcl"],
                    cwd=BUILD, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
                    stdin=subprocess.DEVNULL)
 

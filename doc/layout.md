@@ -15,7 +15,7 @@ The cells are written to `build/layout/CELL.gds`, which is never committed. Port
 | mim_200p | 274.9 x 265.2 | 72,900 | 128 | 9,947 |
 | rectifier | 158.8 x 56.8 | 9,181 | 22 | 741 |
 
-Each cell also gets a LEF abstract, `build/layout/CELL.lef`, which the script has Magic write from the GDS (`lef write -hide`): the pins as labelled and every other shape as an obstruction. The `lef` key of each cell's configuration hands it to signoff's lef check, which passes for all six.
+Each cell also gets a LEF abstract, `build/layout/CELL.lef`, which the script has Magic write from the GDS (`lef write -hide`): the pins as labelled and every other shape as an obstruction. The `lef` key of each cell's configuration hands it to signoff's lef check, which passes for all six. Magic 8.3.629 crashed with a segmentation fault in `lef write` on mim_200p in four of six runs on this machine, at random (an empty LEF was left behind); run with address randomization off (`setarch -R`) it wrote the LEF six times of six, so the script runs Magic that way for every LEF. A crash still stops `make layout`.
 
 Figures 1 to 6 show the cells. They are drawn by `tools/draw_cells.py` (`make pictures`) from the built GDS with the PDK's KLayout layer colours, and the PNG files are committed with that script.
 
