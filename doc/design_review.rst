@@ -208,7 +208,8 @@ testbench that covers it.
      - ldo_sequence (steady_load_window, falling_rail_window,
        light_load_release, power_up_release), not met at 1 uA; the
        time outside after the release comes from UP letting the clamp go
-       about 3 us late, and the release windows and UP changes tried
+       about 1 us late, which leaves an undershoot and a swing above the
+       window, and the release windows and UP changes tried
        against it are in the design failure notes on the release window
        and on the light-load release
    * - RV-11

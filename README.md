@@ -75,7 +75,7 @@ The table below gives every row of the specification and the project's own rows 
 
 `.ci/run` on a fresh clone of commit fa1f862 with an empty HOME, on 8 cores, took 4,249 s (71 minutes) and ended in SIGNOFF FAIL. The six drawn cells each ended in SIGNOFF PASS, with their LEF abstracts. In the supply chain every open row failed as listed, but two items were not on the list: three trim samples of tt sample 11 found no true steady state (now listed as trimmed_output, not analysed), and both goals named figures that the run does not have (rect.efficiency_pct and model.release_us, renamed to spec.rectifier_efficiency and spec.reset_time after the run). The 30 minute aim is not met: the run took 71 minutes. `.ci/run` on a fresh clone of commit 5f635b5 with an empty HOME, on 8 cores, took 4,897 s (82 minutes) and passed. The six drawn cells ended in SIGNOFF PASS, and the supply chain in SIGNOFF OPEN with only listed items failing, where tt sample 1 of the trim testbench also ran past its time-out. The carrier testbench now lifts its step limit while the carrier is off and gives its figures at every corner in 5 to 7 CPU-minutes (Run time of the chain testbench, section 7). RESET_N holds and VOUT stays below 1.218 V through the carrier stop, but VOUT falls to 1.1743 to 1.1774 V for about 0.4 us after the carrier returns, so carrier_window_low is listed. The trim samples that failed are sample 11 at each corner, whose DN comparator trips at the regulation point (design failure note on the DN comparator trip in mismatch sample 11). A release window in bor, which held RESET_N until VOUT had stayed inside about 1.186 to 1.214 V, put every light-load release inside the window but kicked VOUT at the release and lengthened the chain's release at ss_cold to 5.23 us, so it was taken out again (design failure note on the release window).
 
-The regulator has a large-signal path beside its five-transistor amplifier (doc/design_review.rst, RV-10 and RV-11). Error comparators on a replica of the input pair raise UP about 11 mV and DN about 15 mV from balance at FB. DN switches 4 uA onto the Cc node once tracking has ended, so a wake-up step from 1 to 100 uA no longer drops power good or RESET_N. UP clamps VOUT with about 20 uA through an output sink in the pass device, and the sink also parks PGATE near the pass transistor's turn-on, so VOUT no longer drifts through the window for tens of microseconds after a light-load start. The path adds 0.24 uA to the quiescent current at tt (7.78 uA against 7.54 uA, iq testbench, extracted core). The release delay of bor is now restarted by every reset cause, so a brown-out that power good rides through is followed by the whole delay (RV-9). The light-load rows stay open. Power good trips late on the fast start of the drawn divider, the start overshoot reaches 1.32 to 1.39 V at 1 uA, and the pull-back leaves VOUT outside the window at the release (design failure notes on the light-load release and on the chattering slew paths). The start-up network of the pass device is unchanged, because none of it could be removed while that start is open. A release window taken from the replica comparator, in three forms, and two changes to the UP comparator were tried after that and not kept: the window's trip in weak inversion moves with temperature and rail by more than the window allows, and UP, charged to the rail by the start overshoot, takes about 3 us to let the clamp go, which is where the time outside the window after a light-load release comes from (design failure notes on the release window, section 4, and on the light-load release, section on UP after the start overshoot; `signoff sim signoff/oletagsupply.toml ldo_sequence` on the extracted core with the changed cells).
+The regulator has a large-signal path beside its five-transistor amplifier (doc/design_review.rst, RV-10 and RV-11). Error comparators on a replica of the input pair raise UP about 11 mV and DN about 15 mV from balance at FB. DN switches 4 uA onto the Cc node once tracking has ended, so a wake-up step from 1 to 100 uA no longer drops power good or RESET_N. UP clamps VOUT with about 20 uA through an output sink in the pass device, and the sink also parks PGATE near the pass transistor's turn-on, so VOUT no longer drifts through the window for tens of microseconds after a light-load start. The path adds 0.24 uA to the quiescent current at tt (7.78 uA against 7.54 uA, iq testbench, extracted core). The release delay of bor is now restarted by every reset cause, so a brown-out that power good rides through is followed by the whole delay (RV-9). The light-load rows stay open. Power good trips late on the fast start of the drawn divider, the start overshoot reaches 1.32 to 1.39 V at 1 uA, and the pull-back leaves VOUT outside the window at the release (design failure notes on the light-load release and on the chattering slew paths). The start-up network of the pass device is unchanged, because none of it could be removed while that start is open. A release window taken from the replica comparator, in three forms, and two changes to the UP comparator were tried after that and not kept: the window's trip in weak inversion moves with temperature and rail by more than the window allows, and UP lets the clamp go about 1 us after FB has fallen below VREF, so that at 1 uA VOUT undershoots to about 1.17 V, RESET_N rises in the undershoot and the loop then carries VOUT out above the window, which is where the time outside after a light-load release comes from (tt, 3.3 V) (design failure notes on the release window, section 4, and on the light-load release, section on UP after the start overshoot; `signoff sim signoff/oletagsupply.toml ldo_sequence` on the extracted core with the changed cells).
 
 The own rows on the ldo_sequence testbench hold RESET_N to its promise that VOUT lies within 1.182 to 1.218 V. They judge VOUT at every rise of RESET_N (power-up on 1 us and 1 ms ramps, after EN is low for 8 us, after a brown-out and after a sag to 1.5 V), count the falls of RESET_N after a load step and time VOUT's return to the window, and add up the time VOUT spends outside the window while RESET_N is high, with the rail held and falling. A run that stops early or misses an expected edge of RESET_N prints no figure and fails. The 1 ms ramps run with a 50 ns maximum step, which moves VOUT at release by 0.2 mV against a 10 ns step at tt, 1 uA and 3.3 V. In `signoff sim signoff/oletagsupply.toml ldo_sequence --corner C -j 2` on commit 7d0098d, the 29 points that these rows add to light_load_release and enable_light_release took 15.5 CPU minutes at tt, about 10 of them in the nine 1 ms ramps, and 14.7 and 14.3 minutes at ss_cold and ff_hot.
 

@@ -36,11 +36,11 @@ In attempt 6 VOUT settled into an oscillation of 1.195 to 1.23 V with a period o
 
 ## UP after the start overshoot
 
-Runs with more nodes saved (single decks of `signoff sim signoff/oletagsupply.toml ldo_sequence --corner tt --at iload=1u --at vdd=3.3`, extracted core) show where the excursion after a light-load release comes from. The start overshoot (FB 42 mV above VREF) charges UP to the rail. Once FB is back below the trip, the UP branch has a net 10 to 20 nA to discharge it, and UP took about 3 us to fall below the clamp switch's threshold (from 2.35 V at 3.0 us to 1.0 V at 6.0 us at tt and 3.3 V). Meanwhile the clamp held VOUT at about 1.196 V, 4.5 mV low, the loop drove PGATE lower behind it, and when UP let go VOUT rose to 1.234 V, 1.4 us after RESET_N had risen. That is the time that steady_load_window and falling_rail_window count. Two changes to the UP comparator were tried and neither was kept.
+Runs with more nodes saved show where the excursion after a light-load release comes from. At tt, 3.3 V and 1 uA (a single deck of the ldo_sequence testbench with the extracted error amplifier of this design, outside signoff) the start overshoot (FB 51 mV above VREF at 2.0 us) raises UP to 1.56 V, and UP stays above the clamp switch's threshold until about 4.0 us, about 1 us after FB has fallen below VREF. The clamp therefore pulls VOUT down to 1.172 V, and RESET_N rises at 3.4 us inside that undershoot. The loop then carries VOUT up to 1.234 V at 6.25 us, where UP is only partly on (0.5 to 0.7 V) and the clamp pulls back slowly, and VOUT swings about the upper edge of the window for several microseconds more. Near balance the UP branch has only 10 to 20 nA to move its node. With more copies on the replica's diode nodes, as in the release windows of section 4 of the design failure note on the release window, UP even charged to the rail and took about 3 us to fall (from 2.35 V at 3.0 us to 1.0 V at 6.0 us). Two changes to UP were tried, and neither was kept.
 
 | Attempt | Change | Seen | Cause |
 |---|---|---|---|
-| 1 | UP as four unit pairs of its pfet and nfet copies, so that the ratio stays and the current is four times | UP fell at 0.67 V/us against 0.44 V/us, and VOUT still rose to 1.234 V after the release (5.4 us outside at tt, 3.3 V, 1 uA) | From the slopes, UP's capacitance grew with the copies almost as much as its current (about 36 fF to 95 fF); not separated further |
+| 1 | UP as four unit pairs of its pfet and nfet copies, so that the ratio stays and the current is four times | UP again charged near the rail at the start and fell at 0.67 V/us, against 0.44 V/us for one pair with the window's copies on the replica, and VOUT still rose to 1.234 V after the release (5.4 us outside at tt, 3.3 V, 1 uA) | From the slopes, UP's capacitance grew with the copies almost as much as its current (about 36 fF to 95 fF); not separated further |
 | 2 | UP stopped at two stacked nfet thresholds (1.6 to 2.1 V) rather than at the rail | At tt, 3.3 V and 1 uA the time outside fell from 5.4 to 1.67 us, and over the three corners steady_load_window fell to 5.07 us and falling_rail_window to 5.55 us, but at ss_cold, 5.0 V and 1 uA the clamp pulled VOUT from 1.39 V down to 1.018 V after the release, power good fell and RESET_N fell again, so power_up_release had no figure there and load_step_up_reset, met before, failed (`signoff sim signoff/oletagsupply.toml ldo_sequence --corner tt,ss_cold,ff_hot`, extracted core) | Not analysed further: VOUT fell at about 0.2 V/us, far faster than the 1 uA load drains it, so the clamp or the output sink still sank current after FB had fallen below UP's trip; which of the two was not separated |
 
 The comparator needs either more current near balance, which the quiescent budget does not leave while it is always on, or an output that is reset once the error has changed sign, which needs a second comparison at balance; the release window of the design failure note on the release window would give one before the release.
