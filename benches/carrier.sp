@@ -36,6 +36,7 @@ X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
 + v(x1.xldo.xpass.low)=0 v(x1.xldo.xpass.low_n)=4.5 v(x1.xldo.xpass.act)=0 v(x1.xldo.xpass.act_n)=4.5
 + v(x1.xldo.xpass.start)=0 v(x1.xldo.xpass.start_n)=4.5 v(x1.xldo.xpass.track)=0
 + v(x1.xldo.xpass.timer)=0 v(x1.xldo.xpass.ready)=4.5
++ v(x1.xldo.assist)=0 v(x1.xldo.ben)=4.5 v(x1.xldo.xpass.hr)=4.5 v(x1.xldo.xpass.cutn)=4.5 v(x1.xldo.xpass.ad)=0
 + v(x1.xbor.railok)=4.5 v(x1.xbor.biasok)=4.5 v(x1.xbor.rtim)=0 v(x1.xbor.pgd)=4.5 v(x1.xbor.notok)=0
 .options noopiter
 

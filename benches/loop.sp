@@ -29,8 +29,8 @@ RPG    vrect  pg     10k
 * ----------------------------------------------------------------------------
 
 Xbias  vrect nbias 0                                        bias
-Xamp   vrect vref fb pgate nbias dn up 0                    error_amp
-Xpass  vrect pgate vout en pg nbias dn up 0                 pass_device
+Xamp   vrect vref fb pgate nbias dn up assist ben 0         error_amp
+Xpass  vrect pgate vout en pg nbias dn up assist ben 0      pass_device
 Xdiv   vsense fb fb_pg trim3 trim2 trim1 trim0 vrect 0      divider
 Xbor   vrect vout vref fb_pg nbias en pg_bor reset_n 0         bor
 Xout   vout 0                                               mim_200p
@@ -56,6 +56,7 @@ VINJ   vsense vout   dc 0 ac 1
 + v(xpass.low)=0 v(xpass.low_n)={vdd} v(xpass.sense)={vdd-1.2} v(xpass.start)=0 v(xpass.start_n)={vdd}
 + v(xpass.act)=0 v(xpass.act_n)={vdd} v(xpass.track)=0 v(xpass.ready)={vdd} v(xpass.timer)=0
 + v(xpass.sink)=0 v(xpass.seedp)={vdd} v(xpass.repa)={vdd} v(xpass.repb)={vdd} v(xpass.fd)={vdd}
++ v(assist)=0 v(ben)={vdd} v(xpass.hr)={vdd} v(xpass.cutn)={vdd} v(xpass.ad)=0
 + v(xdiv.u093)=0.558 v(xdiv.u100)=0.600
 
 .save v(vsense) v(vout) v(pgate) v(pg) v(vrect)

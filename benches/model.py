@@ -175,8 +175,8 @@ Rrail  supply vrect 2
 {ties}
 Rpg    vrect  pg    10k
 Xbias  vrect  nbias 0 bias
-Xamp   vrect  vref  vout pgate nbias dn up 0 error_amp
-Xpass  vrect  pgate vout en pg nbias dn up 0 pass_device
+Xamp   vrect  vref  vout pgate nbias dn up assist ben 0 error_amp
+Xpass  vrect  pgate vout en pg nbias dn up assist ben 0 pass_device
 Rload  vout   0     {{rload}}
 Xout   vout   0     mim_200p
 .nodeset v(vout)={vout} v(nbias)=0.8

@@ -2,7 +2,7 @@
 * error_amp.spice    five-transistor native-pair error amplifier
 * ----------------------------------------------------------------------------
 
-.subckt error_amp VRECT VREF FB PGATE NBIAS DN UP VSS
+.subckt error_amp VRECT VREF FB PGATE NBIAS DN UP ASSIST BEN VSS
 
 * ----------------------------------------------------------------------------
 * Core
@@ -35,6 +35,13 @@ XM5J  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.725 as=0
 XM5K  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.725 as=0.846 pd=5.29 ps=6.17
 XM5L  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.725 as=0.846 pd=5.29 ps=6.17
 XM5M  TAIL  NTAIL VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.725 as=0.846 pd=5.29 ps=6.17
+
+* Tail boost of about 9 uA while the pass device's start assist holds
+* ASSIST and enables it on BEN, so that PGATE follows the hand-over, the
+* release and the fade of the assist four times as fast. ASSIST
+* fades to VSS after the start and the boost with it.
+XM5N  TAIL  ASSIST BST  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XM5P  BST   BEN   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Error comparators

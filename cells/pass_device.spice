@@ -2,7 +2,7 @@
 * pass_device.spice    pass transistor, compensation and start-up drive
 * ----------------------------------------------------------------------------
 
-.subckt pass_device VRECT PGATE VOUT EN PG NBIAS DN UP VSS
+.subckt pass_device VRECT PGATE VOUT EN PG NBIAS DN UP ASSIST BEN VSS
 
 * ----------------------------------------------------------------------------
 * Pass transistor
@@ -211,5 +211,58 @@ XMQS  PCL   UP    CSW   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29 
 XMQR  CSW   NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=20   l=2   ad=5.8  as=5.8  pd=40.58 ps=40.58    $ 4 bias units
 XMQP  PCL   PCL   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMQM  SNKG  PCL   VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+
+* ----------------------------------------------------------------------------
+* Start assist
+* ----------------------------------------------------------------------------
+
+* While START is high ASSIST takes the level of AD, a diode fed by a copy of
+* the seed like SINK, and it holds that level once START ends at power good.
+* After power good VOUT carries a bleed of about 30 uA, and the amplifier a
+* tail boost of about 9 uA (error_amp, enabled by BEN), through the
+* hand-over, the release and the fade. A light load then
+* starts as a 30 uA load does: the overshoot after power good drains at
+* about 0.15 V/us, and the amplifier moves PGATE four times as fast at the
+* same error. AD rather than SINK feeds the hold, because the hold capacitor
+* on SINK delayed the start, and AD stays up until ACT ends, after the
+* switch has opened.
+XMAS  AD    SEEDP VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=4    l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58     $ 2 uA, as XMG2
+XMAD  AD    AD    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58     $ as XMK1, 1 uA/um
+XMLS  ASSIST START AD   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XCL   ASSIST VSS             sky130_fd_pr__cap_mim_m3_1   w=20   l=20                                      $ 0.8 pF hold
+XMLB  VOUT  ASSIST BLD  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=30   l=1   ad=8.7  as=8.7  pd=60.58 ps=60.58    $ 30 uA at 1 uA/um
+XMLG  BLD   PG    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58     $ no bleed before power good, so the start is not slowed
+
+* Once tracking has ended a leak of about 6 nA lowers ASSIST by about 7 mV/us
+* at tt (4 at ss_cold, 11 at ff_hot), so bleed and boost fade by a factor e
+* every 4 to 8 us and PGATE can follow with the boosted amplifier.
+XMLE  ASSIST ACT_N LEAK VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMLD  LEAK  NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42     $ about 6 nA
+
+* End of the fade. A 1/5 copy of the bleed against about 0.1 uA from the
+* hold-off's pfet reference is sized to let CUTN rise near a bleed of
+* 0.5 uA, a step that a 1 uA load hardly sees, and CUTN then pulls ASSIST to
+* VSS, 24 us (ff_hot) to 62 us (ss_cold) after a 1 us rail ramp. Nothing in
+* the assist conducts once ASSIST is at VSS.
+XMXP  CUTN  SENSE VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   ad=0.12 as=0.12 pd=1.42  ps=1.42     $ about 0.1 uA
+XMXN  CUTN  ASSIST VSS  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=6    l=1   ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMXC  ASSIST CUTN CUTS  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMXE  CUTS  ACT_N VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+
+* BEN enables the amplifier's boost while power good is high and the rail
+* stands a pfet threshold or more above VOUT (HR). On a slow rail ramp power
+* good rises with the rail near 1.75 V, where the mirror cannot carry the
+* boosted tail, and the amplifier would stall with PGATE low and let VOUT
+* run to 1.41 V at ff_hot. The sense pfet has VOUT on its gate, and its pull-
+* down conducts only while ASSIST is up, so HR draws nothing in regulation.
+XMHD  HR    VOUT  VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=2    l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMHA  HR    ASSIST HRS  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMHL  HRS   NBIAS VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2   ad=0.29 as=0.29 pd=2.58  ps=2.58     $ 50 nA, a fifth of a bias unit
+XMBA  BEN_N PG    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMBB  BEN_N HR    VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMBC  BEN_N PG    BENS  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMBD  BENS  HR    VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMBP  BEN   BEN_N VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMBN  BEN   BEN_N VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 .ends pass_device

@@ -204,14 +204,17 @@ testbench that covers it.
        the pass transistor's turn-on instead of at the rail, and pulls an
        overshoot back through the loop. Error comparators on a replica pair
        clamp VOUT with about 20 uA while FB is about 11 mV high (UP) and slew the Cc node down with 4 uA while FB is about 15 mV low
-       (DN).
+       (DN). That left the light-load release outside the window, so a
+       start assist in the pass device now holds a bleed of about 30 uA
+       on VOUT and a tail boost of about 9 uA in the amplifier from power
+       good onwards, and fades both after tracking; the boost also waits
+       for the rail to stand a pfet threshold above VOUT.
      - ldo_sequence (steady_load_window, falling_rail_window,
-       light_load_release, power_up_release), not met at 1 uA; the
-       time outside after the release comes from UP letting the clamp go
-       about 1 us late, which leaves an undershoot and a swing above the
-       window, and the release windows and UP changes tried
-       against it are in the design failure notes on the release window
-       and on the light-load release
+       light_load_release, enable_light_release, power_up_release), met
+       at every corner on the extracted core; the forms of the assist
+       that failed, and the release windows and UP changes tried before
+       it, are in the design failure notes on the light-load release and
+       on the release window
    * - RV-11
      - Wake-up load step from 1 to 100 uA in 1 us at 2.3 V. VOUT fell to
        0.957 V (ss_cold) and 0.976 V (ff_hot), power good fell, RESET_N
@@ -222,6 +225,8 @@ testbench that covers it.
        more than the main pair gives. After a load release from 100 to
        1 uA the clamp and the output sink hold VOUT 20 to 26 mV high, and it
        returns to the window only after 12 to 14 us, or later at 2.5 V.
+       The steps come 70 us after the ramp, once the start assist has
+       ended.
      - ldo_sequence (load_step_up_reset, load_step_up_recovery,
        load_step_down_reset; load_step_down_recovery not met)
    * - RV-12

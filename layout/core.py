@@ -462,7 +462,7 @@ def draw_error_amp():
     # error comparators, drawn from the schematic
     place_sorted(row, placed)
 
-    row.finish(["VRECT", "VREF", "FB", "PGATE", "NBIAS", "DN", "UP", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
+    row.finish(["VRECT", "VREF", "FB", "PGATE", "NBIAS", "DN", "UP", "ASSIST", "BEN", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
 
 
 # ----------------------------------------------------------------------------
@@ -538,7 +538,7 @@ def draw_pass_device():
     place_sorted(row, placed)
     row.place_stacked("cclow", "cchigh", units, top, bottom)
 
-    row.finish(["VRECT", "PGATE", "VOUT", "EN", "PG", "NBIAS", "DN", "UP", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
+    row.finish(["VRECT", "PGATE", "VOUT", "EN", "PG", "NBIAS", "DN", "UP", "ASSIST", "BEN", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
 
 
 # ----------------------------------------------------------------------------

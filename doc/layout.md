@@ -9,8 +9,8 @@ The cells are written to `build/layout/CELL.gds`, which is never committed. Port
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---|---|---|
 | divider | 374.7 x 169.9 | 63,648 | 91 | 1,170 |
-| error_amp | 254.5 x 137.2 | 34,936 | 32 | 350 |
-| pass_device | 496.0 x 139.7 | 69,305 | 88 | 3,141 |
+| error_amp | 261.7 x 139.6 | 36,547 | 34 | 380 |
+| pass_device | 608.0 x 148.5 | 90,317 | 109 | 3,829 |
 | limiter | 86.9 x 262.6 | 22,830 | 11 | 321 |
 | mim_200p | 274.9 x 265.2 | 72,900 | 128 | 9,947 |
 | rectifier | 158.8 x 56.8 | 9,181 | 22 | 741 |
@@ -25,7 +25,7 @@ Figure 1. divider. The tap units are in the middle of the row, the long string p
 
 ![error_amp](img/error_amp.png)
 
-Figure 2. error_amp. Input pair, tail, mirror and tail filter from left to right, then the error comparators.
+Figure 2. error_amp. Input pair, tail, mirror and tail filter from left to right, then the error comparators and the tail boost of the start assist.
 
 ## 2. Matching
 
@@ -51,13 +51,13 @@ Each cell has its own configuration of kind analog, with the three corners of th
 |---|---|---|---|---|---|---|
 | divider | divider_code8_ratio | divider_ratio.ratio_code8 | 0.4975 to 0.5025 | 0.500093 | 0.500088 | 0.500108 |
 | divider | divider_fb_lift | divider_lift.fb_lift_mv | at most 60 mV | 51.2 | 56.6 | 44.7 |
-| error_amp | amp_offset | amp_offset.offset_mv | -5 to 5 mV | 0.528 | 0.437 | 1.115 |
-| pass_device | pass_dropout | pass_dropout.dropout_v | at most 0.4 V | 0.0477 | 0.0581 | 0.0421 |
+| error_amp | amp_offset | amp_offset.offset_mv | -5 to 5 mV | 0.528 | 0.437 | 1.114 |
+| pass_device | pass_dropout | pass_dropout.dropout_v | at most 0.4 V | 0.0529 | 0.0654 | 0.0465 |
 | limiter | limiter_clamp_1ma | limiter_clamp.vrect_1ma_v | 4.0 to 4.9 V | 4.6826 | 4.8081 | 4.5458 |
 | mim_200p | mim_200p_capacitance | mim_cap.capacitance_pf | 175 to 238 pF | 208.97 | 233.48 | 185.76 |
 | rectifier | rectifier_drive_efficiency | rectifier_drive.efficiency_pct | at least 33% | 46.37 | 45.20 | 43.10 |
 
-The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. The amp_offset testbench closes the amplifier around a pass pfet (W/L 50/0.5 um) with FB tied to VOUT at 10 uA and reads VOUT less VREF. The pass_dropout testbench runs the pass device at 2.0 V at every corner with its gate held at 0.55 V through 10 kOhm, EN high and PG rising at 1 us, and a 100 uA sink on VOUT that collapses below about 0.3 V. It reads VRECT less VOUT 7 us later, when the tracking timer has ended the start-up phase. The gate is held above the error amplifier's floor rather than at VSS. With FB only 5 mV below VREF the amplifier already pulls PGATE to 0.37 to 0.50 V at 2.0 V (error_amp schematic, all three corners), so in dropout the pass device has at least this drive. The limit leaves half of the 0.8 V between a 2.0 V rail and a 1.2 V output, so that in regulation PGATE stays clear of the amplifier's floor. The limiter_clamp testbench forces a current into VRECT of the limiter alone, decoupled by a 30 x 30 um cap_mim_m3_1, with 1 us edges to 10 uA and then to 1 mA, and reads VRECT over the last microsecond of each step. The upper bound is the limiter window of the oletagsupply architecture (section 4.5), at most 4.9 V at 1 mA at slow and cold. The lower bound keeps 1 mA out of the 4.0 V rail that the rectifier is sized to give into 10 kOhm. The same run prints the rail at 10 uA (4.0876 V at tt, 4.3476 V at ss_cold, 3.8070 V at ff_hot), which keeps the other side of that window (under 10 uA at 3.7 V at fast and hot) without a row of its own. The mim_cap testbench drives TOP from vdd through 1 kOhm with BOT on VSS and reads the capacitance from the admittance at 1 MHz. The kit's MIM corners move the schematic's 200 pF to 176.7 pF (ff_hot) and 224.3 pF (ss_cold), and no run has shown the chain with less, so the lower bound is 175 pF. Above 238 pF, charging C_store and C_out at slow and cold would use more than half of the 1.15 us margin of the field-on to release budget (oletagsupply architecture, section 4.3), which sets the upper bound. The divider configuration also holds the planted layout fault: the layout script exchanges the taps of codes 8 and 11 at the leaves, and lvs on the divider fails.
+The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. The amp_offset testbench closes the amplifier around a pass pfet (W/L 50/0.5 um) with FB tied to VOUT at 10 uA and reads VOUT less VREF. The pass_dropout testbench runs the pass device at 2.0 V at every corner with its gate held at 0.55 V through 10 kOhm, EN high and PG rising at 1 us, and a 100 uA sink on VOUT that collapses below about 0.3 V. It reads VRECT less VOUT 7 us later, when the tracking timer has ended the start-up phase. The start assist's bleed of about 30 uA is then still on, so the pass transistor carries about 130 uA. The gate is held above the error amplifier's floor rather than at VSS. With FB only 5 mV below VREF the amplifier already pulls PGATE to 0.37 to 0.50 V at 2.0 V (error_amp schematic, all three corners), so in dropout the pass device has at least this drive. The limit leaves half of the 0.8 V between a 2.0 V rail and a 1.2 V output, so that in regulation PGATE stays clear of the amplifier's floor. The limiter_clamp testbench forces a current into VRECT of the limiter alone, decoupled by a 30 x 30 um cap_mim_m3_1, with 1 us edges to 10 uA and then to 1 mA, and reads VRECT over the last microsecond of each step. The upper bound is the limiter window of the oletagsupply architecture (section 4.5), at most 4.9 V at 1 mA at slow and cold. The lower bound keeps 1 mA out of the 4.0 V rail that the rectifier is sized to give into 10 kOhm. The same run prints the rail at 10 uA (4.0876 V at tt, 4.3476 V at ss_cold, 3.8070 V at ff_hot), which keeps the other side of that window (under 10 uA at 3.7 V at fast and hot) without a row of its own. The mim_cap testbench drives TOP from vdd through 1 kOhm with BOT on VSS and reads the capacitance from the admittance at 1 MHz. The kit's MIM corners move the schematic's 200 pF to 176.7 pF (ff_hot) and 224.3 pF (ss_cold), and no run has shown the chain with less, so the lower bound is 175 pF. Above 238 pF, charging C_store and C_out at slow and cold would use more than half of the 1.15 us margin of the field-on to release budget (oletagsupply architecture, section 4.3), which sets the upper bound. The divider configuration also holds the planted layout fault: the layout script exchanges the taps of codes 8 and 11 at the leaves, and lvs on the divider fails.
 
 ## 5. Extracted core in the chain
 
@@ -96,9 +96,9 @@ The same script draws the pass device from its schematic, so that a change of th
 
 ![pass_device](img/pass_device.png)
 
-Figure 3. pass_device. Transistors and resistors on the left, the timer capacitor and the stacked Cc on the right.
+Figure 3. pass_device. Transistors and resistors on the left, the timer capacitor, the start assist's hold capacitor and the stacked Cc on the right.
 
-The schematic lists XCC2 with VRECT on its top plate, as drawn, and holds no estimated wire loads, because the extraction now gives the wiring. `signoff run signoff/pass_device.toml` gives zero DRC errors (KLayout deck and Magic's full rules) and an LVS match of 74 devices and 7 ports. The extraction gives 2,805 fF of wiring. The nets that carried most of it in the first drawing (71 devices, 2,670 fF, before the faster follower, the output discharge and the hold-off hysteresis) are listed below, with the estimates that the schematic held before.
+The schematic lists XCC2 with VRECT on its top plate, as drawn, and holds no estimated wire loads, because the extraction now gives the wiring. `signoff run signoff/pass_device.toml` gives zero DRC errors (KLayout deck and Magic's full rules) and an LVS match of 109 devices and 11 ports with the start assist. The extraction gives 3,829 fF of wiring. The nets that carried most of it in the first drawing (71 devices, 2,670 fF, before the faster follower, the output discharge and the hold-off hysteresis) are listed below, with the estimates that the schematic held before.
 
 | Net | Extracted (fF) | Former estimate (fF) | Remark |
 |---|---|---|---|

@@ -44,3 +44,21 @@ Runs with more nodes saved show where the excursion after a light-load release c
 | 2 | UP stopped at two stacked nfet thresholds (1.6 to 2.1 V) rather than at the rail | At tt, 3.3 V and 1 uA the time outside fell from 5.4 to 1.67 us, and over the three corners steady_load_window fell to 5.07 us and falling_rail_window to 5.55 us, but at ss_cold, 5.0 V and 1 uA the clamp pulled VOUT from 1.39 V down to 1.018 V after the release, power good fell and RESET_N fell again, so power_up_release had no figure there and load_step_up_reset, met before, failed (`signoff sim signoff/oletagsupply.toml ldo_sequence --corner tt,ss_cold,ff_hot`, extracted core) | Not analysed further: VOUT fell at about 0.2 V/us, far faster than the 1 uA load drains it, so the clamp or the output sink still sank current after FB had fallen below UP's trip; which of the two was not separated |
 
 The comparator needs either more current near balance, which the quiescent budget does not leave while it is always on, or an output that is reset once the error has changed sign, which needs a second comparison at balance; the release window of the design failure note on the release window would give one before the release.
+
+## Start assist
+
+The design was then changed at the cause rather than tuned again. At a light load nothing drains the start overshoot, and the amplifier moves PGATE at its transconductance times the error over Cc, about 13 mV/us for 10 mV at FB, while after the hand-over PGATE has to travel about 170 mV to the 1 uA operating point. VOUT therefore sits near the window's upper edge for tens of microseconds whatever the release does. The pass device now holds a start assist: a bleed of about 30 uA on VOUT and a tail boost of about 9 uA in the amplifier from power good onwards, held on a capacitor and faded after tracking (pass device schematic, section Start assist). The forms below were run first as single decks of the ldo_sequence, ldo_start and iq testbenches on the extracted core with devices added to the extracted netlist or with the changed cells redrawn, outside signoff, at 1 uA on a 1 us ramp unless named.
+
+| Form | Seen | Cause |
+|---|---|---|
+| Bleed of 15 uA, level held from SINK while ACT is high, 2 nA leak | Release at 1.2030 V at tt, 3.3 V, but 10.7 us outside the window | VOUT sat at 1.22 V while PGATE drifted: the bleed alone does not speed the loop |
+| Bleed of 30 or 60 uA, with or without the UP clamp | tt, 3.3 V and ss_cold, 3.3 V met; at ff_hot, 5.0 V release at 1.236 to 1.257 V, and 1.4 to 7.2 us outside at ss_cold and ff_hot | The loop still rang after the overshoot; at ff_hot the held level also fell by 0.17 V when ACT ended, because SINK was pulled to VSS through the switch still on |
+| Bleed of 30 uA and tail boost of 9 uA, level taken while START is high | In the whole ldo_sequence bench at tt, ss_cold and ff_hot (`signoff sim`, extracted core) all 27 power-up releases lay from 1.2005 to 1.2103 V with no time outside the window, and only sag_release and load_step_down_recovery missed | The boost moves PGATE four times as fast at the same error. But the slow 2 nA leak held the assist for over 60 us, and iq read 8.16 uA at tt (quiescent_current missed) |
+| The same, boost also during START | VOUT peaked at 1.63 V on the 1 ms ramp at tt (ldo_startup_peak missed) | Power good rises near a 1.75 V rail on a slow ramp, where the mirror cannot carry the boosted tail and the amplifier pulls PGATE low |
+| Boost gated by power good, 6 nA leak on 0.4 pF, cut at a bleed of about 0.5 uA, level from SINK | iq 7.79 uA at tt; 1.01 us outside at ff_hot, 3.3 V, 1 uA; ldo_start at ss_cold, 2.0 V settled in 3.15 us (ldo_startup missed) and peaked at 1.516 V on the 1 ms ramp at ff_hot | The fade at 21 mV/us at ff_hot was faster than the loop follows; the hold capacitor on SINK and the bleed during START slowed the start; the boost still acted at the slow ramp's 1.75 V rail |
+| Level from a diode of its own (AD), bleed only after power good, 0.8 pF hold, boost only after tracking (READY) | ldo_start met, but at ss_cold, 5.0 V release at 1.1369 V and at ff_hot, 5.0 V at 1.2224 V | Without the boost during tracking the overshoot is not pulled back in time |
+| As the last, boost gated by power good | Light-load points met, but VOUT peaked at 1.406 V on the 1 ms ramp at ff_hot | The boost at the slow ramp's low rail, as above |
+
+The form kept gates the boost by power good and by HR, a pfet with VOUT on its gate that conducts once the rail stands a threshold above VOUT, so that the boost is off while power good rises on a slow ramp at 1.75 V. With it, the 1 uA points at 2.5, 3.3 and 5.0 V at ff_hot and at 5.0 V at ss_cold released at 1.2004 to 1.2101 V with no time outside the window over 30 us, and the 1 ms ramp with 100 uA peaked at 1.2716 V at ff_hot and 1.2120 V at tt (single decks as above). The whole sign-off figures of this form are in the README.
+
+The whole ldo_sequence bench on the form kept (`signoff sim signoff/oletagsupply.toml ldo_sequence --corner tt,ss_cold,ff_hot`, extracted core) met light_load_release, enable_light_release, power_up_release, steady_load_window and falling_rail_window at every corner. sag_release is not met: at 1 uA the release after the sag to 1.5 V comes at 1.131 V (tt), 1.1705 V (ss_cold) and 1.129 V (ff_hot). The waveforms at tt show the cause. While the rail sits at 1.5 V the amplifier's mirror has no headroom, the tail pulls PGATE to about 0.35 V before the hold-off has risen, and VOUT is pumped to about 1.45 V. Power good stays high, so when the rail returns there is no start phase and no assist, and the UP clamp pulls VOUT through the window into an undershoot, in which the release delay after the brown-out ends. The assist would need to be armed by the rail's brown-out as well, which was not tried.
