@@ -29,7 +29,7 @@ The table below gives every row of the specification and the project's own rows 
 | main_typical | chain.vout_v | 1.182 to 1.218 V | 1.2029 (tt) [N] | extracted | met |
 | main | chain.vout_v | 1.128 to 1.272 V | 1.2021 (ss_cold) to 1.2040 (ff_hot) [N] | extracted | met |
 | rail_limit | limit.vrect_max_v | at most 5.0 V | 4.777 (ss_cold) | extracted | met |
-| trimmed_output | trim.in_window | at least 0.95 | no figure in 4 of 60 runs of the `.ci/run` of 5f635b5 (sample 11 at each corner, and tt sample 1 past its time-out); 19 of 20 at each corner in the `.ci/run` of fa1f862, trimmed error -8.55 to +15.16 mV | extracted | open |
+| trimmed_output | trim.in_window | at least 0.95 | 16 of 20 at tt, 18 of 20 at ss_cold, at least 18 of 20 at ff_hot in the `.ci/run` of 82e3491 (trimmed error -8.37 to +14.99 mV); 19 of 20 at each corner in the `.ci/run` of fa1f862, before the start assist | extracted | open |
 | reset_time | model.release_us | at most 5 us | 2.603 (ff_hot) to 3.879 (ss_cold) [N] | model | met |
 | rectifier_efficiency | rect.efficiency_pct | at least 25 % | 35.70 (ff_hot) [E] | schematic | met |
 | reset_release | bor.release_v | 2.15 to 2.45 V | 2.272 (ff_hot sample 10) to 2.333 (ss_cold sample 20) [B] | extracted | met |
@@ -73,11 +73,13 @@ The table below gives every row of the specification and the project's own rows 
 
 `.ci/run` on a fresh clone of commit c87baa7 (the final design) with an empty HOME, started on 8 cores, had signed off the three drawn cells (SIGNOFF PASS for divider, error_amp and pass_device) and run the chain at ff_hot (release 2.973 us with VOUT at 1.2119 V, VOUT 1.2038 V in the last 0.5 us) within 37 minutes, and after 57 minutes had finished 55 of the 60 trim samples, every one in the window (trimmed error from -9.81 to +12.30 mV), while the chain at tt, bor and the remaining testbenches were still running when these figures were written. The chain at ss_cold then ended with the release at 4.422 us, VOUT at 1.1948 V at the release and 1.2015 V in the last 0.5 us, and a highest VRECT of 4.688 V, after 67 minutes. Its wall time is therefore not recorded here, and it is longer than the 49 minutes of the last recorded run of bbfef2d. The chain at tt on the extracted core is the longest single job and sets that time. A 0.3 us profile of its deck (ngspice `rusage all`) took 8.9 Newton iterations a time point on the extracted core and 8.4 on the schematic, and the rectifier and limiter alone at 915 MHz take 12.3, so the time goes into the whole core being solved about nine times at each of some 160,000 RF time points. The extraction adds 36 percent to the time of each iteration. The chain testbench has since run with a 100 ps maximum step and trtol=14 in place of a 50 ps step at the default tolerances. Side by side at tt on the extracted core under the same load, the new deck took 1,659 CPU seconds against 2,907, and moved the release by 0.23 percent and VOUT in the last 0.5 us by 0.45 mV (Run time of the chain testbench, sections 4 and 5).
 
+`.ci/run` on a fresh clone of commit 82e3491 (the start assist) with an empty HOME, on 8 cores, was still running when these lines were written, 106 minutes after its start. By then the six drawn cells had ended in SIGNOFF PASS, the chain had given the figures of [N] at every corner (release 2.687 to 3.974 us, VOUT 1.2021 to 1.2040 V in the last 0.5 us), the limit testbench 4.778 V at most, and the trim testbench had ended: 16 of 20 samples in the window at tt, 18 of 20 at ss_cold and at least 18 of 20 at ff_hot, where samples ran past the bench's time-out or found no true steady state at 1 uA (trimmed_output, listed). Its end and its wall time are not recorded here.
+
 `.ci/run` on a fresh clone of commit fa1f862 with an empty HOME, on 8 cores, took 4,249 s (71 minutes) and ended in SIGNOFF FAIL. The six drawn cells each ended in SIGNOFF PASS, with their LEF abstracts. In the supply chain every open row failed as listed, but two items were not on the list: three trim samples of tt sample 11 found no true steady state (now listed as trimmed_output, not analysed), and both goals named figures that the run does not have (rect.efficiency_pct and model.release_us, renamed to spec.rectifier_efficiency and spec.reset_time after the run). The 30 minute aim is not met: the run took 71 minutes. `.ci/run` on a fresh clone of commit 5f635b5 with an empty HOME, on 8 cores, took 4,897 s (82 minutes) and passed. The six drawn cells ended in SIGNOFF PASS, and the supply chain in SIGNOFF OPEN with only listed items failing, where tt sample 1 of the trim testbench also ran past its time-out. The carrier testbench now lifts its step limit while the carrier is off and gives its figures at every corner in 5 to 7 CPU-minutes (Run time of the chain testbench, section 7). RESET_N holds and VOUT stays below 1.218 V through the carrier stop, but VOUT falls to 1.1743 to 1.1774 V for about 0.4 us after the carrier returns, so carrier_window_low is listed. The trim samples that failed are sample 11 at each corner, whose DN comparator trips at the regulation point (design failure note on the DN comparator trip in mismatch sample 11). A release window in bor, which held RESET_N until VOUT had stayed inside about 1.186 to 1.214 V, put every light-load release inside the window but kicked VOUT at the release and lengthened the chain's release at ss_cold to 5.23 us, so it was taken out again (design failure note on the release window).
 
 The regulator has a large-signal path beside its five-transistor amplifier (doc/design_review.rst, RV-10 and RV-11). Error comparators on a replica of the input pair raise UP about 11 mV and DN about 15 mV from balance at FB. DN switches 4 uA onto the Cc node once tracking has ended, so a wake-up step from 1 to 100 uA no longer drops power good or RESET_N. UP clamps VOUT with about 20 uA through an output sink in the pass device, and the sink also parks PGATE near the pass transistor's turn-on, so VOUT no longer drifts through the window for tens of microseconds after a light-load start. The path adds 0.24 uA to the quiescent current at tt (7.78 uA against 7.54 uA, iq testbench, extracted core). The release delay of bor is now restarted by every reset cause, so a brown-out that power good rides through is followed by the whole delay (RV-9). Power good trips late on the fast start of the drawn divider and the start overshoots at a light load, and the release windows and changes to the UP comparator tried against that were not kept (design failure notes on the release window and on the light-load release).
 
-The regulator therefore also has a start assist in the pass device (doc/design_review.rst, RV-10). When the start phase ends at power good, a level held on 0.8 pF gives VOUT a bleed of about 30 uA and the amplifier a tail boost of about 9 uA, so that a light load starts as a 30 uA load does: the overshoot drains at about 0.15 V/us, and the amplifier moves PGATE four times as fast at the same error. The boost waits for power good and for the rail to stand a pfet threshold above VOUT, so that on a slow ramp it does not act at the 1.75 V rail where the mirror has no headroom. Once tracking has ended a leak of about 6 nA fades bleed and boost together, slowly enough for the loop to follow, and a comparator pulls the held level to VSS once the bleed has fallen to about 0.5 uA, so nothing of the assist conducts in regulation. The cut came 24 us (ff_hot, 2.5 V), 37.5 us (tt, 3.3 V) and 62 us (ss_cold, 3.3 V) after the start of a 1 us ramp at 1 uA (single decks of the ldo_sequence testbench on the extracted core, outside signoff). With it the light-load rows light_load_release, enable_light_release, power_up_release, steady_load_window and falling_rail_window are met at every corner on the extracted core, ldo_startup settles within 2.65 us at ss_cold and 2.0 V (2.88 us before), and the quiescent current at tt is 7.769 uA ([N]). The load-step rows of ldo_sequence now step the load 70 us after the ramp, once the assist has ended at every corner, so that they judge the regulator as it runs in regulation. sag_release stays open: while the rail sags to 1.5 V the amplifier, whose mirror has no headroom there, pulls PGATE to about 0.35 V before the hold-off engages and pumps VOUT to about 1.45 V; power good stays high, so no assist follows, and the UP clamp pulls VOUT into an undershoot in which RESET_N rises. load_step_down_recovery stays open, because the overshoot clamp holds VOUT near its trip above the window after a load release. The forms of the assist that were tried on the way, and why each failed, are in the design failure note on the light-load release (section Start assist). The start-up network of the pass device is unchanged.
+The regulator therefore also has a start assist in the pass device (doc/design_review.rst, RV-10). When the start phase ends at power good, a level held on 0.8 pF gives VOUT a bleed of about 30 uA and the amplifier a tail boost of about 9 uA, so that a light load starts as a 30 uA load does: the overshoot drains at about 0.15 V/us, and the amplifier moves PGATE four times as fast at the same error. The boost waits for power good and for the rail to stand a pfet threshold above VOUT, so that on a slow ramp it does not act at the 1.75 V rail where the mirror has no headroom. Once tracking has ended a leak of about 6 nA fades bleed and boost together, slowly enough for the loop to follow, and a comparator pulls the held level to VSS once the bleed has fallen to about 0.5 uA, so nothing of the assist conducts in regulation. The cut came 24 us (ff_hot, 2.5 V), 37.5 us (tt, 3.3 V) and 62 us (ss_cold, 3.3 V) after the start of a 1 us ramp at 1 uA (single decks of the ldo_sequence testbench on the extracted core, outside signoff). With it the light-load rows light_load_release, enable_light_release, power_up_release, steady_load_window and falling_rail_window are met at every corner on the extracted core, ldo_startup settles within 2.65 us at ss_cold and 2.0 V (2.88 us before), and the quiescent current at tt is 7.769 uA ([N]). The load-step rows of ldo_sequence now step the load 70 us after the ramp, once the assist has ended at every corner, so that they judge the regulator as it runs in regulation. sag_release stays open: while the rail sags to 1.5 V the amplifier, whose mirror has no headroom there, pulls PGATE to about 0.35 V before the hold-off engages and pumps VOUT to about 1.45 V; power good stays high, so no assist follows, and the UP clamp pulls VOUT into an undershoot in which RESET_N rises. load_step_down_recovery stays open, because the overshoot clamp holds VOUT near its trip above the window after a load release. The forms of the assist that were tried on the way, and why each failed, are in the design failure note on the light-load release (section Start assist). The start-up network of the pass device is unchanged. The assist is still on when some testbenches take their figures: the chain takes VOUT in the last 0.5 us of its 8 us run (1.2021 to 1.2040 V, against 1.2064 to 1.2081 V before the assist), the step testbench steps the load at 40 us, earlier than the cut seen at ss_cold and 3.3 V (62 us), and the trim testbench measures at the end of a 6 us start, which is the likely cause of the trim samples that gave no figure in the clean-clone run below (not confirmed by a run).
 
 The own rows on the ldo_sequence testbench hold RESET_N to its promise that VOUT lies within 1.182 to 1.218 V. They judge VOUT at every rise of RESET_N (power-up on 1 us and 1 ms ramps, after EN is low for 8 us, after a brown-out and after a sag to 1.5 V), count the falls of RESET_N after a load step and time VOUT's return to the window, and add up the time VOUT spends outside the window while RESET_N is high, with the rail held and falling. A run that stops early or misses an expected edge of RESET_N prints no figure and fails. The 1 ms ramps run with a 50 ns maximum step, which moves VOUT at release by 0.2 mV against a 10 ns step at tt, 1 uA and 3.3 V. In `signoff sim signoff/oletagsupply.toml ldo_sequence --corner C -j 2` on commit 7d0098d, the 29 points that these rows add to light_load_release and enable_light_release took 15.5 CPU minutes at tt, about 10 of them in the nine 1 ms ramps, and 14.7 and 14.3 minutes at ss_cold and ff_hot.
 
