@@ -278,7 +278,7 @@ The rows and items below are not met. Each stands in the project's list of open 
 |---|---|
 | sag_release (own) | 1.1290 V at ff_hot, 1 uA after the rail sinks to 1.5 V, five of twelve releases outside. While the rail is at 1.5 V the amplifier pulls PGATE to about 0.35 V before the hold-off engages and VOUT is pumped to about 1.45 V; power good stays high, so no start assist follows, and the UP clamp pulls VOUT into an undershoot in which RESET_N rises. |
 | load_step_down_recovery (own) | No figure at tt and ss_cold, 2.5 V, where VOUT is still above the window 15 us after the 100 to 1 uA step, and 14.19 us at tt, 5.0 V, with the step 70 us after the ramp (single decks outside signoff). The clamp holds VOUT near its trip, 20 to 26 mV above 1.2 V. |
-| trimmed_output | Missed at tt in the `.ci/run` of commit 82e3491 (fresh clone, extracted): 16 of 20 samples in the window at tt, 18 of 20 at ss_cold and at least 18 of 20 at ff_hot, trimmed error from -8.37 to +14.99 mV. Two tt samples found no true steady state at 1 uA and the others without a figure ran past the bench's time-out. The trim testbench measures at the end of a 6 us start, while the start assist is still on, which is the likely cause (not confirmed by a run). Before the assist, 19 of 20 at each corner (commit fa1f862), sample 11 lost to its DN comparator's trip at the regulation point. |
+| trimmed_output | Missed at tt in the `.ci/run` of commit 82e3491 (fresh clone, extracted): 16 of 20 samples in the window at tt, 18 of 20 at ss_cold and 19 of 20 at ff_hot, trimmed error from -8.37 to +14.99 mV. Two tt samples found no true steady state at 1 uA and the others without a figure ran past the bench's time-out. The trim testbench measures at the end of a 6 us start, while the start assist is still on, which is the likely cause (not confirmed by a run). Before the assist, 19 of 20 at each corner (commit fa1f862), sample 11 lost to its DN comparator's trip at the regulation point. |
 | carrier_window_low (own) | 1.1752 V at ff_hot, 1.1766 V at tt and 1.1780 V at ss_cold (`signoff sim signoff/oletagsupply.toml carrier --corner tt,ss_cold,ff_hot` on the design with the start assist, extracted). When the carrier returns, the rail climbs at 2.3 to 3.5 V/us, the divider's coupling lifts FB 30 to 39 mV above the divided VOUT, and VOUT stays below the window for about 0.4 us with RESET_N high. carrier_reset_hold (1.1752 V or more) and carrier_window_high (1.2099 V or less) are met in the same run. |
 | goal on rect.efficiency_pct (at least 40%) | 39.03% at tt, 41.45% at ss_cold and 35.65% at ff_hot on the extracted rectifier, because the limiter clamps the rail above its knee. |
 | Planted fault rect_stage2_aux_to_vss | Listed miss. With the auxiliary capacitors of stage 2 on VSS the rect testbench still gives 37.9% at tt, 40.1% at ss_cold and 34.1% at ff_hot, because the limiter clamps the rail. The design is kept as it is. |
