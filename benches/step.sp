@@ -34,8 +34,11 @@ Xldo   vrect vout vref trim3 trim2 trim1 trim0 en pg nbias fb_pg 0 ldo
 Xout   vout 0                                                   mim_200p
 Xbor   vrect vout vref fb_pg nbias en pg reset_n 0                 bor
 
-* 1 uA, 50 uA from 40 us, back to 1 uA from 80 us, 1 us edges
-ILOAD  vout   0      PWL(0 1u 40u 1u 41u 50u 80u 50u 81u 1u)
+* 1 uA, 50 uA from 100 us, back to 1 uA from 140 us, 1 us edges. The step
+* comes after the start assist has ended, whose cut came up to 62 us after a
+* 1 us ramp at ss_cold, so that the row judges the regulator as it runs in
+* regulation.
+ILOAD  vout   0      PWL(0 1u 100u 1u 101u 50u 140u 50u 141u 1u)
 
 * ----------------------------------------------------------------------------
 * Run
@@ -45,14 +48,14 @@ ILOAD  vout   0      PWL(0 1u 40u 1u 41u 50u 80u 50u 81u 1u)
 * poly resistors and the hysteretic power-good state make a plain operating
 * point unreliable. The output is checked before the step.
 .save v(vout)
-.tran 20n 120u 0 50n uic
+.tran 20n 180u 0 50n uic
 
 .control
 run
 linearize v(vout)
 let vout = v(vout)
-let settled = mean(vout[1750,2000])
-let lowest  = vecmin(vout[2000,4000])
+let settled = mean(vout[4750,5000])
+let lowest  = vecmin(vout[5000,7000])
 let undershoot_mv = (settled - lowest)*1000
 if (settled gt 1.1) & (settled lt 1.3)
   echo "undershoot_mv = $&undershoot_mv"

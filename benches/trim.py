@@ -83,29 +83,39 @@ write {state}
 echo "start_point code={code} temp={temp} rail={rail} load={load} vout=$&vo drift=$&drift nbias=$&nb"
 """
 
-# A seeding start only needs to reach the regulating state, a settling start
-# at 1 uA must also see the start-up overshoot decay.
+# A seeding start only needs to reach the regulating state. A settling start
+# must also outlast the start assist, whose cut came up to 62 us after a 1 us
+# ramp at ss_cold (doc/failures/ldo-light-load-release.md, section Start
+# assist), and see the start-up overshoot decay at 1 uA.
 SEED_US = 6
-SETTLE_US = 30
+SETTLE_US = 90
 
 # Operating point steered by the nodesets of a started regulator, then 2 us of
 # fine-step transient from it, which a false operating point cannot survive.
 # An operating point far from regulation skips the transient, because a
-# transient from it ran on for more than 20 minutes at 2.0 V and 100 uA. Its
-# measures keep the values set here, which mark it a suspect, and it is taken
-# from a start of its own. A transient that stops leaves them as well.
+# transient from it ran on for more than 20 minutes at 2.0 V and 100 uA. So
+# does one that holds the start assist's hold node above 0.1 V: in a steady
+# state that node has leaked to VSS (cells, pass_device, start assist), and a
+# transient from such a point at 2.0 V and 100 uA ran on for more than 8
+# minutes. Its measures keep the values set here, which mark it a suspect. A
+# transient that stops leaves them as well. The operating point is written
+# out, so that a suspect point can be solved again from the nodesets of a
+# solved neighbour.
 HOLD = POINT_SETUP + """op
+write {state}
 let vo = 0
 let vstart = -1
 let nb = 0
 if abs(v(vout) - {target}) < {suspect}
-  tran 5n 2u 0 5n
-  let vo = 0
-  let vstart = -1
-  let nb = 0
-  meas tran vstart find v(vout) at=0
-  meas tran vo avg v(vout) from=1.5u to=2u
-  meas tran nb avg v(nbias) from=1.5u to=2u
+  if v(xldo.assist) < {assist_off}
+    tran 5n 2u 0 5n
+    let vo = 0
+    let vstart = -1
+    let nb = 0
+    meas tran vstart find v(vout) at=0
+    meas tran vo avg v(vout) from=1.5u to=2u
+    meas tran nb avg v(nbias) from=1.5u to=2u
+  end
 end
 let drift = abs(vo - vstart)
 echo "trim_point code={code} temp={temp} rail={rail} load={load} vout=$&vo drift=$&drift nbias=$&nb"
@@ -152,31 +162,73 @@ def start(name, points, stop=SEED_US):
 
 
 def hold(name, points, state):
-    """VOUT, drift and NBIAS at each point, steered by one started state."""
+    """VOUT, drift and NBIAS at each point, steered by one started state, with
+    the file of each point's operating point."""
+    files = [f"{name}_{index}.raw" for index in range(len(points))]
     steps = [HOLD.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load,
-                         target=trim.TARGET_V, suspect=trim.SUSPECT_V, **bits(code))
-             for code, temp, rail, load in points]
-    _, text = run(name, deck("{vrail}", trim.nodeset_lines(state), steps))
-    return trim.parse_points(text, points)
+                         target=trim.TARGET_V, suspect=trim.SUSPECT_V, assist_off=trim.ASSIST_OFF_V, state=file, **bits(code))
+             for (code, temp, rail, load), file in zip(points, files)]
+    folder, text = run(name, deck("{vrail}", trim.nodeset_lines(state), steps))
+    return trim.parse_points(text, points), [folder / file for file in files]
+
+
+def judged(points, results, states):
+    """Results with the drift of a point set to 1 V, a false state, where its
+    operating point or final state holds a node outside VSS and the rail."""
+    marked = []
+    for (_, _, rail, _), (vout, drift, nbias), state in zip(points, results, states):
+        if not isinstance(state, dict):
+            state = waveform.final_state(state) if state.is_file() else {}
+        if not state or trim.outside_rails(state, rail):
+            drift = 1.0
+        marked.append((vout, drift, nbias))
+    return marked
+
+
+# Points taken from a start of their own in this sample, with their result
+# and final state, so that measure and verify do not start the same point
+# twice and a settled point can steer its neighbours.
+SETTLED = {}
 
 
 def simulate(name, points, states):
     """VOUT, drift and NBIAS at each point, from the started state of its rail.
 
     The resistor model admits steady false states, which a short transient
-    does not leave. A point whose operating point lands far from regulation is
-    therefore taken from a start of its own, from zero at its own temperature,
-    load and code, run until VOUT has settled.
+    does not leave, and an operating point steered by a state at another
+    temperature and load lands in one now and then. Such a point is solved
+    again, steered by the operating point of its nearest solved neighbour on
+    the same rail. A point that still lands far from regulation is taken from
+    a start of its own, from zero at its own temperature, load and code, run
+    until VOUT has settled.
     """
-    results = {}
-    for rail in sorted({point[2] for point in points}):
-        group = [point for point in points if point[2] == rail]
-        results.update(zip(group, hold(f"{name}_{rail:g}V", group, states[rail])))
+    results = {point: SETTLED[point][0] for point in points if point in SETTLED}
+    solved = {point: SETTLED[point][1] for point in results}
+    for rail in sorted({point[2] for point in points if point not in results}):
+        group = [point for point in points if point[2] == rail and point not in results]
+        found, files = hold(f"{name}_{rail:g}V", group, states[rail])
+        results.update(zip(group, judged(group, found, files)))
+        solved.update(zip(group, files))
 
     suspects = trim.suspects(points, [results[point] for point in points])
+    for point in suspects:
+        solved.pop(point, None)
+    retry = {}
+    for point in dict.fromkeys(suspects):
+        near = trim.neighbour(point, solved)
+        if near is not None:
+            retry.setdefault(near, []).append(point)
+    for index, (near, group) in enumerate(sorted(retry.items())):
+        state = solved[near] if isinstance(solved[near], dict) else waveform.final_state(solved[near])
+        found, files = hold(f"{name}_retry_{index}", group, state)
+        results.update(zip(group, judged(group, found, files)))
+
+    suspects = list(dict.fromkeys(trim.suspects(points, [results[point] for point in points])))
     if suspects:
         started = start(f"{name}_settle", suspects, SETTLE_US)
-        results.update(zip(suspects, [result for result, _ in started]))
+        results.update(zip(suspects, judged(suspects, [result for result, _ in started],
+                                            [state for _, state in started])))
+        SETTLED.update(zip(suspects, started))
 
     found = [results[point] for point in points]
     wrong = trim.false_states(points, found)

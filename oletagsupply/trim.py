@@ -36,6 +36,22 @@ SUSPECT_V = 0.1
 # range, and the solver fell back to gmin stepping and a false state.
 UNSET = re.compile(r"supply|vrect|refsrc|vref|en|t[0-3]|trim[0-3]|.*\.t[12]|.*\.xdiv\..*")
 
+# Nodes whose steady-state value differs from their value at the end of the
+# seeding start. The start assist's hold node is still charged 6 us after the
+# ramp, and leaks to VSS within 62 us (cells, pass_device, start assist); a
+# nodeset at its charged value steered operating points at 27 C, 3.3 V and
+# 10 uA, the start's own point, into false states far from regulation.
+STEADY_NODES = {"xldo.assist": 0.0}
+
+# An operating point that holds the assist's hold node above this is no
+# steady state, whatever its VOUT.
+ASSIST_OFF_V = 0.1
+
+# No node of a steady state lies more than a junction's drop outside VSS and
+# the rail. The resistor model's false states put divider nodes at tens of
+# volts while VOUT still read 1.104 V, steady over the check transient.
+RAIL_MARGIN_V = 0.5
+
 POINT = re.compile(
     r"^(?:trim|start)_point code=(?P<code>\d+) temp=(?P<temp>\S+) rail=(?P<rail>\S+) "
     r"load=(?P<load>\S+) vout=(?P<vout>\S+) drift=(?P<drift>\S+) nbias=(?P<nbias>\S+)\s*$")
@@ -94,6 +110,7 @@ def in_window(vouts, target=TARGET_V, window=WINDOW):
 
 def nodeset_lines(state):
     """Nodesets that steer an operating point to a state read from a run."""
+    state = {node: STEADY_NODES.get(node, value) for node, value in state.items()}
     lines = [f".nodeset v({node})={value:.6g}" for node, value in sorted(state.items())
              if not UNSET.fullmatch(node)]
     if not lines:
@@ -112,6 +129,30 @@ def false_states(points, results):
     """Points that moved over their check transient or hold an impossible bias."""
     return [point for point, (_, drift, nbias) in zip(points, results)
             if not (drift <= STEADY_V and nbias <= NBIAS_MAX_V)]
+
+
+def neighbour(point, solved):
+    """The solved point nearest to a point on the same rail, or None.
+
+    Nearest means the same code and temperature first, then the load nearest
+    in decades, then the temperature nearest; a tie takes the lower load and
+    then the lower temperature, so the choice does not depend on the order of
+    the solved points.
+    """
+    code, temp, rail, load = point
+    candidates = [other for other in solved if other[2] == rail and other != point]
+    if not candidates:
+        return None
+    return min(candidates, key=lambda other: (other[0] != code, other[1] != temp,
+                                              abs(math.log10(other[3] / load)), abs(other[1] - temp),
+                                              other[3], other[1], other[0]))
+
+
+def outside_rails(state, rail, margin=RAIL_MARGIN_V):
+    """Nodes of a state that lie outside VSS and the rail by more than the margin."""
+    if not state:
+        raise MeasurementError("no node voltage to judge")
+    return sorted(node for node, value in state.items() if not -margin <= value <= rail + margin)
 
 
 def number(text, line, error=MeasurementError):

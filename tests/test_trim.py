@@ -131,6 +131,41 @@ def test_false_states_found_in_either_order():
     assert trim.false_states(points, [steady, (1.2, 0.0009, 0.78)]) == []
 
 
+def test_neighbour_on_the_same_rail_and_temperature_first():
+    point = (8, -20.0, 2.0, 1e-05)
+    solved = [(8, -20.0, 3.3, 1e-05), (8, 27.0, 2.0, 1e-05), (8, -20.0, 2.0, 1e-04)]
+    assert trim.neighbour(point, solved) == (8, -20.0, 2.0, 1e-04)
+    assert trim.neighbour(point, solved[::-1]) == (8, -20.0, 2.0, 1e-04)
+    # without a point at its own temperature, the nearest temperature at its load
+    solved = [(8, 70.0, 2.0, 1e-05), (8, 27.0, 2.0, 1e-05), (8, 27.0, 2.0, 1e-04)]
+    assert trim.neighbour(point, solved) == (8, 27.0, 2.0, 1e-05)
+    assert trim.neighbour(point, solved[::-1]) == (8, 27.0, 2.0, 1e-05)
+    # the nearer load in decades wins, either order
+    far = (8, -20.0, 2.0, 1e-06 / 10)
+    near = (8, -20.0, 2.0, 1e-04)
+    assert trim.neighbour(point, [far, near]) == near
+    assert trim.neighbour(point, [near, far]) == near
+
+
+def test_neighbour_tie_takes_the_lower_load_in_either_order():
+    point = (8, 27.0, 5.0, 1e-05)
+    low, high = (8, 27.0, 5.0, 1e-06), (8, 27.0, 5.0, 1e-04)
+    assert trim.neighbour(point, [low, high]) == low
+    assert trim.neighbour(point, [high, low]) == low
+
+
+def test_neighbour_prefers_its_own_code():
+    point = (9, 27.0, 3.3, 1e-05)
+    other, own = (8, 27.0, 3.3, 1e-05), (9, 70.0, 3.3, 1e-06)
+    assert trim.neighbour(point, [other, own]) == own
+    assert trim.neighbour(point, [own, other]) == own
+
+
+def test_no_neighbour_on_another_rail():
+    assert trim.neighbour((8, 27.0, 2.0, 1e-05), [(8, 27.0, 3.3, 1e-05), (8, 27.0, 2.0, 1e-05)]) is None
+    assert trim.neighbour((8, 27.0, 2.0, 1e-05), []) is None
+
+
 def test_nodesets_leave_out_forced_and_resistor_nodes():
     state = {"vout": 1.2, "vrect": 3.3, "trim3": 3.3, "xldo.xamp.tail": 0.31, "en": 3.3,
              "xldo.xpass.xrc1.t1": 4.1, "xldo.xdiv.s0_0": 0.66, "xldo.fb": 0.6}
@@ -138,6 +173,11 @@ def test_nodesets_leave_out_forced_and_resistor_nodes():
     assert lines == ".nodeset v(vout)=1.2\n.nodeset v(xldo.fb)=0.6\n.nodeset v(xldo.xamp.tail)=0.31\n"
     with pytest.raises(trim.MeasurementError):
         trim.nodeset_lines({"vrect": 3.3})
+
+
+def test_nodesets_put_the_assist_hold_node_at_its_steady_value():
+    lines = trim.nodeset_lines({"xldo.assist": 0.885, "vout": 1.2})
+    assert lines == ".nodeset v(vout)=1.2\n.nodeset v(xldo.assist)=0\n"
 
 
 def test_trimmed_code_and_prediction():
@@ -166,3 +206,13 @@ def test_command_line_refuses_what_no_code_can_trim(capsys):
         trim.main(["1.2 V"])
     with pytest.raises(SystemExit):
         trim.main([])
+
+
+def test_nodes_outside_the_rails():
+    state = {"vout": 1.2, "xldo.xdiv.u095": 16.47, "xldo.xpass.ft": -0.21, "fb_pg": -0.6}
+    assert trim.outside_rails(state, 5.0) == ["fb_pg", "xldo.xdiv.u095"]
+    assert trim.outside_rails({"vout": 1.2, "pg": 2.4}, 2.0) == []
+    assert trim.outside_rails({"vout": 1.2, "pg": 2.6}, 2.0) == ["pg"]
+    assert trim.outside_rails({"vout": float("nan")}, 3.3) == ["vout"]
+    with pytest.raises(trim.MeasurementError):
+        trim.outside_rails({}, 3.3)

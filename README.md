@@ -22,14 +22,14 @@ The chain is built from the leaf cells below, connected by the parents `cells/ld
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot on the extracted core, each from the run that its marker names. [N] is `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the final design, which adds the start assist described below, for ldo_sequence, iq, ldo_start, loop, step, enable, model, psrr, chain, gap, codes, bias_start and carrier. The load-step rows of ldo_sequence come from single decks of that testbench, run outside signoff on the same extracted core, with the step 70 us after the ramp, as the configuration now gives it (the whole bench ran with the step at 50 us, and the figures of the other rows are from that run). Rows without a marker were not rerun after the large-signal path was added and keep the figures of the whole sign-off run of 2026-12-23 on commit 5762811 ([A] to [E] as before: trim, rect, limit, field_on, bor). The clean-clone run of the final design, below, runs every row again. Worst is taken over the corners, samples and `at` points of the row. The view column says whether the testbench simulated the capacitance-only extraction of the drawn divider, error amplifier and pass device (extracted), only cells that are not drawn (schematic), or the Python model. Rows that are not met stand in `signoff/pending` with what was tried. The markers [A] to [E] are: [A] `signoff sim signoff/oletagsupply.toml trim --corner tt`, [B] the chain, bor, enable and iq runs with the release delay timed by an RC discharge, [C] the gap testbench from a checked regulating state, [E] the model and the rect testbench's 2.5 us run.
+The table below gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot on the extracted core, each from the run that its marker names. [N] is `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the final design, which adds the start assist described below, for ldo_sequence, iq, ldo_start, loop, step, enable, model, psrr, chain, gap, codes, bias_start and carrier. The load-step rows of ldo_sequence come from single decks of that testbench, run outside signoff on the same extracted core, with the step 70 us after the ramp, as the configuration now gives it (the whole bench ran with the step at 50 us, and the figures of the other rows are from that run). Rows without a marker were not rerun after the large-signal path was added and keep the figures of the whole sign-off run of 2026-12-23 on commit 5762811 ([A] to [E] as before: trim, rect, limit, field_on, bor). The clean-clone run of the final design, below, runs every row again. Worst is taken over the corners, samples and `at` points of the row. The view column says whether the testbench simulated the capacitance-only extraction of the drawn divider, error amplifier and pass device (extracted), only cells that are not drawn (schematic), or the Python model. Rows that are not met stand in `signoff/pending` with what was tried. [T] is `signoff sim signoff/oletagsupply.toml trim model step --corner tt,ss_cold,ff_hot` on the same design, after the trim testbench was changed to take its states after the start assist and the step testbench to step the load 100 us after the ramp (model's other figures as in [N]). The markers [A] to [E] are: [A] `signoff sim signoff/oletagsupply.toml trim --corner tt`, [B] the chain, bor, enable and iq runs with the release delay timed by an RC discharge, [C] the gap testbench from a checked regulating state, [E] the model and the rect testbench's 2.5 us run.
 
 | Row | Testbench figure | Limit | Worst (where) | View | Status |
 |---|---|---|---|---|---|
 | main_typical | chain.vout_v | 1.182 to 1.218 V | 1.2029 (tt) [N] | extracted | met |
 | main | chain.vout_v | 1.128 to 1.272 V | 1.2021 (ss_cold) to 1.2040 (ff_hot) [N] | extracted | met |
 | rail_limit | limit.vrect_max_v | at most 5.0 V | 4.777 (ss_cold) | extracted | met |
-| trimmed_output | trim.in_window | at least 0.95 | 16 of 20 at tt, 18 of 20 at ss_cold, 19 of 20 at ff_hot in the `.ci/run` of 82e3491 (trimmed error -8.37 to +14.99 mV); 19 of 20 at each corner in the `.ci/run` of fa1f862, before the start assist | extracted | open |
+| trimmed_output | trim.in_window | at least 0.95 | 20 of 20 at every corner, trimmed error -6.55 (ss_cold) to +10.27 mV (tt) [T] | extracted | met |
 | reset_time | model.release_us | at most 5 us | 2.603 (ff_hot) to 3.879 (ss_cold) [N] | model | met |
 | rectifier_efficiency | rect.efficiency_pct | at least 25 % | 35.70 (ff_hot) [E] | schematic | met |
 | reset_release | bor.release_v | 2.15 to 2.45 V | 2.272 (ff_hot sample 10) to 2.333 (ss_cold sample 20) [B] | extracted | met |
@@ -37,14 +37,14 @@ The table below gives every row of the specification and the project's own rows 
 | reset_hysteresis | bor.hysteresis_mv | at least 100 mV | 173.3 (ff_hot sample 9) [B] | extracted | met |
 | quiescent_current | iq.iq_ua | at most 8 uA | 7.769 (tt vdd=3.3) [N] | extracted | met |
 | supply_rejection | psrr.psrr_db | at least 40 dB | 67.46 (tt vdd=2.0) to 70.65 (ff_hot) [N] | extracted | met |
-| load_step_undershoot | step.undershoot_mv | at most 120 mV | 97.96 (ff_hot vdd=2.0) [N] | extracted | met |
+| load_step_undershoot | step.undershoot_mv | at most 120 mV | 98.61 (ff_hot vdd=2.0) [T] | extracted | met |
 | output_noise (stretch) | model.noise_uv | at most 150 uV | 57.20 (ff_hot) [N] | model | met |
 | field_gap_hold (stretch) | gap.held | at least 1 | 1 at tt, ss_cold and ff_hot [N] | extracted | met |
 | ldo_phase_margin | loop.pm_deg | at least 45 deg | 57.00 (ff_hot iload=1u vdd=5.0) [N] | extracted | met |
 | bias_startup | bias_start.settle_us | at most 2 us | 0.494 (ss_cold ramp=1u) [N] | extracted | met |
 | ldo_startup | ldo_start.settle_us | at most 3 us | 2.65 (ss_cold ramp=1u) [N] | extracted | met |
 | ldo_startup_peak | ldo_start.vout_peak_v | at most 1.32 V | 1.2859 (ff_hot ramp=1m) [N] | extracted | met |
-| model_agreement | model.agreement_mv | at most 10 mV | 2.662 (ss_cold) [N] | model | met |
+| model_agreement | model.agreement_mv | at most 10 mV | 0.458 (ff_hot) [T] | model | met |
 | trim_rising (own) | codes.rising | at least 1 | 1 (every corner) [N] | extracted | met |
 | trim_step_temp (own) | codes.step_max_mv | at most 16 mV | 13.744 (ff_hot temp=-20) [N] | extracted | met |
 | trim_code8_typical (own) | codes.vout_code8_v | 1.182 to 1.218 V | 1.2010 (tt) [N] | extracted | met |
@@ -79,7 +79,7 @@ The table below gives every row of the specification and the project's own rows 
 
 The regulator has a large-signal path beside its five-transistor amplifier (doc/design_review.rst, RV-10 and RV-11). Error comparators on a replica of the input pair raise UP about 11 mV and DN about 15 mV from balance at FB. DN switches 4 uA onto the Cc node once tracking has ended, so a wake-up step from 1 to 100 uA no longer drops power good or RESET_N. UP clamps VOUT with about 20 uA through an output sink in the pass device, and the sink also parks PGATE near the pass transistor's turn-on, so VOUT no longer drifts through the window for tens of microseconds after a light-load start. The path adds 0.24 uA to the quiescent current at tt (7.78 uA against 7.54 uA, iq testbench, extracted core). The release delay of bor is now restarted by every reset cause, so a brown-out that power good rides through is followed by the whole delay (RV-9). Power good trips late on the fast start of the drawn divider and the start overshoots at a light load, and the release windows and changes to the UP comparator tried against that were not kept (design failure notes on the release window and on the light-load release).
 
-The regulator therefore also has a start assist in the pass device (doc/design_review.rst, RV-10). When the start phase ends at power good, a level held on 0.8 pF gives VOUT a bleed of about 30 uA and the amplifier a tail boost of about 9 uA, so that a light load starts as a 30 uA load does: the overshoot drains at about 0.15 V/us, and the amplifier moves PGATE four times as fast at the same error. The boost waits for power good and for the rail to stand a pfet threshold above VOUT, so that on a slow ramp it does not act at the 1.75 V rail where the mirror has no headroom. Once tracking has ended a leak of about 6 nA fades bleed and boost together, slowly enough for the loop to follow, and a comparator pulls the held level to VSS once the bleed has fallen to about 0.5 uA, so nothing of the assist conducts in regulation. The cut came 24 us (ff_hot, 2.5 V), 37.5 us (tt, 3.3 V) and 62 us (ss_cold, 3.3 V) after the start of a 1 us ramp at 1 uA (single decks of the ldo_sequence testbench on the extracted core, outside signoff). With it the light-load rows light_load_release, enable_light_release, power_up_release, steady_load_window and falling_rail_window are met at every corner on the extracted core, ldo_startup settles within 2.65 us at ss_cold and 2.0 V (2.88 us before), and the quiescent current at tt is 7.769 uA ([N]). The load-step rows of ldo_sequence now step the load 70 us after the ramp, once the assist has ended at every corner, so that they judge the regulator as it runs in regulation. sag_release stays open: while the rail sags to 1.5 V the amplifier, whose mirror has no headroom there, pulls PGATE to about 0.35 V before the hold-off engages and pumps VOUT to about 1.45 V; power good stays high, so no assist follows, and the UP clamp pulls VOUT into an undershoot in which RESET_N rises. load_step_down_recovery stays open, because the overshoot clamp holds VOUT near its trip above the window after a load release. The forms of the assist that were tried on the way, and why each failed, are in the design failure note on the light-load release (section Start assist). The start-up network of the pass device is unchanged. The assist is still on when some testbenches take their figures: the chain takes VOUT in the last 0.5 us of its 8 us run (1.2021 to 1.2040 V, against 1.2064 to 1.2081 V before the assist), the step testbench steps the load at 40 us, earlier than the cut seen at ss_cold and 3.3 V (62 us), and the trim testbench measures at the end of a 6 us start, which is the likely cause of the trim samples that gave no figure in the clean-clone run below (not confirmed by a run).
+The regulator therefore also has a start assist in the pass device (doc/design_review.rst, RV-10). When the start phase ends at power good, a level held on 0.8 pF gives VOUT a bleed of about 30 uA and the amplifier a tail boost of about 9 uA, so that a light load starts as a 30 uA load does: the overshoot drains at about 0.15 V/us, and the amplifier moves PGATE four times as fast at the same error. The boost waits for power good and for the rail to stand a pfet threshold above VOUT, so that on a slow ramp it does not act at the 1.75 V rail where the mirror has no headroom. Once tracking has ended a leak of about 6 nA fades bleed and boost together, slowly enough for the loop to follow, and a comparator pulls the held level to VSS once the bleed has fallen to about 0.5 uA, so nothing of the assist conducts in regulation. The cut came 24 us (ff_hot, 2.5 V), 37.5 us (tt, 3.3 V) and 62 us (ss_cold, 3.3 V) after the start of a 1 us ramp at 1 uA (single decks of the ldo_sequence testbench on the extracted core, outside signoff). With it the light-load rows light_load_release, enable_light_release, power_up_release, steady_load_window and falling_rail_window are met at every corner on the extracted core, ldo_startup settles within 2.65 us at ss_cold and 2.0 V (2.88 us before), and the quiescent current at tt is 7.769 uA ([N]). The load-step rows of ldo_sequence now step the load 70 us after the ramp, once the assist has ended at every corner, so that they judge the regulator as it runs in regulation. sag_release stays open: while the rail sags to 1.5 V the amplifier, whose mirror has no headroom there, pulls PGATE to about 0.35 V before the hold-off engages and pumps VOUT to about 1.45 V; power good stays high, so no assist follows, and the UP clamp pulls VOUT into an undershoot in which RESET_N rises. load_step_down_recovery stays open, because the overshoot clamp holds VOUT near its trip above the window after a load release. The forms of the assist that were tried on the way, and why each failed, are in the design failure note on the light-load release (section Start assist). The start-up network of the pass device is unchanged. The chain still takes VOUT in the last 0.5 us of its 8 us run, while the assist is on (1.2021 to 1.2040 V, against 1.2064 to 1.2081 V before the assist). The step testbench now steps the load 100 us after the ramp, after the cut (58 us at ss_cold and 2.0 V in its own run). The trim testbench took its hold states from a start that ends 6 us after the ramp, with the assist still on, and lost 7 of 60 samples in the clean-clone run of 82e3491: the assist's charged hold node, used as a nodeset, steered operating points into false states, and a transient from one of them ran past the time-out. It now sets that node's nodeset to VSS, where it lies in a steady state, treats an operating point that holds it charged or that puts any node outside VSS and the rail as a false state, solves such a point again from its nearest solved neighbour, and runs a point that still fails from zero for 90 us, after the cut (design failure note on trim hold points taken from false transient states, section With the start assist).
 
 The own rows on the ldo_sequence testbench hold RESET_N to its promise that VOUT lies within 1.182 to 1.218 V. They judge VOUT at every rise of RESET_N (power-up on 1 us and 1 ms ramps, after EN is low for 8 us, after a brown-out and after a sag to 1.5 V), count the falls of RESET_N after a load step and time VOUT's return to the window, and add up the time VOUT spends outside the window while RESET_N is high, with the rail held and falling. A run that stops early or misses an expected edge of RESET_N prints no figure and fails. The 1 ms ramps run with a 50 ns maximum step, which moves VOUT at release by 0.2 mV against a 10 ns step at tt, 1 uA and 3.3 V. In `signoff sim signoff/oletagsupply.toml ldo_sequence --corner C -j 2` on commit 7d0098d, the 29 points that these rows add to light_load_release and enable_light_release took 15.5 CPU minutes at tt, about 10 of them in the nine 1 ms ramps, and 14.7 and 14.3 minutes at ss_cold and ff_hot.
 

@@ -73,9 +73,9 @@ The table below gives every row of the specification and the project's own rows.
 |---|---|---|---|---|---|---|---|---|
 | VOUT after reset release, untrimmed (main, main_typical) | +7 dBm from empty capacitors, 12 kOhm, code 8 | 1.2021 | 1.2029 | 1.2040 | V | 1.128 to 1.272, at tt 1.182 to 1.218 | chain, N | extracted |
 | VOUT at code 8 (trim_code8_typical, own) | 27 C, 3.3 V, 10 uA | | 1.2010 | | V | 1.182 to 1.218 at tt | codes, N | extracted |
-| VOUT at code 8 over mismatch, untrimmed | 27 C, 3.3 V, 10 uA, 20 samples a corner | 1.1938 | 1.2036 | 1.2103 | V | | trim, CI | extracted |
-| Trimmed VOUT error, worst point of each sample (trimmed_output) | -20, 27, 70 C, 2.0, 3.3, 5.0 V, 1, 10, 100 uA | -7.00 | | +7.79 | mV | within 18 mV (1.5%) for at least 95% of samples | trim, CI | extracted |
-| Samples within 1.5% after trim (trimmed_output) | as above | 20 of 20 | 20 of 20 | 20 of 20 | | at least 95% | trim, CI | extracted |
+| VOUT at code 8 over mismatch, untrimmed | 27 C, 3.3 V, 10 uA, 20 samples a corner | 1.1910 | 1.2016 | 1.2234 | V | | trim, T | extracted |
+| Trimmed VOUT error, worst point of each sample (trimmed_output) | -20, 27, 70 C, 2.0, 3.3, 5.0 V, 1, 10, 100 uA | -6.55 | | +10.27 | mV | within 18 mV (1.5%) for at least 95% of samples | trim, T | extracted |
+| Samples within 1.5% after trim (trimmed_output) | as above | 20 of 20 | 20 of 20 | 20 of 20 | | at least 95% | trim, T | extracted |
 | VOUT rises with every code (trim_rising, own) | 10 uA | 1 | 1 | 1 | | 1 | codes, N | extracted |
 | Largest VOUT step between codes (trim_step_temp, own) | 10 uA, -20 and 70 C | 13.70 | 13.71 to 13.73 | 13.744 | mV | at most 16 | codes, N | extracted |
 | Rectifier efficiency (rectifier_efficiency) | +6.9 dBm (4.9 mW), 10 kOhm, settled rail | 35.70 | 39.01 | 41.15 | % | at least 25 | rect, R | schematic |
@@ -87,7 +87,7 @@ The table below gives every row of the specification and the project's own rows.
 | Reset hysteresis (reset_hysteresis) | as above | 173.3 | 178.4 | 185.3 | mV | at least 100 | bor, CI | extracted |
 | Quiescent current (quiescent_current) | 3.3 V, no load, EN high, code 8, tt only | | 7.77 | | uA | at most 8 | iq, N | extracted |
 | Supply rejection (supply_rejection) | 1 kHz, 2.0 V, 50 uA | 67.46 | 67.46 | 70.65 | dB | at least 40 | psrr, N | extracted |
-| Load step undershoot (load_step_undershoot) | 1 to 50 uA, 1 us edges, 2.0 V | 75.9 | 88.4 | 98.0 | mV | at most 120 | step, N | extracted |
+| Load step undershoot (load_step_undershoot) | 1 to 50 uA, 1 us edges, 2.0 V, 100 us after the ramp | 85.3 | 92.5 | 98.6 | mV | at most 120 | step, T | extracted |
 | Phase margin at 1 uA (ldo_phase_margin) | 2.0 and 5.0 V | 57.00 | 62.62 (2.0 V), 64.90 (5.0 V) | 69.80 | deg | at least 45 | loop, N | extracted |
 | Phase margin at 100 uA (ldo_phase_margin) | 2.0 and 5.0 V | 70.88 | 79.44 (2.0 V), 73.31 (5.0 V) | 79.61 | deg | at least 45 | loop, N | extracted |
 | Bias start-up (bias_startup) | end of a 1 us or 1 ms rail ramp to 80% of the bias current | 0 | 0 | 0.494 | us | at most 2 | bias_start, N | extracted |
@@ -113,10 +113,10 @@ The table below gives every row of the specification and the project's own rows.
 | VOUT outside the window while RESET_N is high (falling_rail_window, own) | 3.3 V falling at 60 mV/us to 1.89 V, 1, 10 and 100 uA | 0 | 0 | 0 | us | 0 | ldo_sequence, N | extracted |
 | Field-on to reset release (reset_time) | +7 dBm from empty, 12 kOhm, predicted from block runs | 2.603 | 3.225 | 3.879 | us | at most 5 | model, N | model |
 | Model's release against the chain's at tt (model_release_chain, own) | as above, chain 3.33 us at tt | | 3.225 | | us | 3.0 to 4.0 | model, N | model |
-| Model against transistors on untrimmed VOUT (model_agreement) | code 8, 10 uA, corner's rail and temperature | 0.391 | 0.391 | 2.662 | mV | at most 10 | model, N | model |
+| Model against transistors on untrimmed VOUT (model_agreement) | code 8, 10 uA, corner's rail and temperature | 0.298 | 0.391 | 0.458 | mV | at most 10 | model, T | model |
 | Output noise, 10 Hz to 100 kHz (output_noise, stretch) | 50 uA, code 8, corner's rail, estimated from .noise | 55.58 | 56.40 | 57.20 | uV rms | at most 150 | model, N | model |
 
-Runs marked N are `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the design as it stands, with the start assist, for ldo_sequence, iq, psrr, step, loop, ldo_start, enable, model, chain, codes, bias_start and gap. Runs marked D are single decks of the ldo_sequence testbench with the load step 70 us after the ramp, run outside signoff on the same extracted core. Runs marked R are `signoff sim signoff/oletagsupply.toml rect --corner C` on an earlier design, before the rectifier was drawn. The rows marked CI come from the CI run of commit 8403e71, an earlier design, and were not rerun for this table; the clean-clone run in the README covers every row on the design as it stands. The rect testbench runs 2.5 us so that its rail has settled, which the CI run's 330 ns did not at ss_cold and ff_hot (39.93% and 35.86% there).
+Runs marked N are `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the design as it stands, with the start assist, for ldo_sequence, iq, psrr, step, loop, ldo_start, enable, model, chain, codes, bias_start and gap. Runs marked T are `signoff sim signoff/oletagsupply.toml trim model step --corner tt,ss_cold,ff_hot` on the same design, after the trim testbench was changed to take its states after the start assist and the step testbench to step the load 100 us after the ramp. Runs marked D are single decks of the ldo_sequence testbench with the load step 70 us after the ramp, run outside signoff on the same extracted core. Runs marked R are `signoff sim signoff/oletagsupply.toml rect --corner C` on an earlier design, before the rectifier was drawn. The rows marked CI come from the CI run of commit 8403e71, an earlier design, and were not rerun for this table; the clean-clone run in the README covers every row on the design as it stands. The rect testbench runs 2.5 us so that its rail has settled, which the CI run's 330 ns did not at ss_cold and ff_hot (39.93% and 35.86% there).
 
 The quiescent current is specified at typical only. At the crossing of ff at 70 C with low passives and a 3.3 V rail it reaches 10.28 uA (Crossings of the specification's ranges, section 2).
 
@@ -186,7 +186,7 @@ The output is trimmed once, at 27 C, 3.3 V on VRECT and 10 uA on VOUT:
 2. Run `python3 -m oletagsupply.trim VOUT_AT_CODE_8` with the measured value in volts. It prints the code whose predicted VOUT lies nearest 1.2 V, and that prediction. A VOUT that no code brings within 1.5% of 1.2 V (below 1.0993 V or above 1.3154 V at code 8) is refused with an error.
 3. Apply the code and measure VOUT again.
 
-The prediction scales the measured VOUT by the tap ratio, VOUT(k) = VOUT(8) x 100 / (108 - k), because code k selects the tap 108 - k units above VSS in a string of 200 units. The trim testbench runs this procedure on every mismatch sample and then holds the code over -20 to 70 C, 2.0 to 5.0 V and 1 to 100 uA (section 4). In the CI run it chose code 8 or code 7 for every sample.
+The prediction scales the measured VOUT by the tap ratio, VOUT(k) = VOUT(8) x 100 / (108 - k), because code k selects the tap 108 - k units above VSS in a string of 200 units. The trim testbench runs this procedure on every mismatch sample and then holds the code over -20 to 70 C, 2.0 to 5.0 V and 1 to 100 uA (section 4). In run T (section 4) it chose codes 7 to 9 at tt and ss_cold and 6 to 9 at ff_hot.
 
 The code table below gives the ideal VOUT of each code with VREF at 0.6 V and the measured untrimmed VOUT at 3.3 V and 10 uA, from `make sweeps CORNER=tt` (tt, 27 C, schematic).
 
@@ -278,7 +278,6 @@ The rows and items below are not met. Each stands in the project's list of open 
 |---|---|
 | sag_release (own) | 1.1290 V at ff_hot, 1 uA after the rail sinks to 1.5 V, five of twelve releases outside. While the rail is at 1.5 V the amplifier pulls PGATE to about 0.35 V before the hold-off engages and VOUT is pumped to about 1.45 V; power good stays high, so no start assist follows, and the UP clamp pulls VOUT into an undershoot in which RESET_N rises. |
 | load_step_down_recovery (own) | No figure at tt and ss_cold, 2.5 V, where VOUT is still above the window 15 us after the 100 to 1 uA step, and 14.19 us at tt, 5.0 V, with the step 70 us after the ramp (single decks outside signoff). The clamp holds VOUT near its trip, 20 to 26 mV above 1.2 V. |
-| trimmed_output | Missed at tt in the `.ci/run` of commit 82e3491 (fresh clone, extracted): 16 of 20 samples in the window at tt, 18 of 20 at ss_cold and 19 of 20 at ff_hot, trimmed error from -8.37 to +14.99 mV. Two tt samples found no true steady state at 1 uA and the others without a figure ran past the bench's time-out. The trim testbench measures at the end of a 6 us start, while the start assist is still on, which is the likely cause (not confirmed by a run). Before the assist, 19 of 20 at each corner (commit fa1f862), sample 11 lost to its DN comparator's trip at the regulation point. |
 | carrier_window_low (own) | 1.1752 V at ff_hot, 1.1766 V at tt and 1.1780 V at ss_cold (`signoff sim signoff/oletagsupply.toml carrier --corner tt,ss_cold,ff_hot` on the design with the start assist, extracted). When the carrier returns, the rail climbs at 2.3 to 3.5 V/us, the divider's coupling lifts FB 30 to 39 mV above the divided VOUT, and VOUT stays below the window for about 0.4 us with RESET_N high. carrier_reset_hold (1.1752 V or more) and carrier_window_high (1.2099 V or less) are met in the same run. |
 | goal on rect.efficiency_pct (at least 40%) | 39.03% at tt, 41.45% at ss_cold and 35.65% at ff_hot on the extracted rectifier, because the limiter clamps the rail above its knee. |
 | Planted fault rect_stage2_aux_to_vss | Listed miss. With the auxiliary capacitors of stage 2 on VSS the rect testbench still gives 37.9% at tt, 40.1% at ss_cold and 34.1% at ff_hot, because the limiter clamps the rail. The design is kept as it is. |
