@@ -85,7 +85,7 @@ echo "start_point code={code} temp={temp} rail={rail} load={load} vout=$&vo drif
 
 # A seeding start only needs to reach the regulating state. A settling start
 # must also outlast the start assist, whose cut came up to 62 us after a 1 us
-# ramp at ss_cold (doc/failures/ldo-light-load-release.md, section Start
+# ramp at ss_cold (design failure note on the light-load release, section Start
 # assist), and see the start-up overshoot decay at 1 uA.
 SEED_US = 6
 SETTLE_US = 90
@@ -96,7 +96,7 @@ SETTLE_US = 90
 # transient from it ran on for more than 20 minutes at 2.0 V and 100 uA. So
 # does one that holds the start assist's hold node above 0.1 V: in a steady
 # state that node has leaked to VSS (cells, pass_device, start assist), and a
-# transient from such a point at 2.0 V and 100 uA ran on for more than 8
+# transient from such a point at 2.0 V and 100 uA ran on for more than 7
 # minutes. Its measures keep the values set here, which mark it a suspect. A
 # transient that stops leaves them as well. The operating point is written
 # out, so that a suspect point can be solved again from the nodesets of a

@@ -73,6 +73,8 @@ The table below gives every row of the specification and the project's own rows 
 
 `.ci/run` on a fresh clone of commit c87baa7 (the final design) with an empty HOME, started on 8 cores, had signed off the three drawn cells (SIGNOFF PASS for divider, error_amp and pass_device) and run the chain at ff_hot (release 2.973 us with VOUT at 1.2119 V, VOUT 1.2038 V in the last 0.5 us) within 37 minutes, and after 57 minutes had finished 55 of the 60 trim samples, every one in the window (trimmed error from -9.81 to +12.30 mV), while the chain at tt, bor and the remaining testbenches were still running when these figures were written. The chain at ss_cold then ended with the release at 4.422 us, VOUT at 1.1948 V at the release and 1.2015 V in the last 0.5 us, and a highest VRECT of 4.688 V, after 67 minutes. Its wall time is therefore not recorded here, and it is longer than the 49 minutes of the last recorded run of bbfef2d. The chain at tt on the extracted core is the longest single job and sets that time. A 0.3 us profile of its deck (ngspice `rusage all`) took 8.9 Newton iterations a time point on the extracted core and 8.4 on the schematic, and the rectifier and limiter alone at 915 MHz take 12.3, so the time goes into the whole core being solved about nine times at each of some 160,000 RF time points. The extraction adds 36 percent to the time of each iteration. The chain testbench has since run with a 100 ps maximum step and trtol=14 in place of a 50 ps step at the default tolerances. Side by side at tt on the extracted core under the same load, the new deck took 1,659 CPU seconds against 2,907, and moved the release by 0.23 percent and VOUT in the last 0.5 us by 0.45 mV (Run time of the chain testbench, sections 4 and 5).
 
+`.ci/run` on a fresh clone of commit 18e0403 (the start assist, with the trim testbench taking its states after the assist) with an empty HOME, on 8 cores, took 4,302 s (72 minutes) and passed (exit 0). The six drawn cells ended in SIGNOFF PASS and the supply chain in SIGNOFF OPEN, with only listed items failing: sag_release, load_step_down_recovery, carrier_window_low, the efficiency goal and the listed rectifier fault. trimmed_output is met with all 60 samples in the window (worst point of a sample from -6.55 to +10.27 mV, the figures of [T]); the 60 trim samples took 118 to 492 s each, 13,015 CPU-seconds in all, against 10 to 16 minutes each in the run of 82e3491. The supply chain's spec check took 3,672 s of the run.
+
 `.ci/run` on a fresh clone of commit 82e3491 (the start assist) with an empty HOME, on 8 cores, took 8,361 s (139 minutes) and passed. The six drawn cells ended in SIGNOFF PASS and the supply chain in SIGNOFF OPEN, with only listed items failing: sag_release, load_step_down_recovery, carrier_window_low, trimmed_output (7 of 60 trim runs gave no value: 16 of 20 samples in the window at tt, 18 of 20 at ss_cold and 19 of 20 at ff_hot, the others past the bench's time-out or with no true steady state at 1 uA), the efficiency goal and the listed rectifier fault. The chain gave the figures of [N] at every corner. The 60 trim samples, at 10 to 16 minutes each, held most of its time.
 
 `.ci/run` on a fresh clone of commit fa1f862 with an empty HOME, on 8 cores, took 4,249 s (71 minutes) and ended in SIGNOFF FAIL. The six drawn cells each ended in SIGNOFF PASS, with their LEF abstracts. In the supply chain every open row failed as listed, but two items were not on the list: three trim samples of tt sample 11 found no true steady state (now listed as trimmed_output, not analysed), and both goals named figures that the run does not have (rect.efficiency_pct and model.release_us, renamed to spec.rectifier_efficiency and spec.reset_time after the run). The 30 minute aim is not met: the run took 71 minutes. `.ci/run` on a fresh clone of commit 5f635b5 with an empty HOME, on 8 cores, took 4,897 s (82 minutes) and passed. The six drawn cells ended in SIGNOFF PASS, and the supply chain in SIGNOFF OPEN with only listed items failing, where tt sample 1 of the trim testbench also ran past its time-out. The carrier testbench now lifts its step limit while the carrier is off and gives its figures at every corner in 5 to 7 CPU-minutes (Run time of the chain testbench, section 7). RESET_N holds and VOUT stays below 1.218 V through the carrier stop, but VOUT falls to 1.1743 to 1.1774 V for about 0.4 us after the carrier returns, so carrier_window_low is listed. The trim samples that failed are sample 11 at each corner, whose DN comparator trips at the regulation point (design failure note on the DN comparator trip in mismatch sample 11). A release window in bor, which held RESET_N until VOUT had stayed inside about 1.186 to 1.214 V, put every light-load release inside the window but kicked VOUT at the release and lengthened the chain's release at ss_cold to 5.23 us, so it was taken out again (design failure note on the release window).

@@ -11,10 +11,10 @@ In the whole sign-off run on the extracted core (commit 5762811) tt samples 10 a
 In the clean-clone run of commit 82e3491, the first with the start assist, 7 of the 60 trim runs gave no figure: tt samples 11 and 12 found no true steady state at 1 uA, and tt samples 7 and 14, ss_cold samples 10 and 20 and ff_hot sample 2 ran past the bench's time-out. Three causes were found by rerunning the bench on the netlists and headers of that run (`python3 benches/trim.py` with signoff's start-up file, one thread):
 
 - The seeding start ends 6 us after the ramp, while the start assist is still on, so its state holds the assist's hold node near 0.88 V. As a nodeset that value steered operating points into false states, even at the start's own point: at ff_hot sample 2 the measure point (code 8, 27 C, 3.3 V, 10 uA) landed with VOUT at 3.34 V, and at tt sample 7 far from 1.2 V, where the same operating point with that nodeset at VSS regulates at 1.20643 V.
-- An operating point can hold the hold node charged (0.92 V at tt sample 7, -20 C, 2.0 V, 100 uA, a state with the start network's timer and the tail boost on) with VOUT within 100 mV of 1.2 V. The 2 us check transient from it ran on for more than 8 minutes, which is how the samples ran past the time-out.
+- An operating point can hold the hold node charged (0.92 V at tt sample 7, -20 C, 2.0 V, 100 uA, a state with the start network's timer and the tail boost on) with VOUT within 100 mV of 1.2 V. The 2 us check transient from it ran on for more than 7 minutes, which is how the samples ran past the time-out.
 - A point that was solved again from a start of its own ran 30 us from zero, which ends before the assist's cut (24 to 62 us after a 1 us ramp). VOUT then still moves as the assist fades (1.19 mV over 0.5 us at tt sample 11, code 9, 70 C, 5.0 V, 1 uA), so the point is no steady state. The start's VOUT is also not the regulator's: at ff_hot sample 2 the measure point reads 1.20319 V 6 us after the ramp and 1.19943 V after 90 us.
 
-In a steady state the hold node has leaked to VSS. At tt sample 1, -20 C, 2.0 V and 10 uA, whose operating point had failed, the operating point steered from the solved point at 1 uA regulates at 1.200815 V, and a 100 us transient from zero ends at 1.200816 V with the hold node at VSS. The testbench now sets the hold node's nodeset to VSS, and an operating point that holds it above 0.1 V skips the check transient and is a suspect. A suspect point is first solved again from the operating point of its nearest solved neighbour on the same rail (same code and temperature first, then the nearest load), and only a point that still fails is taken from a start of its own, now run for 90 us so that the assist has ended. A point taken from such a start keeps its figure for the rest of the sample, so measure and verify do not start the same point twice (ss_cold sample 13, whose measure point failed its operating point at every try, took 389 s instead of more than 10 minutes).
+In a steady state the hold node has leaked to VSS. At tt sample 1, -20 C, 2.0 V and 10 uA, whose operating point had failed, the operating point steered from the solved point at 1 uA regulates at 1.200815 V, and a 100 us transient from zero ends at 1.200816 V with the hold node at VSS. The testbench now sets the hold node's nodeset to VSS, and an operating point that holds it above 0.1 V skips the check transient and is a suspect. A suspect point is first solved again from the operating point of its nearest solved neighbour on the same rail (same code and temperature first, then the nearest load), and only a point that still fails is taken from a start of its own, now run for 90 us so that the assist has ended. A point taken from such a start keeps its figure for the rest of the sample, so measure and verify do not start the same point twice (ss_cold sample 13, whose measure point failed its operating point at every try, took 389 s alone on the netlist and header of the clean-clone run, and 399 s in run T, against 953 s in the signoff run before the change).
 
 A signoff run of the changed testbench (`signoff sim signoff/oletagsupply.toml trim --corner tt,ss_cold,ff_hot`, in which the samples that started after the cache of started points was added used it) then had 20 of 20 samples in the window at tt and at ss_cold, and 19 of 20 at ff_hot. ff_hot sample 18 read -96.28 mV at 27 C, 5.0 V and 1 uA: VOUT sat at 1.10372 V, steady over the check transient, in an operating point that put divider nodes at 15.5 V and -9.5 V on the 5.0 V rail, a false state of the resistor model. A point whose operating point or final state holds any node more than 0.5 V outside VSS and the rail is now a false state too, and that sample then holds every point within 2.03 mV (`python3 benches/trim.py` on that sample's netlist and header).
 
