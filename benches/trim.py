@@ -42,7 +42,7 @@ Ren    vrect en 10k
 * The load is a resistor of 1.2 V over the current, so it draws nothing
 * while VOUT is at 0 V.
 Rload  vout 0 {{rload}}
-
+{disturbance}
 * chain without the rectifier, whose floating stage node stalls the solver
 * while the rail is forced with no field
 Xlimit vrect 0                                                  limiter
@@ -54,6 +54,8 @@ Xbor   vrect vout vref fb_pg nbias en pg reset_n 0              bor
 
 .control
 set filetype=ascii
+set wr_singlescale
+set wr_vecnames
 {steps}
 .endc
 .end
@@ -66,21 +68,45 @@ alterparam b0={b0}
 alterparam b1={b1}
 alterparam b2={b2}
 alterparam b3={b3}
-reset
+{disturb}reset
 option temp={temp}
+"""
+
+# Current pulse drawn from VOUT once the check transient has ended. It is
+# placed in hold decks alone, because even at zero its edges are breakpoints.
+# In a seeding start they moved the started state a little (tt sample 8), and
+# the operating point at -20 C, 2.0 V and 100 uA steered by that state failed
+# after 16 minutes, where it had converged in 5 s.
+DISTURBANCE = """
+* disturbance
+.param idist=0
+Idist  vout 0 pulse(0 {{idist}} {check}u 1n 1n {width}n)
 """
 
 # Start from zero with a 1 ns step, so that the regulator finds its own state.
 # At the end of the rail ramp a 200 ns step, and once even a 5 ns step, jumped
 # into a false state with NBIAS near 3.2 V.
 START = POINT_SETUP + """unlet vo vearly nb
-tran 1n {stop}u {early}u 1n uic
+tran 1n {stop}u {record}u 1n uic
 meas tran vo avg v(vout) from={late}u to={stop}u
 meas tran vearly avg v(vout) from={early}u to={late}u
 meas tran nb avg v(nbias) from={late}u to={stop}u
 let drift = abs(vo - vearly)
-write {state}
 echo "start_point code={code} temp={temp} rail={rail} load={load} vout=$&vo drift=$&drift nbias=$&nb"
+{keep}"""
+
+# Seeding start: its state is the whole recorded end
+SEED_KEEP = "write {state}\n"
+
+# Settling start: VOUT over the judged window, then the state from the last
+# two averaging windows alone. A state over the whole window would be some
+# 20,000 points of every node. cutout leaves out the very last point, so the
+# state is taken one step before the stop.
+SETTLE_KEEP = """wrdata {wave} v(vout)
+compose cut-tstart values {early}e-6
+cutout
+write {state}
+destroy all
 """
 
 # A seeding start only needs to reach the regulating state. A settling start
@@ -101,6 +127,11 @@ SETTLE_US = 90
 # transient that stops leaves them as well. The operating point is written
 # out, so that a suspect point can be solved again from the nodesets of a
 # solved neighbour.
+#
+# A disturbed hold point runs on past the check, through the pulse drawn from
+# VOUT and its judged window, because a transient started on an unstable
+# equilibrium does not leave it. A loop whose DN trip lies on the regulation
+# point holds VOUT there until the pulse starts its cycle.
 HOLD = POINT_SETUP + """op
 write {state}
 let vo = 0
@@ -108,24 +139,42 @@ let vstart = -1
 let nb = 0
 if abs(v(vout) - {target}) < {suspect}
   if v(xldo.assist) < {assist_off}
-    tran 5n 2u 0 5n
+    tran {step}n {stop}u 0 {step}n
     let vo = 0
     let vstart = -1
     let nb = 0
     meas tran vstart find v(vout) at=0
-    meas tran vo avg v(vout) from=1.5u to=2u
-    meas tran nb avg v(nbias) from=1.5u to=2u
-  end
+    meas tran vo avg v(vout) from={check_from}u to={check}u
+    meas tran nb avg v(nbias) from={check_from}u to={check}u
+{record}  end
 end
 let drift = abs(vo - vstart)
 echo "trim_point code={code} temp={temp} rail={rail} load={load} vout=$&vo drift=$&drift nbias=$&nb"
+destroy all
 """
 
+# Check transient and disturbance
+CHECK_US = 2
+CHECK_STEP_NS = 5
+DISTURB_A = 10e-6
+DISTURB_NS = 100
 
-def deck(rail_source, nodesets, steps):
+# The pulse dips VOUT by about 5 mV. A stable loop at 1 uA is back at its level
+# 3 us after the pulse and overshoots by 1 to 2 mV.
+RECOVERY_US = 3
+
+# A disturbed point runs at 20 ns, its check included. At tt sample 12, -20 C,
+# 5.0 V and 1 uA the cycle read 42.43 mV peak to peak over 20 to 40 us against
+# 42.42 mV at 5 ns. The checks of all 372 hold points of tt samples 1 to 12
+# read the same VOUT and drift as at 5 ns within 20 uV, and the false state of
+# tt sample 9 at -20 C, 5.0 V and 10 uA stopped the transient at either step.
+DISTURBED_STEP_NS = 20
+
+
+def deck(rail_source, nodesets, steps, disturbance=""):
     return DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        root=ROOT, vref=os.environ.get("SIGNOFF_VREF", "0.6"), rail=rail_source,
-                       nodesets=nodesets, steps="".join(steps))
+                       nodesets=nodesets, disturbance=disturbance, steps="".join(steps))
 
 
 def run(name, text):
@@ -147,29 +196,53 @@ def bits(code):
 
 
 def start(name, points, stop=SEED_US):
-    """Regulator started from zero at each point, with its last results and node voltages."""
+    """Regulator started from zero at each point, with its last results, node
+    voltages and, for a settling start, the judged window of VOUT."""
+    settle = stop > SEED_US
+    window = 0.5 if settle else 0.1
+    begin = stop - trim.JUDGED_SETTLED_US
+    record = begin - 2 * window if settle else stop - 2 * window
     files = [f"{name}_{index}.raw" for index in range(len(points))]
-    window = 0.5 if stop > SEED_US else 0.1
-    steps = [START.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load,
-                          state=state, stop=stop, late=stop - window, early=stop - 2 * window, **bits(code))
-             for (code, temp, rail, load), state in zip(points, files)]
+    waves = [f"{name}_{index}.txt" for index in range(len(points))]
+    steps = []
+    for (code, temp, rail, load), state, wave in zip(points, files, waves):
+        keep = SETTLE_KEEP if settle else SEED_KEEP
+        steps.append(START.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load, disturb="",
+                                  stop=stop, record=record, late=stop - window, early=stop - 2 * window,
+                                  keep=keep.format(state=state, wave=wave, early=stop - 2 * window), **bits(code)))
     folder, text = run(name, deck("pwl(0 0 2u {vrail})", "", steps))
     results = trim.parse_points(text, points)
     wrong = [point for point, (_, _, nbias) in zip(points, results) if not nbias <= trim.NBIAS_MAX_V]
     if wrong:
         raise trim.MeasurementError(f"start at {wrong[0]} ends in a false state")
-    return [(result, waveform.final_state(folder / state)) for result, state in zip(results, files)]
+    windows = [(folder / wave, begin * 1e-6, stop * 1e-6) if settle else None for wave in waves]
+    return [(result, waveform.final_state(folder / state), window)
+            for result, state, window in zip(results, files, windows)]
 
 
-def hold(name, points, state):
+def hold(name, points, state, disturbed):
     """VOUT, drift and NBIAS at each point, steered by one started state, with
-    the file of each point's operating point."""
+    the file of each point's operating point and, for a disturbed point, the
+    judged window of VOUT."""
     files = [f"{name}_{index}.raw" for index in range(len(points))]
-    steps = [HOLD.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load,
-                         target=trim.TARGET_V, suspect=trim.SUSPECT_V, assist_off=trim.ASSIST_OFF_V, state=file, **bits(code))
-             for (code, temp, rail, load), file in zip(points, files)]
-    folder, text = run(name, deck("{vrail}", trim.nodeset_lines(state), steps))
-    return trim.parse_points(text, points), [folder / file for file in files]
+    waves = [f"{name}_{index}.txt" for index in range(len(points))]
+    begin = CHECK_US + RECOVERY_US
+    stops = [begin + trim.judged_us(point) if disturbed else CHECK_US for point in points]
+    steps = []
+    for (code, temp, rail, load), file, wave, stop in zip(points, files, waves, stops):
+        if disturbed:
+            step, current, record = DISTURBED_STEP_NS, DISTURB_A, f"    wrdata {wave} v(vout)\n"
+        else:
+            step, current, record = CHECK_STEP_NS, 0, ""
+        steps.append(HOLD.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load,
+                                 disturb=f"alterparam idist={current:g}\n",
+                                 target=trim.TARGET_V, suspect=trim.SUSPECT_V, assist_off=trim.ASSIST_OFF_V,
+                                 state=file, step=step, stop=stop, check=CHECK_US, check_from=CHECK_US - 0.5,
+                                 record=record, **bits(code)))
+    disturbance = DISTURBANCE.format(check=CHECK_US, width=DISTURB_NS)
+    folder, text = run(name, deck("{vrail}", trim.nodeset_lines(state), steps, disturbance))
+    windows = [(folder / wave, begin * 1e-6, stop * 1e-6) if disturbed else None for wave, stop in zip(waves, stops)]
+    return trim.parse_points(text, points), [folder / file for file in files], windows
 
 
 def judged(points, results, states):
@@ -185,14 +258,22 @@ def judged(points, results, states):
     return marked
 
 
-# Points taken from a start of their own in this sample, with their result
-# and final state, so that measure and verify do not start the same point
-# twice and a settled point can steer its neighbours.
+def extremes(window):
+    """Highest and lowest VOUT over a judged window."""
+    path, begin, end = window
+    columns = waveform.load(path, ["v(vout)"], end)
+    return waveform.extremes(columns["time"], columns["v(vout)"], begin)
+
+
+# Points taken from a start of their own in this sample, with their result,
+# final state and judged window, so that measure and verify do not start the
+# same point twice and a settled point can steer its neighbours.
 SETTLED = {}
 
 
-def simulate(name, points, states):
-    """VOUT, drift and NBIAS at each point, from the started state of its rail.
+def simulate(name, points, states, disturbed=False):
+    """VOUT, drift and NBIAS at each point, from the started state of its
+    rail, and for disturbed points the judged window of each.
 
     The resistor model admits steady false states, which a short transient
     does not leave, and an operating point steered by a state at another
@@ -200,15 +281,18 @@ def simulate(name, points, states):
     again, steered by the operating point of its nearest solved neighbour on
     the same rail. A point that still lands far from regulation is taken from
     a start of its own, from zero at its own temperature, load and code, run
-    until VOUT has settled.
+    until VOUT has settled. Such a start counts as disturbed, and its judged
+    window is its end.
     """
     results = {point: SETTLED[point][0] for point in points if point in SETTLED}
     solved = {point: SETTLED[point][1] for point in results}
+    windows = {point: SETTLED[point][2] for point in results}
     for rail in sorted({point[2] for point in points if point not in results}):
         group = [point for point in points if point[2] == rail and point not in results]
-        found, files = hold(f"{name}_{rail:g}V", group, states[rail])
+        found, files, judged_windows = hold(f"{name}_{rail:g}V", group, states[rail], disturbed)
         results.update(zip(group, judged(group, found, files)))
         solved.update(zip(group, files))
+        windows.update(zip(group, judged_windows))
 
     suspects = trim.suspects(points, [results[point] for point in points])
     for point in suspects:
@@ -220,21 +304,27 @@ def simulate(name, points, states):
             retry.setdefault(near, []).append(point)
     for index, (near, group) in enumerate(sorted(retry.items())):
         state = solved[near] if isinstance(solved[near], dict) else waveform.final_state(solved[near])
-        found, files = hold(f"{name}_retry_{index}", group, state)
+        found, files, judged_windows = hold(f"{name}_retry_{index}", group, state, disturbed)
         results.update(zip(group, judged(group, found, files)))
+        windows.update(zip(group, judged_windows))
 
     suspects = list(dict.fromkeys(trim.suspects(points, [results[point] for point in points])))
     if suspects:
+        # A start from zero is no solver state. Its VOUT may still move at
+        # the end where the loop cycles, which its judged window shows, so
+        # its drift is left out.
         started = start(f"{name}_settle", suspects, SETTLE_US)
-        results.update(zip(suspects, judged(suspects, [result for result, _ in started],
-                                            [state for _, state in started])))
-        SETTLED.update(zip(suspects, started))
+        settled = [(vout, 0.0, nbias) for (vout, _, nbias), _, _ in started]
+        results.update(zip(suspects, judged(suspects, settled, [state for _, state, _ in started])))
+        windows.update(zip(suspects, [window for _, _, window in started]))
+        SETTLED.update((point, (results[point], state, window))
+                       for point, (_, state, window) in zip(suspects, started))
 
     found = [results[point] for point in points]
     wrong = trim.false_states(points, found)
     if wrong:
         raise trim.MeasurementError(f"no true steady state at {len(wrong)} points, first {wrong[0]}")
-    return found
+    return found, [windows[point] for point in points]
 
 
 # ----------------------------------------------------------------------------
@@ -254,15 +344,15 @@ def main():
     measure = (trim.MEASURE_CODE, temp, rail, load)
 
     starts = [(trim.MEASURE_CODE, temp, hold_rail, load) for hold_rail in trim.HOLD_RAILS]
-    states = {point[2]: state for point, (_, state) in zip(starts, start("start", starts))}
+    states = {point[2]: state for point, (_, state, _) in zip(starts, start("start", starts))}
 
-    (untrimmed, _, _), = simulate("measure", [measure], states)
+    ((untrimmed, _, _),), _ = simulate("measure", [measure], states)
     if not trim.plausible(untrimmed):
         untrimmable(untrimmed, untrimmed)
         return
     code = trim.choose_code(untrimmed)
 
-    (repeat, _, _), (checked, _, _) = simulate("verify", [measure, (code, temp, rail, load)], states)
+    ((repeat, _, _), (checked, _, _)), _ = simulate("verify", [measure, (code, temp, rail, load)], states)
     if abs(repeat - untrimmed) > 50e-6:
         raise trim.MeasurementError(f"mismatch draw changed between runs: {untrimmed} V, then {repeat} V")
     if not trim.plausible(checked):
@@ -271,18 +361,21 @@ def main():
     better = trim.choose_code(checked, code)
     if better != code:
         code = better
-        (checked, _, _), = simulate("correct", [(code, temp, rail, load)], states)
+        ((checked, _, _),), _ = simulate("correct", [(code, temp, rail, load)], states)
 
-    holds = simulate("hold", [(code, *point) for point in trim.hold_points()], states)
+    holds, windows = simulate("hold", [(code, *point) for point in trim.hold_points()], states, disturbed=True)
     vouts = [vout for vout, _, _ in holds]
     drift = max(drift for _, drift, _ in holds)
+    peaks = [extremes(window) for window in windows]
+    judged_values = trim.window_values(vouts, peaks)
 
     print(f"untrimmed_v = {untrimmed:.6f}")
     print(f"code = {code}")
     print(f"trimmed_v = {checked:.6f}")
-    print(f"worst_error_mv = {trim.worst_error_mv(vouts):.3f}")
+    print(f"worst_error_mv = {trim.worst_error_mv(judged_values):.3f}")
     print(f"settle_drift_mv = {drift * 1e3:.3f}")
-    print(f"in_window = {int(trim.in_window(vouts))}")
+    print(f"swing_mv = {trim.swing_mv(peaks):.3f}")
+    print(f"in_window = {int(trim.in_window(judged_values))}")
 
 
 if __name__ == "__main__":

@@ -47,6 +47,16 @@ STEADY_NODES = {"xldo.assist": 0.0}
 # steady state, whatever its VOUT.
 ASSIST_OFF_V = 0.1
 
+# Judged window of VOUT after the pulse that disturbs a hold point. At 1 uA a
+# cycle grows from the pulse over some 20 us (tt sample 12, 21.9 mV peak to
+# peak over the first 20 us at -20 C and 5.0 V, 42.4 mV over the next 20 us),
+# so those points are judged longest. A point taken from a start of its own is
+# judged over the end of that start.
+JUDGED_US = 10
+JUDGED_LONG_US = 20
+JUDGED_LONG_LOAD_A = 1e-6
+JUDGED_SETTLED_US = 20
+
 # No node of a steady state lies more than a junction's drop outside VSS and
 # the rail. The resistor model's false states put divider nodes at tens of
 # volts while VOUT still read 1.104 V, steady over the check transient.
@@ -63,6 +73,11 @@ class MeasurementError(RuntimeError):
 
 def hold_points():
     return [(temp, rail, load) for temp in HOLD_TEMPS for rail in HOLD_RAILS for load in HOLD_LOADS]
+
+
+def judged_us(point):
+    """Length of the judged window of a disturbed hold point."""
+    return JUDGED_LONG_US if math.isclose(point[3], JUDGED_LONG_LOAD_A) else JUDGED_US
 
 
 def predict(vout_measured, code_measured, code):
@@ -102,6 +117,23 @@ def worst_error_mv(vouts, target=TARGET_V):
     if not vouts:
         raise MeasurementError("no VOUT to judge")
     return error_mv(max(vouts, key=lambda vout: abs(vout - target)), target)
+
+
+def window_values(vouts, peaks):
+    """Settled VOUT of every hold point, then the highest and lowest VOUT over
+    its judged window."""
+    if len(vouts) != len(peaks):
+        raise MeasurementError(f"{len(vouts)} settled values against {len(peaks)} judged windows")
+    return [*vouts, *(value for peak in peaks for value in peak)]
+
+
+def swing_mv(peaks):
+    """Largest peak-to-peak VOUT over the judged windows."""
+    if not peaks:
+        raise MeasurementError("no judged window")
+    if any(not high >= low for high, low in peaks):
+        raise MeasurementError("a judged window has its highest VOUT below its lowest")
+    return max(high - low for high, low in peaks) * 1e3
 
 
 def in_window(vouts, target=TARGET_V, window=WINDOW):

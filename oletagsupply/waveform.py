@@ -89,6 +89,15 @@ def mean(time, values, start, stop):
     return area / (stop - start)
 
 
+def extremes(time, values, start):
+    """Highest and lowest value from start to the end of the run, with the
+    value at start interpolated."""
+    if not time[0] <= start < time[-1]:
+        raise WaveformError(f"window from {start} s lies outside the run")
+    window = [value_at(time, values, start)] + [v for t, v in zip(time, values) if t > start]
+    return max(window), min(window)
+
+
 def report(filename, names, figures, stop=None):
     """Print the figures of a run's wrdata file as name = value lines. A file
     that cannot be read, a short run or a waveform that the figures cannot

@@ -4,6 +4,7 @@
 
 import pytest
 
+from conftest import post
 from oletagsupply import divider, trim
 
 
@@ -59,6 +60,51 @@ def test_window_edges():
     assert trim.in_window([1.2, 1.2175, 1.1825])
     assert not trim.in_window([1.2, 1.2185])
     assert not trim.in_window([1.1815, 1.2])
+
+
+def test_swing_is_the_largest_peak_to_peak_in_either_order():
+    cycling, steady = (1.2301, 1.1801), (1.2012, 1.2009)
+    assert trim.swing_mv([steady, cycling]) == pytest.approx(50.0)
+    assert trim.swing_mv([cycling, steady]) == pytest.approx(50.0)
+    assert trim.swing_mv([steady]) == pytest.approx(0.3)
+
+
+def test_swing_of_nothing_or_of_swapped_extremes_fails():
+    with pytest.raises(trim.MeasurementError):
+        trim.swing_mv([])
+    with pytest.raises(trim.MeasurementError):
+        trim.swing_mv([(1.2012, 1.2009), (1.1801, 1.2301)])
+    with pytest.raises(trim.MeasurementError):
+        trim.swing_mv([(float("nan"), 1.2)])
+
+
+def test_window_values_hold_settled_values_and_extremes():
+    assert trim.window_values([1.2, 1.201], [(1.205, 1.19), (1.202, 1.2)]) == [
+        1.2, 1.201, 1.205, 1.19, 1.202, 1.2]
+    with pytest.raises(trim.MeasurementError):
+        trim.window_values([1.2, 1.201], [(1.205, 1.19)])
+
+
+def test_extremes_decide_window_and_worst_error():
+    # settled inside, a cycle leaves the window at its top or at its bottom
+    high = trim.window_values([1.201, 1.203], [(1.2025, 1.1995), (1.2374, 1.1880)])
+    assert not trim.in_window(high)
+    assert trim.worst_error_mv(high) == pytest.approx(37.4)
+    low = trim.window_values([1.203, 1.201], [(1.2112, 1.1782), (1.2025, 1.1995)])
+    assert not trim.in_window(low)
+    assert trim.worst_error_mv(low) == pytest.approx(-21.8)
+    steady = trim.window_values([1.201, 1.203], [(1.2045, 1.1995), (1.2031, 1.2029)])
+    assert trim.in_window(steady)
+    assert trim.worst_error_mv(steady) == pytest.approx(4.5)
+
+
+def test_long_judged_window_at_1_microampere():
+    assert trim.judged_us((9, -20.0, 5.0, 1e-06)) == trim.JUDGED_LONG_US
+    assert trim.judged_us((9, 70.0, 5.0, 1e-06)) == trim.JUDGED_LONG_US
+    assert trim.judged_us((9, 27.0, 2.0, 1e-06)) == trim.JUDGED_LONG_US
+    assert trim.judged_us((9, -20.0, 5.0, 1e-05)) == trim.JUDGED_US
+    assert trim.judged_us((9, 70.0, 5.0, 1e-04)) == trim.JUDGED_US
+    assert trim.JUDGED_LONG_US >= 20 and trim.JUDGED_US < trim.JUDGED_LONG_US
 
 
 def test_worst_of_nothing_fails():
@@ -216,3 +262,36 @@ def test_nodes_outside_the_rails():
     assert trim.outside_rails({"vout": float("nan")}, 3.3) == ["vout"]
     with pytest.raises(trim.MeasurementError):
         trim.outside_rails({}, 3.3)
+
+
+BENCH = post("trim")
+
+
+def test_bench_extremes_over_the_judged_window(tmp_path):
+    path = tmp_path / "hold_0.txt"
+    # a 4.7 mV dip at 2.05 us, then a cycle of 40 mV from 6 us
+    lines = ["time v(vout)", "0 1.2060", "2e-06 1.2060", "2.05e-06 1.2013", "5e-06 1.2058",
+             "6e-06 1.2060", "8e-06 1.2260", "1e-05 1.1860", "1.1e-05 1.2010"]
+    path.write_text("\n".join(lines) + "\n")
+    high, low = BENCH.extremes((path, 5e-6, 11e-6))
+    assert high == pytest.approx(1.2260) and low == pytest.approx(1.1860)
+    assert BENCH.extremes((path, 2e-6, 11e-6))[1] == pytest.approx(1.1860)
+    assert BENCH.extremes((path, 9e-6, 11e-6)) == (pytest.approx(1.2060), pytest.approx(1.1860))
+
+
+@pytest.mark.parametrize("text", [
+    "time v(vout)\n0 1.2\n5e-06 1.2\n",
+    "time v(vout)\n0 1.2\n6e-06 1.2x\n1.1e-05 1.2\n",
+    "time v(fb)\n0 0.6\n1.1e-05 0.6\n",
+    "",
+])
+def test_bench_extremes_of_a_short_or_garbled_run_fail(tmp_path, text):
+    path = tmp_path / "hold_0.txt"
+    path.write_text(text)
+    with pytest.raises(BENCH.waveform.WaveformError):
+        BENCH.extremes((path, 5e-6, 11e-6))
+
+
+def test_bench_extremes_of_a_missing_run_fail(tmp_path):
+    with pytest.raises(BENCH.waveform.WaveformError):
+        BENCH.extremes((tmp_path / "hold_0.txt", 5e-6, 11e-6))

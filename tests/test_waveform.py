@@ -188,3 +188,32 @@ def test_garbled_raw_fails(tmp_path, change):
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(waveform.WaveformError):
         waveform.final_state(tmp_path / "absent.raw")
+
+
+def test_extremes_of_a_sine_after_the_start():
+    steps = 4000
+    time = [i * 1e-8 for i in range(steps + 1)]
+    # 20 mV peak to peak at 1.2 V, 2.5 periods in 40 us, after a 50 mV dip at 1 us
+    sine = [1.2 + 0.01 * math.sin(2 * math.pi * t / 16e-6) for t in time]
+    sine[100] = 1.15
+    high, low = waveform.extremes(time, sine, 2e-6)
+    assert high == pytest.approx(1.21, abs=1e-6)
+    assert low == pytest.approx(1.19, abs=1e-6)
+    assert waveform.extremes(time, sine, 0) == (pytest.approx(1.21, abs=1e-6), 1.15)
+
+
+def test_extremes_take_the_value_at_the_start():
+    time = [0, 1, 2, 3]
+    values = [0.0, 2.0, 1.0, 1.5]
+    # the window opens at 1.5, halfway down from 2.0 to 1.0
+    assert waveform.extremes(time, values, 1.5) == (pytest.approx(1.5), pytest.approx(1.0))
+    # and at 1.25, a quarter of the way up from 1.0 to 2.0, the lowest
+    assert waveform.extremes(time, [3.0, 1.0, 2.0, 1.8], 1.25) == (pytest.approx(2.0), pytest.approx(1.25))
+
+
+def test_extremes_outside_the_run_fail():
+    time, values = ramp()
+    with pytest.raises(waveform.WaveformError):
+        waveform.extremes(time, values, -1e-9)
+    with pytest.raises(waveform.WaveformError):
+        waveform.extremes(time, values, 10e-9)
