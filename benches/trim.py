@@ -160,14 +160,16 @@ DISTURB_A = 10e-6
 DISTURB_NS = 100
 
 # The pulse dips VOUT by about 5 mV. A stable loop at 1 uA is back at its level
-# 3 us after the pulse and overshoots by 1 to 2 mV.
-RECOVERY_US = 3
+# 3 us after the pulse at tt, but at ff_hot it can ring for longer: sample 2 at
+# 27 C, 3.3 V and 1 uA, with DN off, swung 8.4 mV peak to peak over the first
+# 10 us after the pulse, 2.9 mV over the next 10 us and 1.1 mV after that.
+RECOVERY_US = 10
 
 # A disturbed point runs at 20 ns, its check included. At tt sample 12, -20 C,
 # 5.0 V and 1 uA the cycle read 42.43 mV peak to peak over 20 to 40 us against
-# 42.42 mV at 5 ns. The checks of all 372 hold points of tt samples 1 to 12
-# read the same VOUT and drift as at 5 ns within 20 uV, and the false state of
-# tt sample 9 at -20 C, 5.0 V and 10 uA stopped the transient at either step.
+# 42.42 mV at 5 ns. All 372 hold checks of tt samples 1 to 12 read the same
+# VOUT and drift as at 5 ns within 20 uV, and the false state of tt sample 9 at
+# -20 C, 5.0 V and 10 uA stopped the transient at either step.
 DISTURBED_STEP_NS = 20
 
 

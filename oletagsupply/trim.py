@@ -48,10 +48,10 @@ STEADY_NODES = {"xldo.assist": 0.0}
 ASSIST_OFF_V = 0.1
 
 # Judged window of VOUT after the pulse that disturbs a hold point. At 1 uA a
-# cycle grows from the pulse over some 20 us (tt sample 12, 21.9 mV peak to
-# peak over the first 20 us at -20 C and 5.0 V, 42.4 mV over the next 20 us),
-# so those points are judged longest. A point taken from a start of its own is
-# judged over the end of that start.
+# cycle grows from the pulse over some 30 us (tt sample 12 at -20 C and 5.0 V:
+# 9.3, 20.8 and 35.1 mV peak to peak over the first three 10 us after the
+# pulse), so those points are judged longest. A point taken from a start of
+# its own is judged over the end of that start.
 JUDGED_US = 10
 JUDGED_LONG_US = 20
 JUDGED_LONG_LOAD_A = 1e-6
