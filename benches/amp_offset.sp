@@ -13,7 +13,7 @@ XMB    nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=1
 XMP    vout pgate vrect vrect sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 Iload  vout 0 10u
 
-Xamp   vrect vref vout pgate nbias dn up 0 0 0 error_amp
+Xamp   vrect vref vout pgate nbias dn up 0 0 vrect 0 error_amp
 
 .control
 op

@@ -33,12 +33,12 @@ X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
 .nodeset v(vout)=1.2 v(reset_n)=1.2 v(x1.pg)=4.5
 + v(x1.xldo.fb)=0.6 v(x1.fb_pg)=0.66 v(x1.xldo.pgate)=3.4 v(x1.xldo.xpass.cc)=3.4
 + v(x1.xldo.xdiv.u093)=0.558 v(x1.xldo.xdiv.u100)=0.600
-+ v(x1.xldo.xpass.low)=0 v(x1.xldo.xpass.low_n)=4.5 v(x1.xldo.xpass.act)=0 v(x1.xldo.xpass.act_n)=4.5
++ v(x1.xldo.xpass.low)=0 v(x1.xldo.xpass.low_n)=4.5 v(x1.xldo.xpass.act)=0 v(x1.xldo.act_n)=4.5
 + v(x1.xldo.xpass.start)=0 v(x1.xldo.xpass.start_n)=4.5 v(x1.xldo.xpass.track)=0
 + v(x1.xldo.xpass.timer)=0 v(x1.xldo.xpass.ready)=4.5
 + v(x1.xldo.assist)=0 v(x1.xldo.ben)=4.5 v(x1.xldo.xpass.hr)=4.5 v(x1.xldo.xpass.cutn)=4.5 v(x1.xldo.xpass.ad)=0
++ v(x1.xldo.up)=0 v(x1.xldo.dn)=0 v(x1.xldo.xamp.cmpd)=4.5
 + v(x1.xbor.railok)=4.5 v(x1.xbor.biasok)=4.5 v(x1.xbor.rtim)=0 v(x1.xbor.pgd)=4.5 v(x1.xbor.notok)=0
-.options noopiter
 
 * ----------------------------------------------------------------------------
 * Run
@@ -53,8 +53,11 @@ X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
 * The poly resistors admit false operating points (VOUT at -0.95 V at ss_cold)
 * that node sets on the divider string do not move, so the start is probed
 * with a short run and solved again with other settings until it regulates.
+* At ff_hot a start without Newton's first pass (noopiter) went through
+* failed gmin stepping into VOUT at 5.6 V; Newton from the node sets with
+* gmin at 1e-12 solves every corner.
 set plausible = 0
-foreach setting noopiter gmin=1e-14 gmin=1e-15 klu
+foreach setting gmin=1e-12 noopiter gmin=1e-14 gmin=1e-15 klu
   if $plausible = 0
     option $setting
     tran 100p 0.1n

@@ -36,10 +36,11 @@ X1 rfp rfn vrect vout vref trim3 trim2 trim1 trim0 en reset_n 0 tag_supply
 .nodeset v(vout)=1.2 v(reset_n)=1.2 v(x1.pg)=2.5
 + v(x1.xldo.fb)=0.6 v(x1.fb_pg)=0.66 v(x1.xldo.pgate)=1.5 v(x1.xldo.xpass.cc)=1.5
 + v(x1.xldo.xdiv.u093)=0.558 v(x1.xldo.xdiv.u100)=0.600
-+ v(x1.xldo.xpass.low)=0 v(x1.xldo.xpass.low_n)=2.5 v(x1.xldo.xpass.act)=0 v(x1.xldo.xpass.act_n)=2.5
++ v(x1.xldo.xpass.low)=0 v(x1.xldo.xpass.low_n)=2.5 v(x1.xldo.xpass.act)=0 v(x1.xldo.act_n)=2.5
 + v(x1.xldo.xpass.start)=0 v(x1.xldo.xpass.start_n)=2.5 v(x1.xldo.xpass.track)=0
 + v(x1.xldo.xpass.timer)=0 v(x1.xldo.xpass.ready)=2.5
 + v(x1.xldo.assist)=0 v(x1.xldo.ben)=2.5 v(x1.xldo.xpass.hr)=2.5 v(x1.xldo.xpass.cutn)=2.5 v(x1.xldo.xpass.ad)=0
++ v(x1.xldo.up)=0 v(x1.xldo.dn)=0 v(x1.xldo.xamp.cmpd)=2.5
 + v(x1.xbor.railok)=2.5 v(x1.xbor.biasok)=2.5 v(x1.xbor.rtim)=0 v(x1.xbor.pgd)=2.5 v(x1.xbor.notok)=0
 
 * The first Newton attempt fails here and can overflow the voltage term of a

@@ -29,8 +29,8 @@ RPG    vrect  pg     10k
 * ----------------------------------------------------------------------------
 
 Xbias  vrect nbias 0                                        bias
-Xamp   vrect vref fb pgate nbias dn up assist ben 0         error_amp
-Xpass  vrect pgate vout en pg nbias dn up assist ben 0      pass_device
+Xamp   vrect vref fb pgate nbias dn up assist ben act_n 0   error_amp
+Xpass  vrect pgate vout en pg nbias dn up assist ben act_n 0 pass_device
 Xdiv   vsense fb fb_pg trim3 trim2 trim1 trim0 vrect 0      divider
 Xbor   vrect vout vref fb_pg nbias en pg_bor reset_n 0         bor
 Xout   vout 0                                               mim_200p
@@ -54,16 +54,19 @@ VINJ   vsense vout   dc 0 ac 1
 .nodeset v(vout)=1.2 v(vsense)=1.2 v(fb)=0.6 v(fb_pg)=0.66 v(nbias)=0.8
 + v(pgate)={vdd-1.0} v(xpass.cc)={vdd-1.0} v(pg_bor)={vdd} v(reset_n)=1.2
 + v(xpass.low)=0 v(xpass.low_n)={vdd} v(xpass.sense)={vdd-1.2} v(xpass.start)=0 v(xpass.start_n)={vdd}
-+ v(xpass.act)=0 v(xpass.act_n)={vdd} v(xpass.track)=0 v(xpass.ready)={vdd} v(xpass.timer)=0
++ v(xpass.act)=0 v(act_n)={vdd} v(xpass.track)=0 v(xpass.ready)={vdd} v(xpass.timer)=0
 + v(xpass.sink)=0 v(xpass.seedp)={vdd} v(xpass.repa)={vdd} v(xpass.repb)={vdd} v(xpass.fd)={vdd}
 + v(assist)=0 v(ben)={vdd} v(xpass.hr)={vdd} v(xpass.cutn)={vdd} v(xpass.ad)=0
 + v(xdiv.u093)=0.558 v(xdiv.u100)=0.600
++ v(up)=0 v(dn)=0 v(xamp.cmpd)={vdd}
 
-.save v(vsense) v(vout) v(pgate) v(pg) v(vrect)
+.save v(vsense) v(vout) v(pgate) v(pg) v(vrect) v(fb) v(vref)
 
 .control
 * The solver lands on a false operating point at some corners, so the point
-* is checked and solved again with other settings until it is plausible.
+* is checked and solved again with other settings until it is plausible. A
+* point with FB more than 10 mV from VREF is no regulating state, even with
+* VOUT near 1.2 V, because an error comparator then holds it.
 * The first attempt goes straight to gmin stepping, because a plain Newton
 * start can overflow a poly resistor body and print an error.
 set plausible = 0
@@ -74,8 +77,9 @@ foreach setting noopiter sparse klu gmin=1e-12 gmin=1e-14 gminsteps=50
     let vout_op = v(vout)
     let pg_op   = v(pg)
     let rail_op = v(vrect)
-    echo "operating point with $setting: VOUT $&vout_op V, PG $&pg_op V, VRECT $&rail_op V"
-    let plausible = (vout_op gt 1.1) & (vout_op lt 1.3) & (pg_op gt 0.5*rail_op)
+    let error_op = v(fb) - v(vref)
+    echo "operating point with $setting: VOUT $&vout_op V, PG $&pg_op V, VRECT $&rail_op V, FB less VREF $&error_op V"
+    let plausible = (vout_op gt 1.1) & (vout_op lt 1.3) & (pg_op gt 0.5*rail_op) & (abs(error_op) lt 0.01)
     set plausible = $&plausible
   end
 end

@@ -168,6 +168,8 @@ wrdata reset.txt v(vrect) v(xbor.railok) v(pg) v(reset_n)
 # itl1=500: at ss_cold, 3.3 V, 10 uA the operating point needs more than the
 # default 100 Newton steps; ngspice's gmin and source stepping then fail and
 # its transient fallback settles on VOUT at the rail with PGATE below ground.
+# DN and UP are off in regulation and set so; without them the operating
+# point at ff_hot, 5.0 V and 10 uA landed with VOUT near VSS.
 FOLLOWER = """.param vrail=3.3 rload=60k
 .options itl1=500
 Vrail  supply 0     {{vrail}}
@@ -175,11 +177,11 @@ Rrail  supply vrect 2
 {ties}
 Rpg    vrect  pg    10k
 Xbias  vrect  nbias 0 bias
-Xamp   vrect  vref  vout pgate nbias dn up assist ben 0 error_amp
-Xpass  vrect  pgate vout en pg nbias dn up assist ben 0 pass_device
+Xamp   vrect  vref  vout pgate nbias dn up assist ben act_n 0 error_amp
+Xpass  vrect  pgate vout en pg nbias dn up assist ben act_n 0 pass_device
 Rload  vout   0     {{rload}}
 Xout   vout   0     mim_200p
-.nodeset v(vout)={vout} v(nbias)=0.8
+.nodeset v(vout)={vout} v(nbias)=0.8 v(dn)=0 v(up)=0
 .control
 {steps}
 .endc
@@ -227,6 +229,7 @@ Rload  vout  0 {load}
 + v(xldo.xpass.low)=0 v(xldo.xpass.low_n)={rail} v(xldo.xpass.sense)={sense}
 + v(xldo.xpass.start)=0 v(xldo.xpass.start_n)={rail}
 + v(xldo.xdiv.u093)=0.558 v(xldo.xdiv.u100)=0.600 v(xldo.xdiv.u109)=0.654
++ v(xldo.up)=0 v(xldo.dn)=0 v(xldo.xamp.cmpd)={rail}
 .control
 set plausible = 0
 foreach setting sparse gmin=1e-12 noopiter gmin=1e-14 gminsteps=50
@@ -408,8 +411,9 @@ def follower_runs(rail):
 
 def transistor_run(rail, temp):
     point = (trim.MEASURE_CODE, temp, rail, model.MEASURE_LOAD_A)
-    (_, state), = TRIM_BENCH.start("agree_start", [point])
-    (vout, _, _), = TRIM_BENCH.simulate("agree", [point], {rail: state})
+    (_, state, _), = TRIM_BENCH.start("agree_start", [point])
+    found, _ = TRIM_BENCH.simulate("agree", [point], {rail: state})
+    (vout, _, _), = found
     return vout
 
 

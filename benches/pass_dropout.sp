@@ -31,7 +31,7 @@ RPG    pgsrc  pg     10k
 * Pass device and load
 * ----------------------------------------------------------------------------
 
-Xpass  vrect pgate vout en pg nbias 0 0 assist ben 0  pass_device
+Xpass  vrect pgate vout en pg nbias 0 0 assist ben act_n 0  pass_device
 
 * 100 uA sink that collapses below about 0.3 V, so the load never pulls VOUT
 * below ground

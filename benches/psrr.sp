@@ -53,12 +53,15 @@ RLOAD  vout   0      24k
 + v(xldo.xpass.low)=0 v(xldo.xpass.low_n)={vdd} v(xldo.xpass.sense)={vdd-1.2}
 + v(xldo.xpass.start)=0 v(xldo.xpass.start_n)={vdd}
 + v(xldo.xdiv.u093)=0.558 v(xldo.xdiv.u100)=0.600 v(xldo.xdiv.u109)=0.654
++ v(xldo.up)=0 v(xldo.dn)=0 v(xldo.xamp.cmpd)={vdd}
 
-.save v(vout) v(vrect) v(pg)
+.save v(vout) v(vrect) v(pg) v(xldo.fb) v(vref)
 
 .control
 * The solver lands on a false operating point at some corners, so the point
-* is checked and solved again with other settings until it is plausible.
+* is checked and solved again with other settings until it is plausible. A
+* point with FB more than 10 mV from VREF is no regulating state, even with
+* VOUT near 1.2 V, because an error comparator then holds it.
 set plausible = 0
 foreach setting sparse klu gmin=1e-12 noopiter gmin=1e-14 gminsteps=50
   if $plausible = 0
@@ -67,8 +70,9 @@ foreach setting sparse klu gmin=1e-12 noopiter gmin=1e-14 gminsteps=50
     let vout_op = v(vout)
     let pg_op   = v(pg)
     let rail_op = v(vrect)
-    echo "operating point with $setting: VOUT $&vout_op V, PG $&pg_op V, VRECT $&rail_op V"
-    let plausible = (vout_op gt 1.1) & (vout_op lt 1.3) & (pg_op gt 0.5*rail_op)
+    let error_op = v(xldo.fb) - v(vref)
+    echo "operating point with $setting: VOUT $&vout_op V, PG $&pg_op V, VRECT $&rail_op V, FB less VREF $&error_op V"
+    let plausible = (vout_op gt 1.1) & (vout_op lt 1.3) & (pg_op gt 0.5*rail_op) & (abs(error_op) lt 0.01)
     set plausible = $&plausible
   end
 end

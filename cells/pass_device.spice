@@ -2,7 +2,7 @@
 * pass_device.spice    pass transistor, compensation and start-up drive
 * ----------------------------------------------------------------------------
 
-.subckt pass_device VRECT PGATE VOUT EN PG NBIAS DN UP ASSIST BEN VSS
+.subckt pass_device VRECT PGATE VOUT EN PG NBIAS DN UP ASSIST BEN ACT_N VSS
 
 * ----------------------------------------------------------------------------
 * Pass transistor

@@ -202,9 +202,10 @@ testbench that covers it.
      - A large-signal path. An output sink in the pass device, driven by a
        1/5 copy of the pass transistor held against 50 nA, parks PGATE near
        the pass transistor's turn-on instead of at the rail, and pulls an
-       overshoot back through the loop. Error comparators on a replica pair
-       clamp VOUT with about 20 uA while FB is about 11 mV high (UP) and slew the Cc node down with 4 uA while FB is about 15 mV low
-       (DN). That left the light-load release outside the window, so a
+       overshoot back through the loop. Error comparators on the main
+       pair's mirror clamp VOUT with about 20 uA while FB is 18 to 28 mV
+       high (UP) and slew the Cc node down with 4 uA while FB is 20 to
+       23 mV low (DN). That left the light-load release outside the window, so a
        start assist in the pass device now holds a bleed of about 30 uA
        on VOUT and a tail boost of about 9 uA in the amplifier from power
        good onwards, and fades both after tracking; the boost also waits
@@ -223,8 +224,8 @@ testbench that covers it.
      - The DN comparator switches 4 uA onto the Cc node after tracking has
        ended, so the compensation follows a large undershoot at 0.13 V/us
        more than the main pair gives. After a load release from 100 to
-       1 uA the clamp and the output sink hold VOUT 20 to 26 mV high, and it
-       returns to the window only after 12 to 14 us, or later at 2.5 V.
+       1 uA the clamp and the output sink hold VOUT 20 to 25 mV high, and
+       it returns to the window 8.2 to 13.6 us after the step.
        The steps come 70 us after the ramp, once the start assist has
        ended.
      - ldo_sequence (load_step_up_reset, load_step_up_recovery,
@@ -259,6 +260,13 @@ testbench that covers it.
        FB (RD-3), so carrier_window_low is not met.
      - carrier (carrier_reset_hold, carrier_window_low,
        carrier_window_high)
+   * - RV-14
+     - Mismatch put the replica DN trip at the regulation point; VOUT
+       cycled by up to 59 mV once disturbed.
+     - high
+     - Comparators weigh a mirror-diode copy against tail-unit shares,
+       11 mV or more from regulation.
+     - trim, amp_trip
    * - RD-1
      - Drawn divider at 100 uA. The wiring of the taps (15 to 30 fF each to
        quiet nets, about 200 kOhm into the string) delayed FB against VOUT

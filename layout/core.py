@@ -427,14 +427,16 @@ def draw_divider():
 # Error amplifier
 # ----------------------------------------------------------------------------
 
-CORE = {"XM1", "XM2", "XM3", "XM4", "XRF"} | {f"XM5{finger}" for finger in "ABCDEFGHJKLM"}
+CORE = {f"XM{side}{unit}" for side in "1234" for unit in "AB"} | {"XRF"} | {f"XM5{finger}" for finger in "ABCDEFGHJKLM"}
 
 
 def draw_error_amp():
     devices = dict(npair=mos("nfet_05v0_nvt", 3, 2), pmirror=mos("pfet_g5v0d10v5", 3, 4),
                    ntail=mos("nfet_g5v0d10v5", 5, 2, nf=12), rfilter=res("0p69", 115))
-    comparators, placed, _ = schematic_devices("error_amp", skip=CORE)
+    comparators, placed, capacitors = schematic_devices("error_amp", skip=CORE)
     devices.update(comparators)
+    for model, _, width in capacitors:
+        devices[f"c{width:g}".replace(".", "p")] = mim(width, model)
     row = Row("error_amp", generate(devices))
 
     # input pair A B B A between dummies
@@ -446,6 +448,19 @@ def draw_error_amp():
 
     # tail, twelve fingers
     row.place("ntail", {"s": "VSS", "g": "NTAIL", "d": "TAIL", "b": "VSS"})
+
+    # comparator shares beside the tail, the five DN and six UP units
+    # interleaved about a common centre
+    names = [name for name, _, model, _ in schematic("error_amp") if name not in CORE and not model.startswith("cap")]
+    units = dict(zip(names, placed))
+    down = [f"XMRD{index}" for index in range(5)]
+    up = [f"XMRU{index}" for index in range(6)]
+    for side in "UDUDUDUDUDU":
+        row.place(*units.pop((down if side == "D" else up).pop(0)))
+
+    # comparator copies A B B A beside the mirror
+    for name in ("XMCD0", "XMCU0", "XMCU1", "XMCD1"):
+        row.place(*units.pop(name))
 
     # mirror A B B A between dummies
     dummy = {"s": "VRECT", "g": "VRECT", "d": "VRECT", "b": "VRECT"}
@@ -459,10 +474,12 @@ def draw_error_amp():
     for index in range(3):
         row.place("rfilter", {"top": chain[index], "bottom": chain[index + 1], "b": "VSS"})
 
-    # error comparators, drawn from the schematic
-    place_sorted(row, placed)
+    # boost share, switches, hold, the DN inverter and the switch filter
+    place_sorted(row, list(units.values()))
+    for _, nets, width in capacitors:
+        row.place(f"c{width:g}".replace(".", "p"), dict(zip(("top", "bottom"), nets)))
 
-    row.finish(["VRECT", "VREF", "FB", "PGATE", "NBIAS", "DN", "UP", "ASSIST", "BEN", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
+    row.finish(["VRECT", "VREF", "FB", "PGATE", "NBIAS", "DN", "UP", "ASSIST", "BEN", "ACT_N", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
 
 
 # ----------------------------------------------------------------------------
@@ -538,7 +555,7 @@ def draw_pass_device():
     place_sorted(row, placed)
     row.place_stacked("cclow", "cchigh", units, top, bottom)
 
-    row.finish(["VRECT", "PGATE", "VOUT", "EN", "PG", "NBIAS", "DN", "UP", "ASSIST", "BEN", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
+    row.finish(["VRECT", "PGATE", "VOUT", "EN", "PG", "NBIAS", "DN", "UP", "ASSIST", "BEN", "ACT_N", "VSS"], quiet=["VRECT", "VSS", "NBIAS"])
 
 
 # ----------------------------------------------------------------------------

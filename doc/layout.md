@@ -9,7 +9,7 @@ The cells are written to `build/layout/CELL.gds`, which is never committed. Port
 | Cell | Size (um) | Area (um2) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---|---|---|
 | divider | 374.7 x 169.9 | 63,648 | 91 | 1,170 |
-| error_amp | 261.7 x 139.6 | 36,547 | 34 | 380 |
+| error_amp | 305.9 x 147.6 | 45,163 | 47 | 640 |
 | pass_device | 608.0 x 148.5 | 90,317 | 109 | 3,829 |
 | limiter | 86.9 x 262.6 | 22,830 | 11 | 321 |
 | mim_200p | 274.9 x 265.2 | 72,900 | 128 | 9,947 |
@@ -25,7 +25,7 @@ Figure 1. divider. The tap units are in the middle of the row, the long string p
 
 ![error_amp](img/error_amp.png)
 
-Figure 2. error_amp. Input pair, tail, mirror and tail filter from left to right, then the error comparators and the tail boost of the start assist.
+Figure 2. error_amp. Input pair, tail, comparator shares, comparator copies, mirror and tail filter from left to right, then the tail boost of the start assist with its switch filter.
 
 ## 2. Matching
 
@@ -37,7 +37,9 @@ The leaves and the first two levels of the selector tree are placed in two mirro
 
 ### 2.2 Error amplifier
 
-Each device of the input pair (XM1 on FB, XM2 on VREF, W/L 6/2 um) is drawn as two native units of 3/2 um, placed A B B A with a shorted native dummy at each end. The mirror (XM3, XM4, 6/4 um) is drawn the same way with pfet units of 3/4 um and dummies tied to VRECT. Both pairs are therefore interdigitated and common-centroid. The twelve tail nfets are one device of twelve fingers of 5/2 um. The error comparators follow the core in the schematic's order, placed by the same code that draws the pass device, without dummies or common centroid. Their replica pair needs no precision, because its trip points sit 5 to 17 mV from balance and only decide when the large-signal path acts. The 1 MOhm tail filter is drawn as three straight 0.69 x 115 um pieces in series, which LVS merges into the 345 um of the schematic. Three pieces keep the cell near the height of the divider's long pieces while adding only two behavioural bodies to every simulation.
+Each device of the input pair (XM1 on FB, XM2 on VREF) is two native units of 3/2 um, placed A B B A with a shorted native dummy at each end. The mirror (XM3, XM4) is drawn the same way with pfet units of 3/4 um and dummies tied to VRECT. Both pairs are therefore interdigitated and common-centroid, and the schematic lists the same units, so that schematic and extraction agree on the mirror's current. The twelve tail nfets are one device of twelve fingers of 5/2 um.
+
+The error comparators compare a copy of the mirror diode's current with a share of a tail unit, so their trip points rest on the matching of the copies and the shares. The eleven share units, five of 5/2 um for DN and six of 10/2 um for UP, sit next to the tail and are interleaved U D U D U D U D U D U, so that both groups have their centre in the middle. The two copies, each two long pfets in series, are placed A B B A next to the mirror. The boost share, the switches, the hold, the DN inverter and the switch filter follow in the schematic's order. The 1 MOhm tail filter is drawn as three straight 0.69 x 115 um pieces in series, which LVS merges into the 345 um of the schematic. Three pieces keep the cell near the height of the divider's long pieces while adding only two behavioural bodies to every simulation.
 
 ## 3. Feed-forward capacitor
 
@@ -45,19 +47,21 @@ The divider holds a 12 x 12 um cap_mim_m3_1 (about 0.3 pF) from VOUT to FB, with
 
 ## 4. Sign-off of the drawn cells
 
-Each cell has its own configuration of kind analog, with the three corners of the supply chain and one own row on its own testbench (the divider has a second, section 10). The six runs below ended in SIGNOFF PASS (zero DRC errors in the KLayout deck and in Magic's full rules, LVS match, extraction, the row at every corner). Mismatch is not simulated there.
+Each cell has its own configuration of kind analog, with the three corners of the supply chain and one own row on its own testbench (the divider has a second, section 10, and the error amplifier two more). The six runs below ended in SIGNOFF PASS (zero DRC errors in the KLayout deck and in Magic's full rules, LVS match, extraction, the row at every corner). Only the error amplifier's trip rows run mismatch, 20 fixed-seed samples a corner, and the table gives their worst sample at each corner.
 
 | Cell | Row | Testbench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | divider | divider_code8_ratio | divider_ratio.ratio_code8 | 0.4975 to 0.5025 | 0.500093 | 0.500088 | 0.500108 |
 | divider | divider_fb_lift | divider_lift.fb_lift_mv | at most 60 mV | 51.2 | 56.6 | 44.7 |
-| error_amp | amp_offset | amp_offset.offset_mv | -5 to 5 mV | 0.528 | 0.437 | 1.114 |
+| error_amp | amp_offset | amp_offset.offset_mv | -5 to 5 mV | 0.555 | 0.462 | 1.191 |
+| error_amp | dn_margin | amp_trip.dn_margin_mv | at least 10 mV | 16.73 | 18.64 | 14.88 |
+| error_amp | up_margin | amp_trip.up_margin_mv | at least 10 mV | 15.56 | 11.68 | 16.65 |
 | pass_device | pass_dropout | pass_dropout.dropout_v | at most 0.4 V | 0.0529 | 0.0654 | 0.0465 |
 | limiter | limiter_clamp_1ma | limiter_clamp.vrect_1ma_v | 4.0 to 4.9 V | 4.6826 | 4.8081 | 4.5458 |
 | mim_200p | mim_200p_capacitance | mim_cap.capacitance_pf | 175 to 238 pF | 208.97 | 233.48 | 185.76 |
 | rectifier | rectifier_drive_efficiency | rectifier_drive.efficiency_pct | at least 33% | 46.37 | 45.20 | 43.10 |
 
-The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. The amp_offset testbench closes the amplifier around a pass pfet (W/L 50/0.5 um) with FB tied to VOUT at 10 uA and reads VOUT less VREF. The pass_dropout testbench runs the pass device at 2.0 V at every corner with its gate held at 0.55 V through 10 kOhm, EN high and PG rising at 1 us, and a 100 uA sink on VOUT that collapses below about 0.3 V. It reads VRECT less VOUT 7 us later, when the tracking timer has ended the start-up phase. The start assist's bleed of about 30 uA is then still on, so the pass transistor carries about 130 uA. The gate is held above the error amplifier's floor rather than at VSS. With FB only 5 mV below VREF the amplifier already pulls PGATE to 0.37 to 0.50 V at 2.0 V (error_amp schematic, all three corners), so in dropout the pass device has at least this drive. The limit leaves half of the 0.8 V between a 2.0 V rail and a 1.2 V output, so that in regulation PGATE stays clear of the amplifier's floor. The limiter_clamp testbench forces a current into VRECT of the limiter alone, decoupled by a 30 x 30 um cap_mim_m3_1, with 1 us edges to 10 uA and then to 1 mA, and reads VRECT over the last microsecond of each step. The upper bound is the limiter window of the oletagsupply architecture (section 4.5), at most 4.9 V at 1 mA at slow and cold. The lower bound keeps 1 mA out of the 4.0 V rail that the rectifier is sized to give into 10 kOhm. The same run prints the rail at 10 uA (4.0876 V at tt, 4.3476 V at ss_cold, 3.8070 V at ff_hot), which keeps the other side of that window (under 10 uA at 3.7 V at fast and hot) without a row of its own. The mim_cap testbench drives TOP from vdd through 1 kOhm with BOT on VSS and reads the capacitance from the admittance at 1 MHz. The kit's MIM corners move the schematic's 200 pF to 176.7 pF (ff_hot) and 224.3 pF (ss_cold), and no run has shown the chain with less, so the lower bound is 175 pF. Above 238 pF, charging C_store and C_out at slow and cold would use more than half of the 1.15 us margin of the field-on to release budget (oletagsupply architecture, section 4.3), which sets the upper bound. The divider configuration also holds the planted layout fault: the layout script exchanges the taps of codes 8 and 11 at the leaves, and lvs on the divider fails.
+The divider_ratio testbench holds VOUT at 1.2 V at code 8 and reads FB / VOUT. The amp_offset testbench closes the amplifier around a pass pfet (W/L 50/0.5 um) with FB tied to VOUT at 10 uA and reads VOUT less VREF. The amp_trip testbench holds PGATE at 0.7 V and at 1 V below the rail, sweeps FB in steps of 0.2 mV with the boost off, and takes the regulation point where PGATE draws no current. It reads the FB error from there to where DN rises through 0.5 V, and to where UP rises through 0.5 V. Below 0.5 V neither switch of the pass device conducts more than a few nA, so a margin above zero means that DN and UP are off in regulation. The pass_dropout testbench runs the pass device at 2.0 V at every corner with its gate held at 0.55 V through 10 kOhm, EN high and PG rising at 1 us, and a 100 uA sink on VOUT that collapses below about 0.3 V. It reads VRECT less VOUT 7 us later, when the tracking timer has ended the start-up phase. The start assist's bleed of about 30 uA is then still on, so the pass transistor carries about 130 uA. The gate is held above the error amplifier's floor rather than at VSS. With FB only 5 mV below VREF the amplifier already pulls PGATE to 0.37 to 0.50 V at 2.0 V (error_amp schematic, all three corners), so in dropout the pass device has at least this drive. The limit leaves half of the 0.8 V between a 2.0 V rail and a 1.2 V output, so that in regulation PGATE stays clear of the amplifier's floor. The limiter_clamp testbench forces a current into VRECT of the limiter alone, decoupled by a 30 x 30 um cap_mim_m3_1, with 1 us edges to 10 uA and then to 1 mA, and reads VRECT over the last microsecond of each step. The upper bound is the limiter window of the oletagsupply architecture (section 4.5), at most 4.9 V at 1 mA at slow and cold. The lower bound keeps 1 mA out of the 4.0 V rail that the rectifier is sized to give into 10 kOhm. The same run prints the rail at 10 uA (4.0876 V at tt, 4.3476 V at ss_cold, 3.8070 V at ff_hot), which keeps the other side of that window (under 10 uA at 3.7 V at fast and hot) without a row of its own. The mim_cap testbench drives TOP from vdd through 1 kOhm with BOT on VSS and reads the capacitance from the admittance at 1 MHz. The kit's MIM corners move the schematic's 200 pF to 176.7 pF (ff_hot) and 224.3 pF (ss_cold), and no run has shown the chain with less, so the lower bound is 175 pF. Above 238 pF, charging C_store and C_out at slow and cold would use more than half of the 1.15 us margin of the field-on to release budget (oletagsupply architecture, section 4.3), which sets the upper bound. The divider configuration also holds the planted layout fault: the layout script exchanges the taps of codes 8 and 11 at the leaves, and lvs on the divider fails.
 
 ## 5. Extracted core in the chain
 

@@ -18,3 +18,5 @@ The table below gives each form, what the waveforms showed and the cause.
 The comparators compare the two sides of the replica pair with each other through matched pfet copies (UP at 1.5 times, DN at 1.7 times), so that the trip points, taken where UP or DN reaches the 0.8 V that opens its switch, stay within 9.4 to 13.2 mV (UP) and 14.4 to 17.4 mV (DN) at 2.0 and 5.0 V at tt, ss_cold and ff_hot (a DC sweep of FB on the amplifier and bias alone, schematic, outside signoff). The nanoamp side currents were 1 to 2 us late in letting DN fall after FB had been far below VREF through the start (seen on `enable` and `ldo_start` at 2.0 V, tt, where DN pulled the Cc node down after tracking and VOUT rose to 1.27 V), so DN is now held low while the start phase and tracking run. DN drives 4 uA onto the Cc node and never PGATE. UP only clamps VOUT through the output sink, which acts on the 200 pF output at once and so does not limit-cycle with the band it has.
 
 A UP trip at 1.25 times (4.8 to 6.8 mV) left UP at 0.37 V in regulation at ff_hot, 5.0 V and 1 uA, because the main pair settles about 1.5 mV high there. The clamp then added a second loop through the nanoamp comparator, and the loop testbench gave 10.7 degrees of phase margin with the crossover at 361 kHz (`signoff sim signoff/oletagsupply.toml loop`, extracted core). The same run gave 55.6 degrees at tt and 5.0 V with the crossover at 122 kHz while the output sink's sense copy was 1/20 of the pass transistor, and 64.9 degrees at 89.8 kHz with the copy at 1/5, which moves the sink's threshold from about 1 uA to 0.25 uA. Which of the sink and the clamp raised the crossover at tt was not separated. With the copy at 1/5 and UP at 1.4 and 1.5 times, ff_hot at 1 uA and 5.0 V gave 52.6 and 57.5 degrees, and tt 65.1 and 65.2 degrees. The design keeps 1.5 times.
+
+The replica pair was later replaced by copies of the main pair's mirror current weighed against shares of its tail, because under mismatch its DN trip reached the regulation point (design failure note on the DN comparator trip at the regulation point).
