@@ -78,8 +78,8 @@ def main():
 
     sweep = points(entry)
     starts = [(trim.MEASURE_CODE, 27.0, rail, 10e-6) for rail in sorted({rail for _, _, rail, _ in sweep})]
-    states = {point[2]: state for point, (_, state) in zip(starts, bench.start("start", starts))}
-    vouts = bench.simulate("sweeps", sweep, states)
+    states = {point[2]: state for point, (_, state, _) in zip(starts, bench.start("start", starts))}
+    vouts, _ = bench.simulate("sweeps", sweep, states)
     rows = []
     for (code, temp, rail, load), (vout, _, _) in zip(sweep, vouts):
         error = trim.error_mv(vout)
