@@ -32,7 +32,7 @@ The pins of the top-level subcircuit tag_supply are listed below.
 | VREF | input | 0.6 V | Reference from the system, taken on transistor gates only |
 | TRIM3, TRIM2, TRIM1, TRIM0 | input | VSS or VRECT | Divider tap code, TRIM3 is the most significant bit, code 8 (1000) is the untrimmed setting |
 | EN | input | VSS or VRECT | High enables the regulator. Low turns the pass device off, discharges VOUT and holds RESET_N low |
-| RESET_N | output | VSS or VOUT | Low while VRECT is below the brown-out threshold, VOUT is not in regulation, the bias is absent or EN is low |
+| RESET_N | output | VSS or VOUT | Low while VRECT is below the brown-out threshold, VOUT is not in regulation, the bias is absent or EN is low, except briefly after the carrier returns and after a sag of the rail, where VOUT can leave the window with RESET_N high (section 8) |
 | VSS | supply | 0 V | Ground and substrate |
 
 TRIM and EN switch transmission gates that pass a 0.6 V tap, so they must be tied to VRECT or VSS, not to VOUT. RESET_N is driven from VOUT and suits 1.2 V logic.
@@ -48,7 +48,7 @@ Every transistor is a 5 V device of the g5v0d10v5 family, so the limits below fo
 | VRECT, VOUT, VREF, TRIM3..0, EN, RESET_N to VSS | 0 | 5.0 | V | VRECT is held below 5.0 V by the limiter (section 4) |
 | Available RF power at RFP, RFN | | +7 | dBm | Higher power was simulated into 10 kOhm only (Figure 1) |
 
-The limiter's clamp was judged at +7 dBm with no load (row rail_limit, 4.777 V worst). At +10 dBm into 10 kOhm the rail reaches 4.59 V at tt (Figure 1). No run covers more than +7 dBm without a load, so that case is not rated.
+The limiter's clamp was judged at +7 dBm with no load (row rail_limit, 4.778 V worst, run N of section 4). At +10 dBm into 10 kOhm the rail reaches 4.59 V at tt (Figure 1). No run covers more than +7 dBm without a load, so that case is not rated.
 
 ### 3.2 Recommended operating conditions
 
@@ -67,58 +67,59 @@ The three corners of sign-off are tt (3.3 V, 27 C, typical resistors and capacit
 
 ## 4. Electrical characteristics
 
-The table below gives every row of the specification and the project's own rows. Unless the run column says otherwise, the figures come from the CI run of commit 8403e71 (`.ci/run`, which runs `signoff run signoff/oletagsupply.toml` at tt, ss_cold and ff_hot), marked CI. Min and max are taken over the three corners, the mismatch samples (20 a corner where the row has them) and the points of the condition column, and typ is the figure at tt (the mean of the 20 samples where the row has mismatch). The view column says whether the testbench simulated the capacitance-only extraction of the drawn core (extracted) or schematics only. The limit is the specification's, or the project's own where the parameter says (own).
+The table below gives every row of the specification and the project's own rows. The run column names the run of each figure, listed below the table. Min and max are taken over the three corners, the mismatch samples (20 a corner where the row has them) and the points of the condition column, and typ is the figure at tt (the mean of the 20 samples where the row has mismatch). The view column says whether the testbench simulated the capacitance-only extraction of the drawn core (extracted) or schematics only. The limit is the specification's, or the project's own where the parameter says (own).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run | View |
 |---|---|---|---|---|---|---|---|---|
-| VOUT after reset release, untrimmed (main, main_typical) | +7 dBm from empty capacitors, 12 kOhm, code 8 | 1.2021 | 1.2029 | 1.2040 | V | 1.128 to 1.272, at tt 1.182 to 1.218 | chain, N | extracted |
+| VOUT after reset release, untrimmed (main, main_typical) | +7 dBm from empty capacitors, 12 kOhm, code 8 | 1.2020 | 1.2030 | 1.2039 | V | 1.128 to 1.272, at tt 1.182 to 1.218 | chain, N | extracted |
 | VOUT at code 8 (trim_code8_typical, own) | 27 C, 3.3 V, 10 uA | | 1.2010 | | V | 1.182 to 1.218 at tt | codes, N | extracted |
-| VOUT at code 8 over mismatch, untrimmed | 27 C, 3.3 V, 10 uA, 20 samples a corner | 1.1910 | 1.2016 | 1.2234 | V | | trim, T | extracted |
-| Trimmed VOUT error, worst point of each sample (trimmed_output) | -20, 27, 70 C, 2.0, 3.3, 5.0 V, 1, 10, 100 uA | -6.55 | | +10.27 | mV | within 18 mV (1.5%) for at least 95% of samples | trim, T | extracted |
-| Samples within 1.5% after trim (trimmed_output) | as above | 20 of 20 | 20 of 20 | 20 of 20 | | at least 95% | trim, T | extracted |
+| VOUT at code 8 over mismatch, untrimmed | 27 C, 3.3 V, 10 uA, 20 samples a corner | 1.1897 | 1.2013 | 1.2136 | V | | trim, N | extracted |
+| Trimmed VOUT error, worst point of each sample (trimmed_output) | -20, 27, 70 C, 2.0, 3.3, 5.0 V, 1, 10, 100 uA, the extremes after a disturbance included | -6.77 | | +8.14 | mV | within 18 mV (1.5%) for at least 95% of samples | trim, N | extracted |
+| Samples within 1.5% after trim (trimmed_output) | as above | 20 of 20 | 20 of 20 | 20 of 20 | | at least 95% | trim, N | extracted |
+| Largest VOUT swing of a trimmed sample after a disturbance (trim_hold_swing, own) | 10 uA for 100 ns drawn from VOUT at each hold point, extremes from 10 us after it over 20 us at 1 uA and 10 us at 10 and 100 uA | 0.43 | 0.92 | 3.31 | mV peak to peak | at most 5 | trim, N | extracted |
 | VOUT rises with every code (trim_rising, own) | 10 uA | 1 | 1 | 1 | | 1 | codes, N | extracted |
-| Largest VOUT step between codes (trim_step_temp, own) | 10 uA, -20 and 70 C | 13.70 | 13.71 to 13.73 | 13.744 | mV | at most 16 | codes, N | extracted |
+| Largest VOUT step between codes (trim_step_temp, own) | 10 uA, -20 and 70 C | 13.704 | 13.715 to 13.733 | 13.745 | mV | at most 16 | codes, N | extracted |
 | Rectifier efficiency (rectifier_efficiency) | +6.9 dBm (4.9 mW), 10 kOhm, settled rail | 35.70 | 39.01 | 41.15 | % | at least 25 | rect, R | schematic |
-| Highest VRECT, no load (rail_limit) | +7 dBm | 4.719 | 4.751 | 4.777 | V | at most 5.0 | limit, CI | extracted |
+| Highest VRECT, no load (rail_limit) | +7 dBm | 4.722 | 4.753 | 4.778 | V | at most 5.0 | limit, N | extracted |
 | Highest VRECT at field-on (chain_rail_limit, own) | +7 dBm from empty, 12 kOhm on VOUT | 4.376 | 4.537 | 4.676 | V | at most 5.0 | chain, N | extracted |
-| Highest VRECT at field-on (field_on_rail_limit, own) | +7 dBm from empty, 47 kOhm on VRECT | 4.376 | 4.559 | 4.723 | V | at most 5.0 | field_on, CI | schematic |
-| Reset release threshold (reset_release) | VRECT rising, untrimmed, 20 samples a corner | 2.272 | 2.296 | 2.333 | V | 2.15 to 2.45 | bor, CI | extracted |
-| Reset assert threshold (reset_assert) | VRECT falling, as above | 2.096 | 2.117 | 2.150 | V | at least 2.0 | bor, CI | extracted |
-| Reset hysteresis (reset_hysteresis) | as above | 173.3 | 178.4 | 185.3 | mV | at least 100 | bor, CI | extracted |
-| Quiescent current (quiescent_current) | 3.3 V, no load, EN high, code 8, tt only | | 7.77 | | uA | at most 8 | iq, N | extracted |
-| Supply rejection (supply_rejection) | 1 kHz, 2.0 V, 50 uA | 67.46 | 67.46 | 70.65 | dB | at least 40 | psrr, N | extracted |
-| Load step undershoot (load_step_undershoot) | 1 to 50 uA, 1 us edges, 2.0 V, 100 us after the ramp | 85.3 | 92.5 | 98.6 | mV | at most 120 | step, T | extracted |
-| Phase margin at 1 uA (ldo_phase_margin) | 2.0 and 5.0 V | 57.00 | 62.62 (2.0 V), 64.90 (5.0 V) | 69.80 | deg | at least 45 | loop, N | extracted |
-| Phase margin at 100 uA (ldo_phase_margin) | 2.0 and 5.0 V | 70.88 | 79.44 (2.0 V), 73.31 (5.0 V) | 79.61 | deg | at least 45 | loop, N | extracted |
-| Bias start-up (bias_startup) | end of a 1 us or 1 ms rail ramp to 80% of the bias current | 0 | 0 | 0.494 | us | at most 2 | bias_start, N | extracted |
-| Regulator start-up (ldo_startup, ldo_start_settle_rails) | end of a 1 us or 1 ms ramp to 3.3, 2.0 or 5.0 V to VOUT within 1.5%, 12 kOhm | 0 | 1.06 (1 us ramp to 3.3 V) | 2.65 | us | at most 3 | ldo_start, N | extracted |
-| Regulator start-up peak (ldo_startup_peak, ldo_start_peak_rails) | as above | 1.202 | 1.237 (1 us ramp to 3.3 V) | 1.286 | V | at most 1.32 | ldo_start, N | extracted |
-| Field-on to RESET_N release on transistors (chain_release, own) | +7 dBm from empty, 12 kOhm | 2.69 | 3.33 | 3.97 | us | at most 5 | chain, N | extracted |
-| VOUT when RESET_N rises (chain_release_window, own) | as above | 1.1928 | 1.1928 | 1.1994 | V | 1.182 to 1.218 | chain, N | extracted |
+| Highest VRECT at field-on (field_on_rail_limit, own) | +7 dBm from empty, 47 kOhm on VRECT | 4.382 | 4.557 | 4.716 | V | at most 5.0 | field_on, N | schematic |
+| Reset release threshold (reset_release) | VRECT rising, untrimmed, 20 samples a corner | 2.268 | 2.306 | 2.329 | V | 2.15 to 2.45 | bor, N | extracted |
+| Reset assert threshold (reset_assert) | VRECT falling, as above | 2.093 | 2.124 | 2.144 | V | at least 2.0 | bor, N | extracted |
+| Reset hysteresis (reset_hysteresis) | as above | 173.9 | 182.5 | 187.7 | mV | at least 100 | bor, N | extracted |
+| Quiescent current (quiescent_current) | 3.3 V, no load, EN high, code 8, tt only | | 7.83 | | uA | at most 8 | iq, N | extracted |
+| Supply rejection (supply_rejection) | 1 kHz, 2.0 V, 50 uA | 66.62 | 66.62 | 69.14 | dB | at least 40 | psrr, N | extracted |
+| Load step undershoot (load_step_undershoot) | 1 to 50 uA, 1 us edges, 2.0 V, 100 us after the ramp | 90.1 | 96.6 | 102.2 | mV | at most 120 | step, N | extracted |
+| Phase margin at 1 uA (ldo_phase_margin) | 2.0 and 5.0 V | 58.09 | 62.52 (2.0 V), 64.79 (5.0 V) | 69.66 | deg | at least 45 | loop, N | extracted |
+| Phase margin at 100 uA (ldo_phase_margin) | 2.0 and 5.0 V | 65.43 | 75.47 (2.0 V), 68.40 (5.0 V) | 76.27 | deg | at least 45 | loop, N | extracted |
+| Bias start-up (bias_startup) | end of a 1 us or 1 ms rail ramp to 80% of the bias current | 0 | 0 | 0.556 | us | at most 2 | bias_start, N | extracted |
+| Regulator start-up (ldo_startup, ldo_start_settle_rails) | end of a 1 us or 1 ms ramp to 3.3, 2.0 or 5.0 V to VOUT within 1.5%, 12 kOhm | 0 | 1.11 (1 us ramp to 3.3 V) | 2.66 | us | at most 3 | ldo_start, N | extracted |
+| Regulator start-up peak (ldo_startup_peak, ldo_start_peak_rails) | as above | 1.2005 | 1.2456 (1 us ramp to 3.3 V) | 1.2658 | V | at most 1.32 | ldo_start, N | extracted |
+| Field-on to RESET_N release on transistors (chain_release, own) | +7 dBm from empty, 12 kOhm | 2.63 | 3.22 | 3.84 | us | at most 5 | chain, N | extracted |
+| VOUT when RESET_N rises (chain_release_window, own) | as above | 1.1909 | 1.1977 | 1.2001 | V | 1.182 to 1.218 | chain, N | extracted |
 | Falls of RESET_N after its first rise (chain_reset_clean, own) | as above | 0 | 0 | 0 | | at most 0 | chain, N | extracted |
 | RESET_N held through a 1 us field gap (field_gap_hold, stretch) | 50 uA, from a 2.5 V rail | 1 | 1 | 1 | | 1 | gap, N | extracted |
 | RESET_N low while VOUT is out of regulation after EN falls, and released with VOUT in the window after EN rises (enable_reset, own) | 3.3 V, 100 uA | 1 | 1 | 1 | | 1 | enable, N | extracted |
-| Recovery after EN rises (enable_recovery, own) | 3.3 V, 100 uA, VOUT within 1.5% | 1.09 | 1.26 | 1.43 | us | at most 20 | enable, N | extracted |
-| VOUT when RESET_N rises at light load (light_load_release, own) | 1 us ramp to 3.3 and 5.0 V, 1 uA | 1.2015 | 1.2023 to 1.2046 | 1.2106 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
-| VOUT at every rise of RESET_N with EN low for 8 us (enable_light_release, own) | 3.3 V, 1 uA | 1.1975 | 1.2024 to 1.2046 | 1.2106 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
-| VOUT when RESET_N rises at power-up (power_up_release, own) | 1 us ramp to 2.5, 3.3 and 5.0 V, 1, 10 and 100 uA | 1.2003 | 1.2008 to 1.2046 | 1.2106 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
-| VOUT when RESET_N rises on a slow ramp (slow_power_up_release, own) | 1 ms ramp, as above | 1.1997 | 1.1999 to 1.2008 | 1.2015 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
-| VOUT at every rise of RESET_N with a brown-out (brown_out_release, own) | 2.5 V, dip to 2.05 V for 0.3 us, 1 us rise to 4.4 V, 50 uA | 1.1898 | 1.1952 to 1.2014 | 1.2026 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
-| VOUT at every rise of RESET_N with a sag (sag_release, own, not met) | 3.3 V, sag to 1.5 V for 1 us with 1 us edges, 1 and 100 uA | 1.1290 | 1.1310 to 1.2046 | 1.2106 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
-| Falls of RESET_N after a load step up (load_step_up_reset, own) | 1 to 100 uA in 1 us, 70 us after the ramp, 2.5 and 5.0 V | 0 | 0 | 0 | | at most 0 | ldo_sequence, D | extracted |
-| Falls of RESET_N after a load step down (load_step_down_reset, own) | 100 to 1 uA in 1 us, 70 us after the ramp, 2.5 and 5.0 V | 0 | 0 | 0 | | at most 0 | ldo_sequence, D | extracted |
-| VOUT back in the window after a load step up (load_step_up_recovery, own) | 1 to 100 uA in 1 us, 70 us after the ramp, 2.5 and 5.0 V | 3.21 | 5.69 to 6.91 | 6.91 | us | at most 10 | ldo_sequence, D | extracted |
-| VOUT back in the window after a load step down (load_step_down_recovery, own, not met) | 100 to 1 uA in 1 us, 70 us after the ramp, 2.5 and 5.0 V | 3.95 | 14.19 (5.0 V); none at 2.5 V within 15 us | none at 2.5 V (tt, ss_cold) | us | at most 10 | ldo_sequence, D | extracted |
+| Recovery after EN rises (enable_recovery, own) | 3.3 V, 100 uA, VOUT within 1.5% | 1.13 | 1.37 | 1.61 | us | at most 20 | enable, N | extracted |
+| VOUT when RESET_N rises at light load (light_load_release, own) | 1 us ramp to 3.3 and 5.0 V, 1 uA | 1.1883 | 1.1996 to 1.2021 | 1.2060 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
+| VOUT at every rise of RESET_N with EN low for 8 us (enable_light_release, own) | 3.3 V, 1 uA | 1.1883 | 1.1996 to 1.2021 | 1.2021 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
+| VOUT when RESET_N rises at power-up (power_up_release, own) | 1 us ramp to 2.5, 3.3 and 5.0 V, 1, 10 and 100 uA | 1.1883 | 1.1952 to 1.2021 | 1.2060 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
+| VOUT when RESET_N rises on a slow ramp (slow_power_up_release, own) | 1 ms ramp, as above | 1.1996 | 1.1999 to 1.2009 | 1.2016 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
+| VOUT at every rise of RESET_N with a brown-out (brown_out_release, own) | 2.5 V, dip to 2.05 V for 0.3 us, 1 us rise to 4.4 V, 50 uA | 1.18203 | 1.1892 to 1.2014 | 1.2023 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
+| VOUT at every rise of RESET_N with a sag (sag_release, own, not met) | 3.3 V, sag to 1.5 V for 1 us with 1 us edges, 1 and 100 uA | 1.1346 | 1.1346 to 1.2008 | 1.2061 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
+| Falls of RESET_N after a load step up (load_step_up_reset, own) | 1 to 100 uA in 1 us, 70 us after the ramp, 2.5 and 5.0 V | 0 | 0 | 0 | | at most 0 | ldo_sequence, N | extracted |
+| Falls of RESET_N after a load step down (load_step_down_reset, own) | 100 to 1 uA in 1 us, 70 us after the ramp, 2.5 and 5.0 V | 0 | 0 | 0 | | at most 0 | ldo_sequence, N | extracted |
+| VOUT back in the window after a load step up (load_step_up_recovery, own) | 1 to 100 uA in 1 us, 70 us after the ramp, 2.5 and 5.0 V | 5.83 | 7.26 to 8.00 | 9.47 | us | at most 10 | ldo_sequence, N | extracted |
+| VOUT back in the window after a load step down (load_step_down_recovery, own, not met) | 100 to 1 uA in 1 us, 70 us after the ramp, 2.5 and 5.0 V | 8.18 | 9.96 to 10.33 | 13.62 | us | at most 10 | ldo_sequence, N | extracted |
 | VOUT outside the window while RESET_N is high (steady_load_window, own) | 3.3 V held for 30 us, 1, 10 and 100 uA | 0 | 0 | 0 | us | 0 | ldo_sequence, N | extracted |
 | VOUT outside the window while RESET_N is high (falling_rail_window, own) | 3.3 V falling at 60 mV/us to 1.89 V, 1, 10 and 100 uA | 0 | 0 | 0 | us | 0 | ldo_sequence, N | extracted |
-| Field-on to reset release (reset_time) | +7 dBm from empty, 12 kOhm, predicted from block runs | 2.603 | 3.225 | 3.879 | us | at most 5 | model, N | model |
-| Model's release against the chain's at tt (model_release_chain, own) | as above, chain 3.33 us at tt | | 3.225 | | us | 3.0 to 4.0 | model, N | model |
-| Model against transistors on untrimmed VOUT (model_agreement) | code 8, 10 uA, corner's rail and temperature | 0.298 | 0.391 | 0.458 | mV | at most 10 | model, T | model |
-| Output noise, 10 Hz to 100 kHz (output_noise, stretch) | 50 uA, code 8, corner's rail, estimated from .noise | 55.58 | 56.40 | 57.20 | uV rms | at most 150 | model, N | model |
+| Field-on to reset release (reset_time) | +7 dBm from empty, 12 kOhm, predicted from block runs | 2.532 | 3.083 | 3.721 | us | at most 5 | model, N | model |
+| Model's release against the chain's at tt (model_release_chain, own) | as above, chain 3.22 us at tt | | 3.083 | | us | 3.0 to 4.0 | model, N | model |
+| Model against transistors on untrimmed VOUT (model_agreement) | code 8, 10 uA, corner's rail and temperature | 0.302 | 0.403 | 0.496 | mV | at most 10 | model, N | model |
+| Output noise, 10 Hz to 100 kHz (output_noise, stretch) | 50 uA, code 8, corner's rail, estimated from .noise | 55.80 | 56.77 | 57.79 | uV rms | at most 150 | model, N | model |
 
-Runs marked N are `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the design as it stands, with the start assist, for ldo_sequence, iq, psrr, step, loop, ldo_start, enable, model, chain, codes, bias_start and gap. Runs marked T are `signoff sim signoff/oletagsupply.toml trim model step --corner tt,ss_cold,ff_hot` on the same design, after the trim testbench was changed to take its states after the start assist and the step testbench to step the load 100 us after the ramp. Runs marked D are single decks of the ldo_sequence testbench with the load step 70 us after the ramp, run outside signoff on the same extracted core. Runs marked R are `signoff sim signoff/oletagsupply.toml rect --corner C` on an earlier design, before the rectifier was drawn. The rows marked CI come from the CI run of commit 8403e71, an earlier design, and were not rerun for this table; the clean-clone run in the README covers every row on the design as it stands. The rect testbench runs 2.5 us so that its rail has settled, which the CI run's 330 ns did not at ss_cold and ff_hot (39.93% and 35.86% there).
+Runs marked N are `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the design as it stands, whose error comparators weigh a copy of the amplifier's mirror current against shares of its tail, in these runs: ldo_start, bias_start, gap, iq, step, loop, psrr, enable and codes together; carrier and model together; ldo_sequence, once with `--corner ss_cold,ff_hot` and once with `--corner tt`, after its 1 ms ramps were set to a 20 ns step; bor; field_on and limit from a run that also held model, ldo_sequence and carrier, whose figures come from the later runs; and trim and chain from a run of trim, ldo_sequence, chain, carrier and model that was stopped after the chain and 59 of the 60 trim samples had ended, with ss_cold sample 3 from `signoff sim signoff/oletagsupply.toml trim --corner ss_cold --samples 3`. Runs marked R are `signoff sim signoff/oletagsupply.toml rect --corner C` on an earlier design, before the rectifier was drawn; the rect testbench holds no part of the regulator. The clean-clone run in the README covers every row on the design as it stands. The rect testbench runs 2.5 us so that its rail has settled, which the CI run's 330 ns did not at ss_cold and ff_hot (39.93% and 35.86% there).
 
-The quiescent current is specified at typical only. At the crossing of ff at 70 C with low passives and a 3.3 V rail it reaches 10.28 uA (Crossings of the specification's ranges, section 2).
+The quiescent current is specified at typical only. At the crossing of ff at 70 C with low passives and a 3.3 V rail it reaches 10.72 uA (iq testbench at ff_hot and 3.3 V in run N, extracted core).
 
 ### 4.1 Rectifier against input power
 
@@ -149,7 +150,7 @@ The points of Figure 1 are listed below.
 
 ### 4.2 Regulation
 
-The load and line regulation at code 8 are shown in Figure 2. VOUT falls by 0.9 mV from 1 to 100 uA at 3.3 V and stays within 0.6 mV from 2.0 to 5.0 V at 10 uA.
+The load and line regulation at code 8 are shown in Figure 2. VOUT falls by 0.9 mV from 1 to 100 uA at 3.3 V and stays within 0.7 mV from 2.0 to 5.0 V at 10 uA (sweep of 2026-12-26, Sweeps at tt).
 
 ![Load and line regulation at code 8](img/regulation.png)
 
@@ -157,11 +158,11 @@ Figure 2. VOUT at code 8 against load current at 3.3 V and against VRECT at 10 u
 
 ### 4.3 Supply rejection
 
-Figure 3 shows the rejection from VRECT to VOUT at 2.0 V and 50 uA. It is 69.85 dB at 1 kHz, falls through the 40 dB limit near 42 kHz and reaches its lowest value of 17.0 dB near 800 kHz.
+Figure 3 shows the rejection from VRECT to VOUT at 2.0 V and 50 uA. It is 66.62 dB at 1 kHz, falls through the 40 dB limit near 48 kHz and reaches its lowest value of 25.7 dB near 1.4 MHz.
 
 ![Supply rejection against frequency](img/psrr.png)
 
-Figure 3. VRECT to VOUT rejection at tt, 2.0 V, 50 uA, `signoff sim signoff/oletagsupply.toml psrr loop --corner tt --out build/sheet_ac -j 2` (extracted core).
+Figure 3. VRECT to VOUT rejection at tt, 2.0 V, 50 uA, from the psrr run of `signoff sim signoff/oletagsupply.toml ldo_start bias_start gap iq step loop psrr enable codes --corner tt,ss_cold,ff_hot` (extracted core, run N of section 4), drawn by `make datasheet` with PSRR_RUN set to that run's folder.
 
 ### 4.4 Loop gain
 
@@ -169,14 +170,14 @@ The loop gain broken at FB is shown in Figure 4 at 1 and 100 uA and both ends of
 
 | Load | VRECT (V) | Crossover (kHz) | Phase margin (deg) | DC gain (dB) |
 |---|---|---:|---:|---:|
-| 1 uA | 2.0 | 79.2 | 63.38 | 74.37 |
-| 1 uA | 5.0 | 90.5 | 65.76 | 72.78 |
-| 100 uA | 2.0 | 1,324 | 81.95 | 65.45 |
-| 100 uA | 5.0 | 1,701 | 75.88 | 66.03 |
+| 1 uA | 2.0 | 76.4 | 62.52 | 73.98 |
+| 1 uA | 5.0 | 86.8 | 64.79 | 72.35 |
+| 100 uA | 2.0 | 1,290 | 75.47 | 65.05 |
+| 100 uA | 5.0 | 1,638 | 68.40 | 65.64 |
 
 ![Loop gain magnitude and phase](img/loop_gain.png)
 
-Figure 4. Loop gain magnitude and phase at tt, `signoff sim signoff/oletagsupply.toml psrr loop --corner tt --out build/sheet_ac -j 2` (extracted core).
+Figure 4. Loop gain magnitude and phase at tt, from the loop run of the same command as Figure 3 (extracted core, run N), drawn by `make datasheet` with LOOP_RUN set to that run's folder.
 
 ## 5. Trim
 
@@ -186,28 +187,28 @@ The output is trimmed once, at 27 C, 3.3 V on VRECT and 10 uA on VOUT:
 2. Run `python3 -m oletagsupply.trim VOUT_AT_CODE_8` with the measured value in volts. It prints the code whose predicted VOUT lies nearest 1.2 V, and that prediction. A VOUT that no code brings within 1.5% of 1.2 V (below 1.0993 V or above 1.3154 V at code 8) is refused with an error.
 3. Apply the code and measure VOUT again.
 
-The prediction scales the measured VOUT by the tap ratio, VOUT(k) = VOUT(8) x 100 / (108 - k), because code k selects the tap 108 - k units above VSS in a string of 200 units. The trim testbench runs this procedure on every mismatch sample and then holds the code over -20 to 70 C, 2.0 to 5.0 V and 1 to 100 uA (section 4). In run T (section 4) it chose codes 7 to 9 at tt and ss_cold and 6 to 9 at ff_hot.
+The prediction scales the measured VOUT by the tap ratio, VOUT(k) = VOUT(8) x 100 / (108 - k), because code k selects the tap 108 - k units above VSS in a string of 200 units. The trim testbench runs this procedure on every mismatch sample and then holds the code over -20 to 70 C, 2.0 to 5.0 V and 1 to 100 uA (section 4). At every hold point it draws 10 uA from VOUT for 100 ns and takes VOUT's highest and lowest value over the following cycles, so that a regulator that holds a point only until it is disturbed fails. In run N (section 4) it chose codes 7 to 9 at every corner.
 
 The code table below gives the ideal VOUT of each code with VREF at 0.6 V and the measured untrimmed VOUT at 3.3 V and 10 uA, from `make sweeps CORNER=tt` (tt, 27 C, schematic).
 
 | Code | TRIM3..0 | Tap (units above VSS) | Ideal VOUT (V) | Untrimmed VOUT (V) | Error from 1.2 V (mV) |
 |---:|---|---:|---:|---:|---:|
-| 0 | 0000 | 108 | 1.1111 | 1.11195 | -88.05 |
-| 1 | 0001 | 107 | 1.1215 | 1.12234 | -77.66 |
-| 2 | 0010 | 106 | 1.1321 | 1.13292 | -67.08 |
-| 3 | 0011 | 105 | 1.1429 | 1.14370 | -56.30 |
-| 4 | 0100 | 104 | 1.1538 | 1.15469 | -45.31 |
-| 5 | 0101 | 103 | 1.1650 | 1.16590 | -34.10 |
-| 6 | 0110 | 102 | 1.1765 | 1.17732 | -22.68 |
-| 7 | 0111 | 101 | 1.1881 | 1.18897 | -11.03 |
-| 8 | 1000 | 100 | 1.2000 | 1.20085 | +0.85 |
-| 9 | 1001 | 99 | 1.2121 | 1.21297 | +12.97 |
-| 10 | 1010 | 98 | 1.2245 | 1.22534 | +25.34 |
-| 11 | 1011 | 97 | 1.2371 | 1.23797 | +37.97 |
-| 12 | 1100 | 96 | 1.2500 | 1.25086 | +50.86 |
-| 13 | 1101 | 95 | 1.2632 | 1.26402 | +64.02 |
-| 14 | 1110 | 94 | 1.2766 | 1.27746 | +77.46 |
-| 15 | 1111 | 93 | 1.2903 | 1.29118 | +91.18 |
+| 0 | 0000 | 108 | 1.1111 | 1.11194 | -88.06 |
+| 1 | 0001 | 107 | 1.1215 | 1.12232 | -77.68 |
+| 2 | 0010 | 106 | 1.1321 | 1.13291 | -67.09 |
+| 3 | 0011 | 105 | 1.1429 | 1.14369 | -56.31 |
+| 4 | 0100 | 104 | 1.1538 | 1.15468 | -45.32 |
+| 5 | 0101 | 103 | 1.1650 | 1.16588 | -34.12 |
+| 6 | 0110 | 102 | 1.1765 | 1.17731 | -22.69 |
+| 7 | 0111 | 101 | 1.1881 | 1.18896 | -11.04 |
+| 8 | 1000 | 100 | 1.2000 | 1.20084 | +0.84 |
+| 9 | 1001 | 99 | 1.2121 | 1.21296 | +12.96 |
+| 10 | 1010 | 98 | 1.2245 | 1.22533 | +25.33 |
+| 11 | 1011 | 97 | 1.2371 | 1.23795 | +37.95 |
+| 12 | 1100 | 96 | 1.2500 | 1.25084 | +50.84 |
+| 13 | 1101 | 95 | 1.2632 | 1.26400 | +64.00 |
+| 14 | 1110 | 94 | 1.2766 | 1.27744 | +77.44 |
+| 15 | 1111 | 93 | 1.2903 | 1.29117 | +91.17 |
 
 ![VOUT against trim code](img/trim_codes.png)
 
@@ -227,36 +228,36 @@ The regulator passes through the states below on every start, whether it follows
 | Track (TRACK) | power good rises | amplifier drives PGATE, the follower drives the Cc node towards it | UP clamp of about 20 uA active, DN held low; start assist: bleed of about 30 uA on VOUT, and a tail boost of about 9 uA in the amplifier once the rail stands a pfet threshold above VOUT | low, release delay running |
 | Regulate (READY) | tracking timer ends, about 0.8 us after power good | amplifier alone | UP clamp, DN slew of 4 uA on the Cc node, output sink parks PGATE near turn-on; the start assist fades and is cut 24 to 62 us after a 1 us ramp, and draws nothing after that | high once the release delay has ended |
 
-The table below gives the field-on from empty capacitors at +7 dBm with 12 kOhm on VOUT at each corner, from the chain testbench (`signoff sim signoff/oletagsupply.toml chain --corner tt,ss_cold,ff_hot` on the design with the start assist, extracted core).
+The table below gives the field-on from empty capacitors at +7 dBm with 12 kOhm on VOUT at each corner, from the chain testbench (run N of section 4, extracted core).
 
 | Corner | Release (us) | VOUT at release (V) | Highest VRECT (V) | VOUT in the last 0.5 us (V) |
 |---|---:|---:|---:|---:|
-| tt | 3.33 | 1.1928 | 4.537 | 1.2029 |
-| ss_cold | 3.97 | 1.1968 | 4.676 | 1.2021 |
-| ff_hot | 2.69 | 1.1994 | 4.376 | 1.2040 |
+| tt | 3.22 | 1.1977 | 4.537 | 1.2030 |
+| ss_cold | 3.84 | 1.1909 | 4.676 | 1.2020 |
+| ff_hot | 2.63 | 1.2001 | 4.376 | 1.2039 |
 
-The thresholds that act during the start are the reset release at 2.27 to 2.33 V of VRECT and the reset assert at 2.10 to 2.15 V (section 4). The model's prediction of the release time, the row reset_time, is 3.23 us at tt, 3.88 us at ss_cold and 2.60 us at ff_hot (model testbench on the design with the start assist).
+The thresholds that act during the start are the reset release at 2.27 to 2.33 V of VRECT and the reset assert at 2.09 to 2.14 V (section 4). The model's prediction of the release time, the row reset_time, is 3.08 us at tt, 3.72 us at ss_cold and 2.53 us at ff_hot (model testbench, run N).
 
 ![Field-on waveforms](img/startup.png)
 
-Figure 6. VRECT, VOUT and RESET_N after field-on at tt, +7 dBm, 12 kOhm, chain testbench of the CI run of commit 8403e71 (extracted core).
+Figure 6. VRECT, VOUT and RESET_N after field-on at tt, +7 dBm, 12 kOhm, chain testbench of run N (section 4, extracted core), drawn by `make datasheet` with CHAIN_RUN set to that run's chain.txt.
 
 ## 7. Layout
 
-The divider, the error amplifier, the pass device, the limiter, the 200 pF capacitor and the rectifier are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench that holds them simulates their capacitance-only extraction. Only the bias and bor are schematics. The drawn cells cover 295,423 um2. Apart from Figure 1, the runs in section 4 were made before the rectifier, limiter and capacitor were drawn, and Rectifier and limiter, section 7, gives the rectifier's figures on the extracted layout.
+The divider, the error amplifier, the pass device, the limiter, the 200 pF capacitor and the rectifier are drawn from the PDK's own device generators and pass DRC and LVS, and every testbench that holds them simulates their capacitance-only extraction. Only the bias and bor are schematics. The drawn cells cover 304,039 um2. Apart from Figure 1, the runs in section 4 were made before the rectifier, limiter and capacitor were drawn, and Rectifier and limiter, section 7, gives the rectifier's figures on the extracted layout.
 
 The table below gives each drawn cell as extracted (`signoff run signoff/CELL.toml`, capacitance only) with the pins of its LEF abstract and their metal. Every LEF is written by the layout script and passes signoff's lef check (Layout of the regulator core, section 1).
 
 | Cell | Size (um) | Area (um2) | Pins (metal) | Devices in LVS | Wiring capacitance (fF) |
 |---|---|---:|---|---:|---:|
 | divider | 374.7 x 169.9 | 63,648 | VOUT, FB, FB_PG, TRIM3 to TRIM0, VRECT, VSS (met2) | 91 | 1,170 |
-| error_amp | 261.7 x 139.6 | 36,547 | VRECT, VREF, FB, PGATE, NBIAS, DN, UP, ASSIST, BEN, VSS (met2) | 34 | 380 |
-| pass_device | 608.0 x 148.5 | 90,317 | VRECT, PGATE, VOUT, EN, PG, NBIAS, DN, UP, ASSIST, BEN, VSS (met2) | 109 | 3,829 |
+| error_amp | 305.9 x 147.6 | 45,163 | VRECT, VREF, FB, PGATE, NBIAS, DN, UP, ASSIST, BEN, ACT_N, VSS (met2) | 47 | 640 |
+| pass_device | 608.0 x 148.5 | 90,317 | VRECT, PGATE, VOUT, EN, PG, NBIAS, DN, UP, ASSIST, BEN, ACT_N, VSS (met2) | 109 | 3,829 |
 | limiter | 86.9 x 262.6 | 22,830 | VRECT, VSS (met2 and met4) | 11 | 321 |
 | mim_200p | 274.9 x 265.2 | 72,900 | TOP (met4), BOT (met5) | 128 | 9,947 |
 | rectifier | 158.8 x 56.8 | 9,181 | RFP, RFN (met3), VRECT, VSS (met2) | 22 | 741 |
 
-The divider is common-centroid about its tap units, and the input pair and the mirror of the error amplifier are interdigitated A B B A with dummies at both ends.
+The divider is common-centroid about its tap units, and the input pair and the mirror of the error amplifier are interdigitated A B B A with dummies at both ends. The error comparators' shares of the tail current are interleaved about a common centre beside the tail, and their copies of the mirror current are placed A B B A beside the mirror.
 
 ![divider](img/divider.png)
 
@@ -264,7 +265,7 @@ Figure 7. divider. The tap units are in the middle of the row, the long string p
 
 ![error_amp](img/error_amp.png)
 
-Figure 8. error_amp. Input pair, tail, mirror and tail filter from left to right, then the error comparators and the tail boost of the start assist.
+Figure 8. error_amp. Input pair, tail, comparator shares, comparator copies, mirror and tail filter from left to right, then the tail boost of the start assist with its switch filter.
 
 ![pass_device](img/pass_device.png)
 
@@ -272,17 +273,17 @@ Figure 9. pass_device. Transistors and resistors on the left, the timer capacito
 
 ## 8. Rows not met
 
-The rows and items below are not met. Each stands in the project's list of open items with its best figure. The ldo_sequence figures come from `signoff sim signoff/oletagsupply.toml ldo_sequence --corner tt,ss_cold,ff_hot` on the design with the start assist, extracted.
+The rows and items below are not met. Each stands in the project's list of open items with its best figure. The ldo_sequence and carrier figures come from run N (section 4), extracted.
 
 | Row or item | Status |
 |---|---|
-| sag_release (own) | 1.1290 V at ff_hot, 1 uA after the rail sinks to 1.5 V, five of twelve releases outside. While the rail is at 1.5 V the amplifier pulls PGATE to about 0.35 V before the hold-off engages and VOUT is pumped to about 1.45 V; power good stays high, so no start assist follows, and the UP clamp pulls VOUT into an undershoot in which RESET_N rises. |
-| load_step_down_recovery (own) | No figure at tt and ss_cold, 2.5 V, where VOUT is still above the window 15 us after the 100 to 1 uA step, and 14.19 us at tt, 5.0 V, with the step 70 us after the ramp (single decks outside signoff). The clamp holds VOUT near its trip, 20 to 26 mV above 1.2 V. |
-| carrier_window_low (own) | 1.1752 V at ff_hot, 1.1766 V at tt and 1.1780 V at ss_cold (`signoff sim signoff/oletagsupply.toml carrier --corner tt,ss_cold,ff_hot` on the design with the start assist, extracted). When the carrier returns, the rail climbs at 2.3 to 3.5 V/us, the divider's coupling lifts FB 30 to 39 mV above the divided VOUT, and VOUT stays below the window for about 0.4 us with RESET_N high. carrier_reset_hold (1.1752 V or more) and carrier_window_high (1.2099 V or less) are met in the same run. |
+| sag_release (own) | 1.1346 V at tt, 1 uA, after the rail sinks to 1.5 V, and 1.1373 V at ff_hot and 1.1532 V at ss_cold at 1 uA; three of twelve releases outside. While the rail is at 1.5 V the amplifier pulls PGATE low before the hold-off engages and VOUT is pumped to about 1.45 V; power good stays high, so no start assist follows, and the UP clamp pulls VOUT into an undershoot in which RESET_N rises. |
+| load_step_down_recovery (own) | 13.62 us at ss_cold, 5.0 V, 13.19 us at ss_cold, 2.5 V and 10.33 us at tt, 5.0 V, after the 100 to 1 uA step 70 us after the ramp; the other three points return within 8.18 to 9.96 us. The clamp holds VOUT near its trip, 20 to 25 mV above 1.2 V, while the loop brings it back. |
+| carrier_window_low (own) | 1.1377 V at ff_hot, 1.1653 V at tt and 1.1776 V at ss_cold. The carrier testbench draws 10 uA and keeps the carrier off for 12.5 us from a 4.5 V rail. When the carrier returns, the rail climbs at 2.3 to 3.5 V/us and the divider's coupling lifts FB up to 28 mV above VREF, past the UP trip. UP rises and the overshoot clamp pulls VOUT down, and UP's node falls back slowly, so UP stays above 0.5 V for about 0.6 us after FB has fallen below VREF, and VOUT stays below the window with RESET_N high. DN stays low throughout (ff_hot). At 50 uA after a 1 us gap from a 2.5 V rail, the case of field_gap_hold, RESET_N holds, but VOUT falls further below the window and stays there longer. carrier_reset_hold (1.1377 V or more) and carrier_window_high (1.2117 V or less) are met in the same run. |
 | goal on rect.efficiency_pct (at least 40%) | 39.03% at tt, 41.45% at ss_cold and 35.65% at ff_hot on the extracted rectifier, because the limiter clamps the rail above its knee. |
 | Planted fault rect_stage2_aux_to_vss | Listed miss. With the auxiliary capacitors of stage 2 on VSS the rect testbench still gives 37.9% at tt, 40.1% at ss_cold and 34.1% at ff_hot, because the limiter clamps the rail. The design is kept as it is. |
 
-The rows light_load_release, enable_light_release, power_up_release, steady_load_window, falling_rail_window, brown_out_release (VOUT at 1.1898 V or more), slow_power_up_release, load_step_up_reset, load_step_up_recovery and load_step_down_reset are met at every corner in the same run.
+The rows light_load_release, enable_light_release, power_up_release, steady_load_window, falling_rail_window, brown_out_release, slow_power_up_release, load_step_up_reset, load_step_up_recovery and load_step_down_reset are met at every corner in the same run, and trimmed_output and trim_hold_swing in run N's trim runs. Three of them hold with little margin: brown_out_release reads 1.18203 V at ff_hot (limit 1.182 V), light_load_release 1.18832 V at ff_hot, 3.3 V, and load_step_up_recovery 9.47 us at ss_cold, 2.5 V (limit 10 us). In the brown-out case at ff_hot the rail's rise from 2.05 to 4.4 V holds FB 8 to 14 mV above VREF through the divider's coupling, VOUT sags to 1.161 V with DN low and UP rising slowly to 0.70 V, and RESET_N rises while VOUT climbs back through the window's lower edge.
 
 ## 9. Model
 
@@ -320,29 +321,29 @@ The model testbench runs the blocks below at the corner. Each run is checked to 
 
 ### 9.3 Results
 
-The table below gives the model's figures at each corner from `signoff sim signoff/oletagsupply.toml model --corner C` (drawn cells extracted, other blocks schematics). The chain testbench's release of the CI run of 8403e71 is given beside the prediction.
+The table below gives the model's figures at each corner from `signoff sim signoff/oletagsupply.toml carrier model --corner tt,ss_cold,ff_hot` (run N of section 4, drawn cells extracted, other blocks schematics). The chain testbench's release of run N is given beside the prediction.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---:|---:|---:|---|
-| C_store | 200.2 | 223.9 | 177.7 | pF |
+| C_store | 208.97 | 233.48 | 185.76 | pF |
 | Release threshold | 2.324 | 2.328 | 2.320 | V |
-| t_rail | 0.495 | 0.589 | 0.429 | us |
-| t_bias | 0.586 | 0.708 | 0.491 | us |
-| t_reg | 0.953 | 1.174 | 0.783 | us |
-| Power good, t_bias + t_reg | 1.539 | 1.882 | 1.274 | us |
-| t_delay | 1.980 | 2.373 | 1.591 | us |
-| Release, predicted (reset_time) | 3.519 | 4.255 | 2.865 | us |
-| Release, chain testbench | 3.523 | 4.242 | 2.841 | us |
-| Vos | 0.569 | 0.406 | 0.865 | mV |
-| VOUT at code 8, predicted | 1.2011 | 1.2008 | 1.2040 | V |
-| VOUT at code 8, transistors | 1.2008 | 1.2005 | 1.2024 | V |
-| Agreement (model_agreement) | 0.298 | 0.298 | 1.555 | mV |
+| t_rail | 0.520 | 0.616 | 0.454 | us |
+| t_bias | 0.607 | 0.732 | 0.511 | us |
+| t_reg | 1.001 | 1.215 | 0.830 | us |
+| Power good, t_bias + t_reg | 1.608 | 1.947 | 1.341 | us |
+| t_delay | 1.475 | 1.774 | 1.191 | us |
+| Release, predicted (reset_time) | 3.083 | 3.721 | 2.532 | us |
+| Release, chain testbench | 3.219 | 3.843 | 2.630 | us |
+| Vos | 0.647 | 0.388 | 0.926 | mV |
+| VOUT at code 8, predicted | 1.2013 | 1.2008 | 1.2031 | V |
+| VOUT at code 8, transistors | 1.2009 | 1.2005 | 1.2026 | V |
+| Agreement (model_agreement) | 0.403 | 0.302 | 0.496 | mV |
 | Predicted code | 8 | 8 | 8 | |
-| Output noise (output_noise) | 56.37 | 55.55 | 57.25 | uV rms |
-| of which the poly body copies | 36.73 | 35.93 | 36.31 | uV rms |
-| Devices left out with nan noise | 30 | 0 | 35 | |
+| Output noise (output_noise) | 56.77 | 55.80 | 57.79 | uV rms |
+| of which the poly body copies | 36.77 | 35.96 | 36.34 | uV rms |
+| Devices left out with nan noise | 41 | 0 | 46 | |
 
-The input pair of the error amplifier (native devices, flicker noise) and the divider's poly bodies carry most of the noise. The own row model_release_chain holds the model's release at tt within 3.0 to 4.0 us, about 15% either side of the chain's 3.52 us, so that a model that drifts from the transistors fails.
+The input pair of the error amplifier (native devices, flicker noise) and the divider's poly bodies carry most of the noise. The own row model_release_chain holds the model's release at tt within 3.0 to 4.0 us, 7% below and 24% above the chain's 3.219 us in run N, so that a model that drifts from the transistors fails. The prediction lies 3.2 to 4.2% below the chain's release at every corner.
 
 ### 9.4 Planted fault
 
