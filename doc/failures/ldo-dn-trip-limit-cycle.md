@@ -84,7 +84,7 @@ Each form below was run on the testbench named, at the three corners unless the 
 | loop and psrr accepting any operating point with VOUT within 1.1 to 1.3 V | loop, extracted | 49.0 degrees at tt, 1 uA, 2.0 V, at VOUT 1.2485 V | a false state of the poly resistors with FB 24 mV high; the testbenches now ask for FB within 10 mV of VREF and set UP, DN and CMPD as nodesets |
 ## 9. Results
 
-The figures below come from `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the extracted core with the comparators of section 7.
+The right column comes from `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the extracted core with the comparators of section 7. The left column is the replica design of commit 4d0479f: its trim rows from the runs of section 6, its other rows from the same commands on that circuit before the trim testbench disturbed its hold points.
 
 | Row | Replica comparator | Comparators on the mirror |
 |---|---|---|
