@@ -47,9 +47,12 @@ CRST   reset_n 0    50f
 * ----------------------------------------------------------------------------
 
 * A 500 ns step let ss_cold sample 7 jump into a false state in which the
-* regulator never starts, and 100 ns or less starts it, so 50 ns is used.
+* regulator never starts, and 100 ns or less starts it. At 100 ns all 60
+* samples read their release, assertion and hysteresis within 0.7 mV of a
+* 50 ns step, in less than half the time. Gear's method at 200 ns never
+* regulated tt sample 9.
 .save v(vrect) v(vout) v(reset_n)
-.tran 50n 570u 0 50n uic
+.tran 100n 570u 0 100n uic
 
 .control
 set wr_singlescale

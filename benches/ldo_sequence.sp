@@ -25,6 +25,14 @@ ldo_sequence: regulator start, EN, rail dip and load step sequences
 .param tstop = 8u
 .param tmax  = 2n
 
+* Integration method: trapezoidal, or Gear's second order where a case sets
+* gear = 1. On a 1 ms rail ramp at ss_cold, 2.5 V and 1 uA, a trapezoidal 50 ns
+* step jumped into a false state as the start assist's hold-off ended (nodes
+* 0.17 V above the rail, NBIAS at 1.39 V); Gear at 100 ns released with VOUT at
+* 1.20026 V, where a trapezoidal 20 ns step gave 1.2003 V, in a seventh of the
+* time.
+.param gear  = 0
+
 * Expected rises and falls of RESET_N. An EN pulse that ends inside the run
 * adds a release, and a case with a brown-out names its own counts.
 .param releases = {1 + (ten + toff < tstop)}
@@ -78,6 +86,7 @@ CRST   reset_n 0     50f
 .csparam case_tstep    = {tstep}
 .csparam case_releases = {releases}
 .csparam case_falls    = {falls}
+.csparam case_gear     = {gear}
 
 .control
 set wr_singlescale
@@ -89,6 +98,9 @@ echo "tstep = $&case_tstep" >> sequence_case.txt
 echo "releases = $&case_releases" >> sequence_case.txt
 echo "falls = $&case_falls" >> sequence_case.txt
 
+if case_gear > 0.5
+  option method=gear
+end
 run
 wrdata sequence.txt v(vout) v(vrect) v(en) v(pg) v(reset_n) v(xldo.pgate) v(xldo.xpass.cc) v(xldo.xpass.start) v(xldo.xpass.track) v(xldo.xpass.ready) v(xldo.xpass.low) v(xbor.pgd) v(nbias)
 .endc

@@ -85,9 +85,14 @@ Idist  vout 0 pulse(0 {{idist}} {check}u 1n 1n {width}n)
 
 # Start from zero with a 1 ns step, so that the regulator finds its own state.
 # At the end of the rail ramp a 200 ns step, and once even a 5 ns step, jumped
-# into a false state with NBIAS near 3.2 V.
+# into a false state with NBIAS near 3.2 V. The fine step is kept until 1 us
+# after the ramp. From there the start is continued in a deck of its own,
+# under initial conditions that hold every node at its value at that time,
+# at a 20 ns step. At that step the 1 ms rail ramps of the sequence testbench
+# pass the end of the start assist's hold-off at every corner, where a 50 ns
+# step jumped into a false state (ss_cold, 2.5 V, 1 uA).
 START = POINT_SETUP + """unlet vo vearly nb
-tran 1n {stop}u {record}u 1n uic
+tran {step}n {stop}u {record}u {step}n{uic}
 meas tran vo avg v(vout) from={late}u to={stop}u
 meas tran vearly avg v(vout) from={early}u to={late}u
 meas tran nb avg v(nbias) from={late}u to={stop}u
@@ -115,6 +120,9 @@ destroy all
 # assist), and see the start-up overshoot decay at 1 uA.
 SEED_US = 6
 SETTLE_US = 90
+FINE_US = 3
+FINE_STEP_NS = 1
+CONTINUED_STEP_NS = 20
 
 # Operating point steered by the nodesets of a started regulator, then 2 us of
 # fine-step transient from it, which a false operating point cannot survive.
@@ -165,12 +173,16 @@ DISTURB_NS = 100
 # 10 us after the pulse, 2.9 mV over the next 10 us and 1.1 mV after that.
 RECOVERY_US = 10
 
-# A disturbed point runs at 20 ns, its check included. At tt sample 12, -20 C,
-# 5.0 V and 1 uA the cycle read 42.43 mV peak to peak over 20 to 40 us against
-# 42.42 mV at 5 ns. All 372 hold checks of tt samples 1 to 12 read the same
-# VOUT and drift as at 5 ns within 20 uV, and the false state of tt sample 9 at
-# -20 C, 5.0 V and 10 uA stopped the transient at either step.
-DISTURBED_STEP_NS = 20
+# A disturbed point runs at 100 ns, its check included; the truncation error
+# shortens the step through the pulse and any cycle. On the replica
+# comparators, at 20 ns, the cycle of tt sample 12 at -20 C, 5.0 V and 1 uA
+# read 42.43 mV peak to peak over 20 to 40 us against 42.42 mV at 5 ns, and all
+# 372 hold checks of tt samples 1 to 12 read the same VOUT and drift as at 5 ns
+# within 20 uV. On the mirror-referenced comparators the extremes of every
+# judged window of the 3.3 V hold deck of tt sample 1 lie within 9 uV of
+# those at 20 ns at 100 and at 200 ns, and those of the 2.0 V deck of tt
+# sample 7, the largest swings of the run at 20 ns, within 3 uV at 200 ns.
+DISTURBED_STEP_NS = 100
 
 
 def deck(rail_source, nodesets, steps, disturbance=""):
@@ -199,27 +211,47 @@ def bits(code):
 
 def start(name, points, stop=SEED_US):
     """Regulator started from zero at each point, with its last results, node
-    voltages and, for a settling start, the judged window of VOUT."""
-    settle = stop > SEED_US
+    voltages and, for a settling start, the judged window of VOUT. Every
+    start runs its first FINE_US at the fine step, all points in one deck, and
+    is then continued from that state alone."""
+    files = [f"{name}_fine_{index}.raw" for index in range(len(points))]
+    steps = []
+    for (code, temp, rail, load), state in zip(points, files):
+        steps.append(START.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load, disturb="",
+                                  step=FINE_STEP_NS, uic=" uic", stop=FINE_US, record=FINE_US - 0.2,
+                                  late=FINE_US - 0.1, early=FINE_US - 0.2, keep=SEED_KEEP.format(state=state),
+                                  **bits(code)))
+    folder, text = run(name, deck("pwl(0 0 2u {vrail})", "", steps))
+    false_state(points, trim.parse_points(text, points))
+    return [continued(f"{name}_{index}", point, waveform.final_state(folder / state), stop - FINE_US)
+            for index, (point, state) in enumerate(zip(points, files))]
+
+
+def continued(name, point, state, stop):
+    """A start continued from its state at FINE_US for stop more
+    microseconds, with its results, final state and, for a settling start,
+    the judged window of VOUT, all on the continued run's own time."""
+    settle = stop + FINE_US > SEED_US
     window = 0.5 if settle else 0.1
     begin = stop - trim.JUDGED_SETTLED_US
     record = begin - 2 * window if settle else stop - 2 * window
-    files = [f"{name}_{index}.raw" for index in range(len(points))]
-    waves = [f"{name}_{index}.txt" for index in range(len(points))]
-    steps = []
-    for (code, temp, rail, load), state, wave in zip(points, files, waves):
-        keep = SETTLE_KEEP if settle else SEED_KEEP
-        steps.append(START.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load, disturb="",
-                                  stop=stop, record=record, late=stop - window, early=stop - 2 * window,
-                                  keep=keep.format(state=state, wave=wave, early=stop - 2 * window), **bits(code)))
-    folder, text = run(name, deck("pwl(0 0 2u {vrail})", "", steps))
-    results = trim.parse_points(text, points)
+    code, temp, rail, load = point
+    keep = SETTLE_KEEP if settle else SEED_KEEP
+    step = START.format(code=code, temp=temp, rail=rail, load=load, rload=trim.TARGET_V / load, disturb="",
+                        step=CONTINUED_STEP_NS, uic="", stop=stop, record=record, late=stop - window,
+                        early=stop - 2 * window,
+                        keep=keep.format(state=f"{name}.raw", wave=f"{name}.txt", early=stop - 2 * window), **bits(code))
+    folder, text = run(name, deck("{vrail}", trim.ic_lines(state), [step]))
+    results = trim.parse_points(text, [point])
+    false_state([point], results)
+    judged_window = (folder / f"{name}.txt", begin * 1e-6, stop * 1e-6) if settle else None
+    return results[0], waveform.final_state(folder / f"{name}.raw"), judged_window
+
+
+def false_state(points, results):
     wrong = [point for point, (_, _, nbias) in zip(points, results) if not nbias <= trim.NBIAS_MAX_V]
     if wrong:
         raise trim.MeasurementError(f"start at {wrong[0]} ends in a false state")
-    windows = [(folder / wave, begin * 1e-6, stop * 1e-6) if settle else None for wave in waves]
-    return [(result, waveform.final_state(folder / state), window)
-            for result, state, window in zip(results, files, windows)]
 
 
 def hold(name, points, state, disturbed):

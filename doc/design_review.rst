@@ -102,12 +102,12 @@ testbench that covers it.
        NBIAS at 3.2 V, a false state that a 5 ns step does not enter, and
        every miss of that run regulated with a fine step.
      - high
-     - Each sample starts the regulator once a rail with a 1 ns step. Every
-       point is an operating point steered by that state and checked by 2 us
-       of fine-step transient. A point far from regulation is taken from a
-       settled start of its own, and a point that drifts or holds NBIAS above
-       1.5 V gives no figure. The bor sweep runs with a 50 ns step, which
-       starts ss_cold sample 7.
+     - Each sample starts the regulator once a rail with a 1 ns step until
+       1 us after the ramp, continued at 20 ns. Every point is an operating
+       point steered by that state and checked by 2 us of transient. A point
+       far from regulation is taken from a settled start of its own, and a
+       point that drifts or holds NBIAS above 1.5 V gives no figure. The
+       bor sweep runs with a 100 ns step, which starts ss_cold sample 7.
      - trim (trimmed_output), bor (reset_release, reset_assert,
        reset_hysteresis), make sweeps
    * - RV-2

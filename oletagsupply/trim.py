@@ -36,6 +36,10 @@ SUSPECT_V = 0.1
 # range, and the solver fell back to gmin stepping and a false state.
 UNSET = re.compile(r"supply|vrect|refsrc|vref|en|t[0-3]|trim[0-3]|.*\.t[12]|.*\.xdiv\..*")
 
+# Nodes that the testbench's sources drive, left out of the initial
+# conditions that continue a start
+DRIVEN = re.compile(r"supply|refsrc|t[0-3]")
+
 # Nodes whose steady-state value differs from their value at the end of the
 # seeding start. The start assist's hold node is still charged 6 us after the
 # ramp, and leaks to VSS within 62 us (cells, pass_device, start assist); a
@@ -145,6 +149,15 @@ def nodeset_lines(state):
     state = {node: STEADY_NODES.get(node, value) for node, value in state.items()}
     lines = [f".nodeset v({node})={value:.6g}" for node, value in sorted(state.items())
              if not UNSET.fullmatch(node)]
+    if not lines:
+        raise MeasurementError("no node left to set")
+    return "\n".join(lines) + "\n"
+
+
+def ic_lines(state):
+    """Initial conditions that continue a run from its state: every node but
+    those that a source drives, at its own value."""
+    lines = [f".ic v({node})={value:.10g}" for node, value in sorted(state.items()) if not DRIVEN.fullmatch(node)]
     if not lines:
         raise MeasurementError("no node left to set")
     return "\n".join(lines) + "\n"

@@ -226,6 +226,16 @@ def test_nodesets_put_the_assist_hold_node_at_its_steady_value():
     assert lines == ".nodeset v(vout)=1.2\n.nodeset v(xldo.assist)=0\n"
 
 
+def test_initial_conditions_keep_every_node_but_the_driven_ones():
+    state = {"vout": 1.2, "supply": 3.3, "vrect": 3.2998, "t3": 3.3, "trim3": 3.2999, "refsrc": 0.6,
+             "xldo.assist": 0.885, "xldo.xdiv.s0_0": 0.66}
+    lines = trim.ic_lines(state)
+    assert lines == (".ic v(trim3)=3.2999\n.ic v(vout)=1.2\n.ic v(vrect)=3.2998\n"
+                     ".ic v(xldo.assist)=0.885\n.ic v(xldo.xdiv.s0_0)=0.66\n")
+    with pytest.raises(trim.MeasurementError):
+        trim.ic_lines({"supply": 3.3, "t0": 0.0})
+
+
 def test_trimmed_code_and_prediction():
     assert trim.trimmed(1.250) == (4, pytest.approx(1.25 * 100 / 104))
     assert trim.trimmed(1.150) == (12, pytest.approx(1.15 * 100 / 96))

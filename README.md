@@ -22,7 +22,7 @@ The chain is built from the leaf cells below, connected by the parents `cells/ld
 
 ## 2. Results
 
-The table below gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot on the extracted core, each from the run that its marker names. [N] is `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the final design, whose error comparators weigh a copy of the amplifier's mirror current against shares of its tail (below), in these runs: ldo_start, bias_start, gap, iq, step, loop, psrr, enable and codes together; model and carrier together; ldo_sequence, once with `--corner ss_cold,ff_hot` and once with `--corner tt`, after its 1 ms ramps were set to a 20 ns step; bor; field_on and limit (from a run with model, ldo_sequence and carrier, whose figures come from the later runs named here); and trim and chain in a run of trim, ldo_sequence, chain, carrier and model that was stopped after the chain and 59 of the 60 trim samples had ended, whose remaining sample, ss_cold sample 3, comes from `signoff sim signoff/oletagsupply.toml trim --corner ss_cold --samples 3`. The one row without a marker, rectifier_efficiency [E], is the rect testbench's 2.5 us run on the schematic of 2026-12-23 (commit 5762811), which holds no part of the regulator. Worst is taken over the corners, samples and `at` points of the row. The view column says whether the testbench simulated the capacitance-only extraction of the drawn divider, error amplifier and pass device (extracted), only cells that are not drawn (schematic), or the Python model. Rows that are not met stand in `signoff/pending` with what was tried.
+The table below gives every row of the specification and the project's own rows at tt, ss_cold and ff_hot on the extracted core, each from the run that its marker names. [N] is `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the final design, whose error comparators weigh a copy of the amplifier's mirror current against shares of its tail (below), in these runs: ldo_start, bias_start, gap, iq, step, loop, psrr, enable and codes together; model and carrier together; ldo_sequence, once with `--corner ss_cold,ff_hot` and once with `--corner tt`, whose 1 ms ramps come from a run of their 27 cases alone with Gear's method at 100 ns (the row's parameters given with `--at`, stopped once those cases had ended); bor with a 100 ns step; field_on and limit (from a run with model, ldo_sequence and carrier, whose figures come from the later runs named here); chain in a run of trim, ldo_sequence, chain, carrier and model that was stopped after the chain had ended; and trim alone, with its starts continued at 20 ns after the fine start and its hold points at 100 ns. The one row without a marker, rectifier_efficiency [E], is the rect testbench's 2.5 us run on the schematic of 2026-12-23 (commit 5762811), which holds no part of the regulator. Worst is taken over the corners, samples and `at` points of the row. The view column says whether the testbench simulated the capacitance-only extraction of the drawn divider, error amplifier and pass device (extracted), only cells that are not drawn (schematic), or the Python model. Rows that are not met stand in `signoff/pending` with what was tried.
 
 | Row | Testbench figure | Limit | Worst (where) | View | Status |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The table below gives every row of the specification and the project's own rows 
 | rectifier_efficiency | rect.efficiency_pct | at least 25 % | 35.70 (ff_hot) [E] | schematic | met |
 | reset_release | bor.release_v | 2.15 to 2.45 V | 2.268 (ff_hot sample 16) to 2.329 (ss_cold sample 3) [N] | extracted | met |
 | reset_assert | bor.assert_v | at least 2.0 V | 2.093 (ss_cold sample 16) [N] | extracted | met |
-| reset_hysteresis | bor.hysteresis_mv | at least 100 mV | 173.9 (ff_hot sample 16) [N] | extracted | met |
+| reset_hysteresis | bor.hysteresis_mv | at least 100 mV | 173.8 (ff_hot sample 16) [N] | extracted | met |
 | quiescent_current | iq.iq_ua | at most 8 uA | 7.834 (tt vdd=3.3) [N] | extracted | met |
 | supply_rejection | psrr.psrr_db | at least 40 dB | 66.62 (tt vdd=2.0) to 69.14 (ff_hot) [N] | extracted | met |
 | load_step_undershoot | step.undershoot_mv | at most 120 mV | 102.16 (ff_hot vdd=2.0) [N] | extracted | met |
@@ -48,7 +48,7 @@ The table below gives every row of the specification and the project's own rows 
 | trim_rising (own) | codes.rising | at least 1 | 1 (every corner) [N] | extracted | met |
 | trim_step_temp (own) | codes.step_max_mv | at most 16 mV | 13.745 (ff_hot temp=-20) [N] | extracted | met |
 | trim_code8_typical (own) | codes.vout_code8_v | 1.182 to 1.218 V | 1.2010 (tt) [N] | extracted | met |
-| trim_hold_swing (own) | trim.swing_mv | at most 5 mV | 3.31 (ss_cold sample 20, a settling tail), 0.43 to 1.22 in every other sample [N] | extracted | met |
+| trim_hold_swing (own) | trim.swing_mv | at most 5 mV | 1.29 (ss_cold sample 7), 0.43 (ff_hot sample 8) in the least [N] | extracted | met |
 | chain_release (own) | chain.release_us | at most 5 us | 3.843 (ss_cold) [N] | extracted | met |
 | chain_reset_clean (own) | chain.reset_falls | at most 0 | 0 (every corner) [N] | extracted | met |
 | chain_rail_limit (own) | chain.vrect_max_v | at most 5.0 V | 4.676 (ss_cold) [N] | extracted | met |
@@ -59,7 +59,7 @@ The table below gives every row of the specification and the project's own rows 
 | light_load_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1883 (ff_hot iload=1u vdd=3.3) to 1.2060 [N] | extracted | met |
 | enable_light_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1883 (ff_hot, power-up release) to 1.2021, after EN low 8 us 1.1922 (ff_hot) to 1.2021 [N] | extracted | met |
 | power_up_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1883 (ff_hot iload=1u vdd=3.3) to 1.2060, 27 releases [N] | extracted | met |
-| slow_power_up_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1996 to 1.2016, 20 ns step [N] | extracted | met |
+| slow_power_up_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1995 to 1.2016, Gear's method at 100 ns [N] | extracted | met |
 | brown_out_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.18203 (ff_hot, after the brown-out) to 1.2023 [N] | extracted | met |
 | sag_release (own) | ldo_sequence.vout_at_release_v | 1.182 to 1.218 V | 1.1346 (tt iload=1u, after the sag) to 1.2061, 3 of 12 outside [N] | extracted | open |
 | load_step_up_reset (own) | ldo_sequence.step_falls | at most 0 | 0 (every corner) [N] | extracted | met |

@@ -76,7 +76,7 @@ The table below gives every row of the specification and the project's own rows.
 | VOUT at code 8 over mismatch, untrimmed | 27 C, 3.3 V, 10 uA, 20 samples a corner | 1.1897 | 1.2013 | 1.2136 | V | | trim, N | extracted |
 | Trimmed VOUT error, worst point of each sample (trimmed_output) | -20, 27, 70 C, 2.0, 3.3, 5.0 V, 1, 10, 100 uA, the extremes after a disturbance included | -6.77 | | +8.14 | mV | within 18 mV (1.5%) for at least 95% of samples | trim, N | extracted |
 | Samples within 1.5% after trim (trimmed_output) | as above | 20 of 20 | 20 of 20 | 20 of 20 | | at least 95% | trim, N | extracted |
-| Largest VOUT swing of a trimmed sample after a disturbance (trim_hold_swing, own) | 10 uA for 100 ns drawn from VOUT at each hold point, extremes from 10 us after it over 20 us at 1 uA and 10 us at 10 and 100 uA | 0.43 | 0.92 | 3.31 | mV peak to peak | at most 5 | trim, N | extracted |
+| Largest VOUT swing of a trimmed sample after a disturbance (trim_hold_swing, own) | 10 uA for 100 ns drawn from VOUT at each hold point, extremes from 10 us after it over 20 us at 1 uA and 10 us at 10 and 100 uA | 0.43 | 0.92 | 1.29 | mV peak to peak | at most 5 | trim, N | extracted |
 | VOUT rises with every code (trim_rising, own) | 10 uA | 1 | 1 | 1 | | 1 | codes, N | extracted |
 | Largest VOUT step between codes (trim_step_temp, own) | 10 uA, -20 and 70 C | 13.704 | 13.715 to 13.733 | 13.745 | mV | at most 16 | codes, N | extracted |
 | Rectifier efficiency (rectifier_efficiency) | +6.9 dBm (4.9 mW), 10 kOhm, settled rail | 35.70 | 39.01 | 41.15 | % | at least 25 | rect, R | schematic |
@@ -85,7 +85,7 @@ The table below gives every row of the specification and the project's own rows.
 | Highest VRECT at field-on (field_on_rail_limit, own) | +7 dBm from empty, 47 kOhm on VRECT | 4.382 | 4.557 | 4.716 | V | at most 5.0 | field_on, N | schematic |
 | Reset release threshold (reset_release) | VRECT rising, untrimmed, 20 samples a corner | 2.268 | 2.306 | 2.329 | V | 2.15 to 2.45 | bor, N | extracted |
 | Reset assert threshold (reset_assert) | VRECT falling, as above | 2.093 | 2.124 | 2.144 | V | at least 2.0 | bor, N | extracted |
-| Reset hysteresis (reset_hysteresis) | as above | 173.9 | 182.5 | 187.7 | mV | at least 100 | bor, N | extracted |
+| Reset hysteresis (reset_hysteresis) | as above | 173.8 | 182.4 | 187.6 | mV | at least 100 | bor, N | extracted |
 | Quiescent current (quiescent_current) | 3.3 V, no load, EN high, code 8, tt only | | 7.83 | | uA | at most 8 | iq, N | extracted |
 | Supply rejection (supply_rejection) | 1 kHz, 2.0 V, 50 uA | 66.62 | 66.62 | 69.14 | dB | at least 40 | psrr, N | extracted |
 | Load step undershoot (load_step_undershoot) | 1 to 50 uA, 1 us edges, 2.0 V, 100 us after the ramp | 90.1 | 96.6 | 102.2 | mV | at most 120 | step, N | extracted |
@@ -103,7 +103,7 @@ The table below gives every row of the specification and the project's own rows.
 | VOUT when RESET_N rises at light load (light_load_release, own) | 1 us ramp to 3.3 and 5.0 V, 1 uA | 1.1883 | 1.1996 to 1.2021 | 1.2060 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
 | VOUT at every rise of RESET_N with EN low for 8 us (enable_light_release, own) | 3.3 V, 1 uA | 1.1883 | 1.1996 to 1.2021 | 1.2021 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
 | VOUT when RESET_N rises at power-up (power_up_release, own) | 1 us ramp to 2.5, 3.3 and 5.0 V, 1, 10 and 100 uA | 1.1883 | 1.1952 to 1.2021 | 1.2060 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
-| VOUT when RESET_N rises on a slow ramp (slow_power_up_release, own) | 1 ms ramp, as above | 1.1996 | 1.1999 to 1.2009 | 1.2016 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
+| VOUT when RESET_N rises on a slow ramp (slow_power_up_release, own) | 1 ms ramp, as above | 1.1995 | 1.1998 to 1.2008 | 1.2016 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
 | VOUT at every rise of RESET_N with a brown-out (brown_out_release, own) | 2.5 V, dip to 2.05 V for 0.3 us, 1 us rise to 4.4 V, 50 uA | 1.18203 | 1.1892 to 1.2014 | 1.2023 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
 | VOUT at every rise of RESET_N with a sag (sag_release, own, not met) | 3.3 V, sag to 1.5 V for 1 us with 1 us edges, 1 and 100 uA | 1.1346 | 1.1346 to 1.2008 | 1.2061 | V | 1.182 to 1.218 | ldo_sequence, N | extracted |
 | Falls of RESET_N after a load step up (load_step_up_reset, own) | 1 to 100 uA in 1 us, 70 us after the ramp, 2.5 and 5.0 V | 0 | 0 | 0 | | at most 0 | ldo_sequence, N | extracted |
@@ -117,7 +117,7 @@ The table below gives every row of the specification and the project's own rows.
 | Model against transistors on untrimmed VOUT (model_agreement) | code 8, 10 uA, corner's rail and temperature | 0.302 | 0.403 | 0.496 | mV | at most 10 | model, N | model |
 | Output noise, 10 Hz to 100 kHz (output_noise, stretch) | 50 uA, code 8, corner's rail, estimated from .noise | 55.80 | 56.77 | 57.79 | uV rms | at most 150 | model, N | model |
 
-Runs marked N are `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the design as it stands, whose error comparators weigh a copy of the amplifier's mirror current against shares of its tail, in these runs: ldo_start, bias_start, gap, iq, step, loop, psrr, enable and codes together; carrier and model together; ldo_sequence, once with `--corner ss_cold,ff_hot` and once with `--corner tt`, after its 1 ms ramps were set to a 20 ns step; bor; field_on and limit from a run that also held model, ldo_sequence and carrier, whose figures come from the later runs; and trim and chain from a run of trim, ldo_sequence, chain, carrier and model that was stopped after the chain and 59 of the 60 trim samples had ended, with ss_cold sample 3 from `signoff sim signoff/oletagsupply.toml trim --corner ss_cold --samples 3`. Runs marked R are `signoff sim signoff/oletagsupply.toml rect --corner C` on an earlier design, before the rectifier was drawn; the rect testbench holds no part of the regulator. The clean-clone run in the README covers every row on the design as it stands. The rect testbench runs 2.5 us so that its rail has settled, which the CI run's 330 ns did not at ss_cold and ff_hot (39.93% and 35.86% there).
+Runs marked N are `signoff sim signoff/oletagsupply.toml BENCH --corner tt,ss_cold,ff_hot` on the design as it stands, whose error comparators weigh a copy of the amplifier's mirror current against shares of its tail, in these runs: ldo_start, bias_start, gap, iq, step, loop, psrr, enable and codes together; carrier and model together; ldo_sequence, once with `--corner ss_cold,ff_hot` and once with `--corner tt`, with its 1 ms ramps from a run of their 27 cases alone with Gear's method at 100 ns (the row's parameters given with `--at`); bor with a 100 ns step; field_on and limit from a run that also held model, ldo_sequence and carrier, whose figures come from the later runs; chain from a run of trim, ldo_sequence, chain, carrier and model that was stopped after the chain had ended; and trim alone, with its starts continued at 20 ns after the fine start and its hold points at 100 ns. Runs marked R are `signoff sim signoff/oletagsupply.toml rect --corner C` on an earlier design, before the rectifier was drawn; the rect testbench holds no part of the regulator. The clean-clone run in the README covers every row on the design as it stands. The rect testbench runs 2.5 us so that its rail has settled, which the CI run's 330 ns did not at ss_cold and ff_hot (39.93% and 35.86% there).
 
 The quiescent current is specified at typical only. At the crossing of ff at 70 C with low passives and a 3.3 V rail it reaches 10.72 uA (iq testbench at ff_hot and 3.3 V in run N, extracted core).
 
