@@ -88,9 +88,10 @@ Idist  vout 0 pulse(0 {{idist}} {check}u 1n 1n {width}n)
 # into a false state with NBIAS near 3.2 V. The fine step is kept until 1 us
 # after the ramp. From there the start is continued in a deck of its own,
 # under initial conditions that hold every node at its value at that time,
-# at a 20 ns step. At that step the 1 ms rail ramps of the sequence testbench
-# pass the end of the start assist's hold-off at every corner, where a 50 ns
-# step jumped into a false state (ss_cold, 2.5 V, 1 uA).
+# at a 20 ns step. At that trapezoidal step the 1 ms rail ramps of the
+# sequence testbench passed the end of the start assist's hold-off in all 27
+# cases of the clean-clone run of commit b59a188, where a 50 ns step jumped
+# into a false state (ss_cold, 2.5 V, 1 uA).
 START = POINT_SETUP + """unlet vo vearly nb
 tran {step}n {stop}u {record}u {step}n{uic}
 meas tran vo avg v(vout) from={late}u to={stop}u

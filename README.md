@@ -74,6 +74,8 @@ The table below gives every row of the specification and the project's own rows 
 
 `.ci/run` on a fresh clone of commit c87baa7 (the final design) with an empty HOME, started on 8 cores, had signed off the three drawn cells (SIGNOFF PASS for divider, error_amp and pass_device) and run the chain at ff_hot (release 2.973 us with VOUT at 1.2119 V, VOUT 1.2038 V in the last 0.5 us) within 37 minutes, and after 57 minutes had finished 55 of the 60 trim samples, every one in the window (trimmed error from -9.81 to +12.30 mV), while the chain at tt, bor and the remaining testbenches were still running when these figures were written. The chain at ss_cold then ended with the release at 4.422 us, VOUT at 1.1948 V at the release and 1.2015 V in the last 0.5 us, and a highest VRECT of 4.688 V, after 67 minutes. Its wall time is therefore not recorded here, and it is longer than the 49 minutes of the last recorded run of bbfef2d. The chain at tt on the extracted core is the longest single job and sets that time. A 0.3 us profile of its deck (ngspice `rusage all`) took 8.9 Newton iterations a time point on the extracted core and 8.4 on the schematic, and the rectifier and limiter alone at 915 MHz take 12.3, so the time goes into the whole core being solved about nine times at each of some 160,000 RF time points. The extraction adds 36 percent to the time of each iteration. The chain testbench has since run with a 100 ps maximum step and trtol=14 in place of a 50 ps step at the default tolerances. Side by side at tt on the extracted core under the same load, the new deck took 1,659 CPU seconds against 2,907, and moved the release by 0.23 percent and VOUT in the last 0.5 us by 0.45 mV (Run time of the chain testbench, sections 4 and 5).
 
+`.ci/run` on a fresh clone of commit b0bf51c (the shorter sign-off run: trim starts continued at 20 ns, trim hold points at 100 ns, Gear's method on the 1 ms ramps, bor at 100 ns) with an empty HOME, on 8 cores, took 3,629 s (60 minutes) and passed (exit 0). The six drawn cells ended in SIGNOFF PASS and the supply chain in SIGNOFF OPEN, with only listed items failing: sag_release, load_step_down_recovery and carrier_window_low (43 of 46 spec items passed, 3,168 s), the efficiency goal and the listed rectifier fault. trimmed_output holds 20 of 20 samples at every corner, trim_hold_swing reads 1.291 mV at most (ss_cold sample 7), and the reset thresholds, slow_power_up_release and the model's rows read the figures of the table above. Timed from the first to the last file of each run folder, the spec check's testbenches used 24,120 CPU seconds: trim 10,058 (445 s for the longest sample), ldo_sequence 5,141, bor 1,820, chain 1,757 and ldo_start 1,741 (design failure note on the sign-off run time).
+
 `.ci/run` on a fresh clone of commit b59a188 (the mirror-referenced error comparators) with an empty HOME, on 8 cores, took 9,302 s (155 minutes) and passed (exit 0). The six drawn cells ended in SIGNOFF PASS and the supply chain in SIGNOFF OPEN, with only listed items failing: sag_release, load_step_down_recovery and carrier_window_low (43 of 46 spec items passed, 8,605 s), the efficiency goal and the listed rectifier fault; the goal on spec.reset_time and the fault rect_pump_capacitor_unit pass again. The 60 trim samples took 312 to 1,779 s each, 35,676 s in all, timed from the first to the last file of each run folder, so the trim testbench's 40 minutes hold with room; the longest, over 20 minutes, would have timed out at the bench's former limit.
 
 `.ci/run` on a fresh clone of commit 4d0479f (the trim testbench disturbing every hold point, on the replica comparators) took 5,141 s and ended in SIGNOFF FAIL. The model testbench stopped with an error at every corner, because it still read two values from the trim testbench's start, which now returns three, so reset_time, model_agreement and output_noise had no figure, and the goal on spec.reset_time and the planted fault rect_pump_capacitor_unit, which both rest on reset_time, could not be judged. The model testbench now reads the three values and sets DN and UP off in its follower's node sets. The part of that run's output that was kept begins among the spec check's closing notes, so the lines of its spec rows are not given here.

@@ -26,3 +26,5 @@ The time of a step is set by evaluating some 400 kit transistors at about two Ne
 ## Result
 
 `signoff sim signoff/oletagsupply.toml trim --corner tt,ss_cold,ff_hot` on the changed testbench (5 cores, extracted core) trims 20 of 20 samples into the window at every corner. Every sample chose the same code as the clean-clone run of commit b59a188, and the worst point of each sample moved by at most 0.043 mV (-6.77 to +8.14 mV over the 60). The largest swing after the disturbance is 1.29 mV (ss_cold sample 7). The 3.31 mV of that run at ss_cold sample 20 came from the judged end of a start of its own at -20 C, 3.3 V and 1 uA, whose VOUT still settled; with the continued seeding start that point's operating point converges, and the sample's largest swing is 0.99 mV. A sample took 93 to 505 s, 10,649 s for the 60, against 35,676 s. The model testbench, which seeds its agreement point with the trim testbench's start, read the same figures as before at every corner (agreement 0.302 to 0.496 mV, release 2.532 to 3.721 us; `signoff sim signoff/oletagsupply.toml model --corner tt,ss_cold,ff_hot`).
+
+The clean-clone `.ci/run` of commit b0bf51c, which holds these changes, took 3,629 s on 8 cores and passed with only listed items open. Its spec check took 3,168 s, and its testbenches used 24,120 CPU seconds by their run folders' times: trim 10,058, ldo_sequence 5,141, bor 1,820, chain 1,757, ldo_start 1,741. The chain, gap and carrier testbenches, which did not change, took about half their time of the run of b59a188 (chain 1,757 against 3,361 s); the load of the machine during that earlier run was not recorded, so part of its 66,683 CPU seconds may have been time shared with other work.
